@@ -6,10 +6,12 @@ Hold of the first integrator through its reset phases
 .param t0=2u
 .param nreset=8
 .param trun={t0 + nreset*tper}
+.param nzero=8
+.param tin={trun + nzero*tper}
 .param tmove=15n
 .param vhigh=0.76
 .param vlow=0.70
-.param tstop={trun + 20*tper}
+.param tstop={tin + 20*tper}
 
 * abstol is tightened from 1 pA: at slow_cold in high-resolution mode the step collapsed at
 * 17 us on the bias input node with the default, a numerical failure, not a circuit one.
@@ -34,29 +36,30 @@ Rmode mode_src mode_in 1k
 Xmode mode_q mode_in vdda 0 sg13g2_buf_1
 
 * INPUT PLATES
-* Four cycles move alpha dVBE C into each half, then the plates rest and the integrator holds.
+* The plates rest for nzero cycles after int_reset, so the integrator first holds a zero
+* state. Then four cycles move alpha dVBE C into each half, and it holds that state.
 Vhi hi_src 0 {vhigh}
 Vlo lo_src 0 {vlow}
 Rvp hi_src pl_vbe_n 1k
 Rvn 0 pl_vbe_p 1k
 Vdp dp_src 0 pwl(0 {vhigh}
-+ {trun + 0*tper + tmove} {vhigh} {trun + 0*tper + tmove + 1n} {vlow}
-+ {trun + 0.5*tper + tmove} {vlow} {trun + 0.5*tper + tmove + 1n} {vhigh}
-+ {trun + 1*tper + tmove} {vhigh} {trun + 1*tper + tmove + 1n} {vlow}
-+ {trun + 1.5*tper + tmove} {vlow} {trun + 1.5*tper + tmove + 1n} {vhigh}
-+ {trun + 2*tper + tmove} {vhigh} {trun + 2*tper + tmove + 1n} {vlow}
-+ {trun + 2.5*tper + tmove} {vlow} {trun + 2.5*tper + tmove + 1n} {vhigh}
-+ {trun + 3*tper + tmove} {vhigh} {trun + 3*tper + tmove + 1n} {vlow}
-+ {trun + 3.5*tper + tmove} {vlow} {trun + 3.5*tper + tmove + 1n} {vhigh})
++ {tin + 0*tper + tmove} {vhigh} {tin + 0*tper + tmove + 1n} {vlow}
++ {tin + 0.5*tper + tmove} {vlow} {tin + 0.5*tper + tmove + 1n} {vhigh}
++ {tin + 1*tper + tmove} {vhigh} {tin + 1*tper + tmove + 1n} {vlow}
++ {tin + 1.5*tper + tmove} {vlow} {tin + 1.5*tper + tmove + 1n} {vhigh}
++ {tin + 2*tper + tmove} {vhigh} {tin + 2*tper + tmove + 1n} {vlow}
++ {tin + 2.5*tper + tmove} {vlow} {tin + 2.5*tper + tmove + 1n} {vhigh}
++ {tin + 3*tper + tmove} {vhigh} {tin + 3*tper + tmove + 1n} {vlow}
++ {tin + 3.5*tper + tmove} {vlow} {tin + 3.5*tper + tmove + 1n} {vhigh})
 Vdn dn_src 0 pwl(0 {vlow}
-+ {trun + 0*tper + tmove} {vlow} {trun + 0*tper + tmove + 1n} {vhigh}
-+ {trun + 0.5*tper + tmove} {vhigh} {trun + 0.5*tper + tmove + 1n} {vlow}
-+ {trun + 1*tper + tmove} {vlow} {trun + 1*tper + tmove + 1n} {vhigh}
-+ {trun + 1.5*tper + tmove} {vhigh} {trun + 1.5*tper + tmove + 1n} {vlow}
-+ {trun + 2*tper + tmove} {vlow} {trun + 2*tper + tmove + 1n} {vhigh}
-+ {trun + 2.5*tper + tmove} {vhigh} {trun + 2.5*tper + tmove + 1n} {vlow}
-+ {trun + 3*tper + tmove} {vlow} {trun + 3*tper + tmove + 1n} {vhigh}
-+ {trun + 3.5*tper + tmove} {vhigh} {trun + 3.5*tper + tmove + 1n} {vlow})
++ {tin + 0*tper + tmove} {vlow} {tin + 0*tper + tmove + 1n} {vhigh}
++ {tin + 0.5*tper + tmove} {vhigh} {tin + 0.5*tper + tmove + 1n} {vlow}
++ {tin + 1*tper + tmove} {vlow} {tin + 1*tper + tmove + 1n} {vhigh}
++ {tin + 1.5*tper + tmove} {vhigh} {tin + 1.5*tper + tmove + 1n} {vlow}
++ {tin + 2*tper + tmove} {vlow} {tin + 2*tper + tmove + 1n} {vhigh}
++ {tin + 2.5*tper + tmove} {vhigh} {tin + 2.5*tper + tmove + 1n} {vlow}
++ {tin + 3*tper + tmove} {vlow} {tin + 3*tper + tmove + 1n} {vhigh}
++ {tin + 3.5*tper + tmove} {vhigh} {tin + 3.5*tper + tmove + 1n} {vlow})
 Rdp dp_src pl_dvbe_p 1k
 Rdn dn_src pl_dvbe_n 1k
 
@@ -73,9 +76,9 @@ XCload_p out_p vcmi cap_cmim w=18.2u l=18.2u
 XCload_n out_n vcmi cap_cmim w=18.2u l=18.2u
 
 .control
-save v(p1e) v(p2e) v(xint.b_p) v(x_p) v(xint.b_n) v(x_n) v(out_p) v(out_n)
+save v(p1e) v(p2e) v(xint.b_p) v(x_p) v(xint.b_n) v(x_n) v(out_p) v(out_n) v(int_reset) v(dp_src)
 run
-wrdata hold.txt v(p1e) v(p2e) v(xint.b_p) v(x_p) v(xint.b_n) v(x_n) v(out_p) v(out_n)
+wrdata hold.txt v(p1e) v(p2e) v(xint.b_p) v(x_p) v(xint.b_n) v(x_n) v(out_p) v(out_n) v(int_reset) v(dp_src)
 .endc
 
 .end

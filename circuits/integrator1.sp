@@ -49,7 +49,9 @@ XCDN6 x_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
 XCDN7 x_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
 
 * INTEGRATING CAPACITORS
-* 10 units, 2.5 pF, keep each half's output within +-0.15 V for mu from 0.2 to 0.5
+* 20 units, 5 pF. The loss of a hold is (C_X / C2) / A of the state a cycle, so the larger
+* C2 halves it and halves the swing, which keeps the lower half clear of the output stage's
+* knee near 0.35 V, where its gain falls.
 XCIP1 b_p out_p cap_cmim w=12.88u l=12.88u
 XCIP2 b_p out_p cap_cmim w=12.88u l=12.88u
 XCIP3 b_p out_p cap_cmim w=12.88u l=12.88u
@@ -60,6 +62,16 @@ XCIP7 b_p out_p cap_cmim w=12.88u l=12.88u
 XCIP8 b_p out_p cap_cmim w=12.88u l=12.88u
 XCIP9 b_p out_p cap_cmim w=12.88u l=12.88u
 XCIP10 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP11 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP12 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP13 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP14 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP15 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP16 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP17 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP18 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP19 b_p out_p cap_cmim w=12.88u l=12.88u
+XCIP20 b_p out_p cap_cmim w=12.88u l=12.88u
 XCIN1 b_n out_n cap_cmim w=12.88u l=12.88u
 XCIN2 b_n out_n cap_cmim w=12.88u l=12.88u
 XCIN3 b_n out_n cap_cmim w=12.88u l=12.88u
@@ -70,6 +82,16 @@ XCIN7 b_n out_n cap_cmim w=12.88u l=12.88u
 XCIN8 b_n out_n cap_cmim w=12.88u l=12.88u
 XCIN9 b_n out_n cap_cmim w=12.88u l=12.88u
 XCIN10 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN11 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN12 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN13 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN14 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN15 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN16 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN17 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN18 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN19 b_n out_n cap_cmim w=12.88u l=12.88u
+XCIN20 b_n out_n cap_cmim w=12.88u l=12.88u
 * SB joins the floating plate in phase 1 as a T switch. Its middle node is held at vcmi
 * in reset, because the summing node dips 0.3 V below ground when the level-shift
 * capacitor is joined, and a single open switch then conducted charge off C2.
@@ -104,14 +126,21 @@ XMQHN lsh_n p1e_b vrref vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd
 XMQLN lsl_n p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * COMMON-MODE FEEDBACK
-* nodes cma, cmb, cmc, cmd carry 0.25 pF from out_p, out_n, out_p, out_n
-XCAA cma out_p cap_cmim w=12.88u l=12.88u
-XCAB cmb out_n cap_cmim w=12.88u l=12.88u
-XCAC cmc out_p cap_cmim w=12.88u l=12.88u
-XCAD cmd out_n cap_cmim w=12.88u l=12.88u
-* injection of CC (vdda - vcmi), 0.3 pF each, sets the level near 0.42 vdda for plate margin at 1.08 V
-XCCAP cma inj cap_cmim w=14.1u l=14.1u
-XCCDN cmd inj cap_cmim w=14.1u l=14.1u
+* nodes cma, cmb, cmc, cmd carry 0.5 pF from out_p, out_n, out_p, out_n, two units each so
+* that 2 CA / C2 and the settling of int_reset stay as with 2.5 pF
+XCAA1 cma out_p cap_cmim w=12.88u l=12.88u
+XCAA2 cma out_p cap_cmim w=12.88u l=12.88u
+XCAB1 cmb out_n cap_cmim w=12.88u l=12.88u
+XCAB2 cmb out_n cap_cmim w=12.88u l=12.88u
+XCAC1 cmc out_p cap_cmim w=12.88u l=12.88u
+XCAC2 cmc out_p cap_cmim w=12.88u l=12.88u
+XCAD1 cmd out_n cap_cmim w=12.88u l=12.88u
+XCAD2 cmd out_n cap_cmim w=12.88u l=12.88u
+* injection of CC (vdda - vcmi), 0.6 pF on each side, sets the level near 0.42 vdda for plate margin at 1.08 V
+XCCAP1 cma inj cap_cmim w=14.1u l=14.1u
+XCCAP2 cma inj cap_cmim w=14.1u l=14.1u
+XCCDN1 cmd inj cap_cmim w=14.1u l=14.1u
+XCCDN2 cmd inj cap_cmim w=14.1u l=14.1u
 * injection plate rises as phase 2 ends and falls only once the nodes are grounded
 XINJ inj p2_b vdda vssa sg13g2_buf_2
 * grounded in phase 2
