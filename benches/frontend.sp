@@ -119,7 +119,8 @@ Vtime_nsettle time_nsettle 0 {nsettle}
 Vtime_nmeas time_nmeas 0 {nmeas}
 
 .save v(vbe1) v(vbe2) v(pl_dvbe_p) v(pl_dvbe_n) v(vcmi) v(vrref) v(vdda) i(vdda) i(vopamp_drain)
-.save @q.xfe.xq1.qnpn13g2[ic] @q.xfe.xq2.qnpn13g2[ic]
+.save @q.xfe.xq1a.qnpn13g2[ic] @q.xfe.xq1b.qnpn13g2[ic] @q.xfe.xq1c.qnpn13g2[ic] @q.xfe.xq1d.qnpn13g2[ic]
+.save @q.xfe.xq2a.qnpn13g2[ic] @q.xfe.xq2b.qnpn13g2[ic] @q.xfe.xq2c.qnpn13g2[ic] @q.xfe.xq2d.qnpn13g2[ic]
 .save v(time_t0) v(time_tper) v(time_tgap) v(time_nsettle) v(time_nmeas)
 
 .control
@@ -143,8 +144,8 @@ meas tran vrref_margin_v avg margin from=$&from to=$&to
 meas tran opamp_unit_ua avg opamp from=$&from to=$&to
 
 * Resample on the output step so that phase ends are plain indices.
-let q1 = @q.xfe.xq1.qnpn13g2[ic]
-let q2 = @q.xfe.xq2.qnpn13g2[ic]
+let q1 = @q.xfe.xq1a.qnpn13g2[ic] + @q.xfe.xq1b.qnpn13g2[ic] + @q.xfe.xq1c.qnpn13g2[ic] + @q.xfe.xq1d.qnpn13g2[ic]
+let q2 = @q.xfe.xq2a.qnpn13g2[ic] + @q.xfe.xq2b.qnpn13g2[ic] + @q.xfe.xq2c.qnpn13g2[ic] + @q.xfe.xq2d.qnpn13g2[ic]
 linearize v(vbe1) v(vbe2) v(pl_dvbe_p) v(pl_dvbe_n) v(vcmi) v(vrref) v(vdda) q1 q2 v(time_t0) v(time_tper) v(time_tgap) v(time_nsettle) v(time_nmeas)
 let step = time[1] - time[0]
 let t0 = v(time_t0)[0]

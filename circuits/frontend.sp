@@ -1,10 +1,18 @@
 .subckt frontend pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n vbe1 vbe2 bs p1_run p1_rst p2 vbp_fe vdda vssa
 
 * DIODES
-* Self-heating is off. Q2 dissipates 30 uW and runs warmer than Q1 (mu 1.2e-3 lower at typ),
-* but with the thermal node on the long transient stopped with a NaN in it.
-XQ1 vbe1 vbe1 vssa vssa npn13G2 Nx=1 selft=0
-XQ2 vbe2 vbe2 vssa vssa npn13G2 Nx=1 selft=0
+* The kit draws a 10 % area factor for every npn13G2 instance, whatever its Nx, and the
+* ratio of the two diodes' areas adds (kT/q) ln(A1/A2) to dVBE. Four instances a diode,
+* placed in common centroid, halve that draw. Self-heating is off: with the thermal node
+* on, the long transient stopped with a NaN in it.
+XQ1a vbe1 vbe1 vssa vssa npn13G2 Nx=1 selft=0
+XQ1b vbe1 vbe1 vssa vssa npn13G2 Nx=1 selft=0
+XQ1c vbe1 vbe1 vssa vssa npn13G2 Nx=1 selft=0
+XQ1d vbe1 vbe1 vssa vssa npn13G2 Nx=1 selft=0
+XQ2a vbe2 vbe2 vssa vssa npn13G2 Nx=1 selft=0
+XQ2b vbe2 vbe2 vssa vssa npn13G2 Nx=1 selft=0
+XQ2c vbe2 vbe2 vssa vssa npn13G2 Nx=1 selft=0
+XQ2d vbe2 vbe2 vssa vssa npn13G2 Nx=1 selft=0
 
 * UNIT CURRENT CELLS
 * The device of the diode on vbp_fe, gm/ID 11 at typ and long for the ratio. Q2's cells keep
