@@ -1,0 +1,149 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from tsensor import accuracy, spice, trim, wrdata  # noqa: E402
+
+DECK = ROOT / "benches" / "temperature.sp"
+TRIM_VDD = 1.2
+FREQUENCY = 1e6
+TEMPS = np.arange(-40.0, 125.1, 5.0)
+MODES = {"fast": 0, "hires": 1}
+PLATES = ["vbe_p", "vbe_n", "dvbe_p", "dvbe_n"]
+AC_NAMES = ["x_p", "x_n"] + [f"v_{plate}" for plate in PLATES] + [f"i_{plate}" for plate in PLATES]
+DC_NAMES = ["vdda", "mode_q", "vbe1", "vbe2", "i_plate_p", "i_plate_n"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def sweep_file(mode, supply):
+    return f"{mode}_{supply}.txt"
+
+
+def build_deck(header, netlist, vdd):
+    body = DECK.read_text().splitlines()
+    lines = [body[0], f".include {header}", f".include {netlist}"]
+    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
+    lines += [f".param vdd={vdd}", ".control"]
+
+    # CAPACITOR RATIO AT THE CORNER
+    lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+              "wrdata ac.txt v(x_p) v(x_n) v(pl_vbe_p) v(pl_vbe_n) v(pl_dvbe_p) v(pl_dvbe_n)"
+              " i(vvbe_p) i(vvbe_n) i(vdvbe_p) i(vdvbe_n)"]
+
+    # TEMPERATURE SWEEPS
+    # One run for every sweep, so every sweep sees the sample's own mismatch draw.
+    for mode, level in MODES.items():
+        for supply, volts in (("trim", TRIM_VDD), ("corner", vdd)):
+            lines += [f"alter vdda dc = {volts:g}",
+                      f"alter vmode dc = {level * volts:g}",
+                      f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {TEMPS[1] - TEMPS[0]:g}",
+                      f"wrdata {sweep_file(mode, supply)} v(vdda) v(mode_q) v(vbe1) v(vbe2)"
+                      " i(bplate_p) i(bplate_n)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_ac(folder):
+    data = wrdata.read(Path(folder) / "ac.txt", AC_NAMES, minimum_rows=1, complex_values=True)
+    frequency = float(data["scale"][0].real)
+    if abs(frequency - FREQUENCY) > 1e-6 * FREQUENCY:
+        raise BenchError(f"AC run at {frequency:g} Hz, expected {FREQUENCY:g} Hz")
+    values = {}
+    for plate in PLATES:
+        node = data["x_p"][0] if plate.endswith("_p") else data["x_n"][0]
+        values[plate] = accuracy.capacitance(data[f"i_{plate}"][0], data[f"v_{plate}"][0], node, frequency)
+    return values
+
+
+def read_sweep(folder, mode, supply, volts):
+    """One temperature sweep, checked for its supply, mode and temperatures."""
+    path = Path(folder) / sweep_file(mode, supply)
+    data = wrdata.read(path, DC_NAMES)
+    if len(data["scale"]) != len(TEMPS) or np.max(np.abs(data["scale"] - TEMPS)) > 1e-6:
+        raise BenchError(f"{path.name}: temperatures are not {TEMPS[0]:g} C to {TEMPS[-1]:g} C in 5 C steps")
+    if np.max(np.abs(data["vdda"] - volts)) > 1e-6:
+        raise BenchError(f"{path.name}: supply is not {volts} V")
+    high = data["mode_q"] > volts / 2
+    if np.any(high != bool(MODES[mode])):
+        raise BenchError(f"{path.name}: mode_q is not at the {mode} mode's level")
+    # ngspice counts a source's current positive into its positive terminal, so the current
+    # leaving each plate is the negative of its source's.
+    return {"temps": data["scale"], "vbe": data["vbe2"], "dvbe": data["vbe2"] - data["vbe1"],
+            "leak_p": -data["i_plate_p"], "leak_n": -data["i_plate_n"]}
+
+
+def density(sweep, alpha, mode):
+    ideal = accuracy.ratio(alpha, sweep["vbe"], sweep["dvbe"])
+    shift = accuracy.leakage_shift(sweep["leak_p"], sweep["leak_n"], accuracy.RESET_S[mode],
+                                   sweep["vbe"], sweep["dvbe"], alpha)
+    return ideal, shift
+
+
+def figures(capacitors, sweeps):
+    """Figures of one sample from its capacitors and its sweeps[(mode, supply)]."""
+    alpha = accuracy.alpha_eff(capacitors["dvbe_p"], capacitors["dvbe_n"],
+                               capacitors["vbe_p"], capacitors["vbe_n"])
+    result = {"alpha_eff": alpha}
+    worst = {}
+    for mode in MODES:
+        trimmed = sweeps[(mode, "trim")]
+        judged = sweeps[(mode, "corner")]
+        ideal_trim, shift_trim = density(trimmed, alpha, mode)
+        ideal, shift = density(judged, alpha, mode)
+        error = accuracy.mode_errors(trimmed["temps"], ideal_trim + shift_trim, judged["temps"], ideal + shift)
+        worst[mode] = float(np.max(np.abs(error)))
+        result[f"error_{mode}_c"] = worst[mode]
+        hot = np.argmax(judged["temps"])
+        result[f"leak_shift_hot_{mode}"] = float(shift[hot])
+        if mode == "fast":
+            # curvature of the sample's own front end, trimmed and judged at 1.2 V without leakage
+            result["curvature_c"] = float(np.max(np.abs(
+                accuracy.mode_errors(trimmed["temps"], ideal_trim, trimmed["temps"], ideal_trim))))
+            cold = np.argmin(judged["temps"])
+            result["mu_cold"] = float(ideal[cold] + shift[cold])
+            result["mu_hot"] = float(ideal[hot] + shift[hot])
+            result["leak_p_hot_pa"] = float(judged["leak_p"][hot] * 1e12)
+            result["leak_n_hot_pa"] = float(judged["leak_n"][hot] * 1e12)
+    result["error_c"] = max(worst.values())
+    return result
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as exc:
+        print(f"temperature: {exc.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+
+    try:
+        spice.run(build_deck(header, netlist, vdd), folder, name="temperature", timeout=600)
+        capacitors = read_ac(folder)
+        sweeps = {}
+        for mode in MODES:
+            for supply, volts in (("trim", TRIM_VDD), ("corner", vdd)):
+                sweeps[(mode, supply)] = read_sweep(folder, mode, supply, volts)
+        result = figures(capacitors, sweeps)
+    except (spice.SimulationError, wrdata.WrdataError, accuracy.AccuracyError, trim.TrimError,
+            BenchError) as exc:
+        print(f"temperature: {exc}", file=sys.stderr)
+        return 1
+    children = os.times()
+    result["runtime_s"] = children.children_user + children.children_system
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -55,6 +55,18 @@ with a1 = 2 (VBE + alpha dVBE) C / C2 (about 0.24 V), a2 = C1' / C2' = 0.5 and b
 
 The comparator decides at the fall of p2e. The latch is transparent until p1 rises and holds bs through phase 1, so the front end never sees a decision change while it moves charge.
 
+### Charge lost from the floating plates
+
+In reset the floating plate B of each half holds C2's charge while the opamp holds the output at V_R. If a charge q leaves B during the reset phase, the half's output sits q / C2 higher in the next phase 1, as if -q had arrived from the input capacitors. With y1 = out_p - out_n (a bs = 1 cycle brings +C VBE into x_p and lowers out_p, which is the a1 (mu - 1) step), the losses q_p and q_n of the two halves add (q_p - q_n) / C2 to y1 in each cycle:
+
+    y1[n+1] = y1[n] + a1 (mu - bs[n]) + (q_p - q_n) / C2
+
+y1 stays bounded, so the mean of its increments is zero, and with a1 = 2 (VBE + alpha dVBE) C / C2 the bitstream density becomes
+
+    mean(bs) = mu + (q_p - q_n) / (2 C (VBE + alpha dVBE))
+
+with C = 0.25 pF. The density rises when the p half loses more. A loss common to both halves cancels to first order. A loss that grows with the half's own output acts as a leak on the integrator instead, which this expression leaves out. The temperature bench takes q as the current leaving each plate at its reset level, times the reset phase (250 ns in fast mode, 1 us in high-resolution mode).
+
 ## Cells
 
 | Cell | Ports |
