@@ -16,7 +16,8 @@ XQ2d vbe2 vbe2 vssa vssa npn13G2 Nx=1 selft=0
 
 * UNIT CURRENT CELLS
 * The device of the diode on vbp_fe, gm/ID 11 at typ and long for the ratio. Q2's cells keep
-* only 0.24 V at slow_cold, where they lose 2 % of current against 0.5 V.
+* only 0.24 V at slow_cold, where they lose 2 % of current against 0.5 V. Ten cells on Q2
+* set p = 10, which at 12.5 uA a diode instance puts the best alpha near 7 again.
 XMU1 vbe1 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u
 XMU2 vbe2 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u
 XMU3 vbe2 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u
@@ -26,6 +27,8 @@ XMU6 vbe2 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58
 XMU7 vbe2 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u
 XMU8 vbe2 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u
 XMU9 vbe2 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XMU10 vbe2 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XMU11 vbe2 vbp_fe vdda vdda sg13_lv_pmos w=20u l=4u ng=1 ad=5.8p as=5.8p pd=40.58u ps=40.58u
 
 * SWITCH DRIVERS
 Xbs_inv bs_b bs vdda vssa sg13g2_inv_1
