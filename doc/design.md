@@ -51,9 +51,31 @@ The first integrator takes the front end's charge in phase 1, with bs from the d
     y2[n+1] = y2[n] + a2 (y1[n+1] + r a1 (mu - bs[n])) - b2 (bs[n] - 1/2)
     bs[n+1] = y2[n+1] > 0
 
-with a1 = 2 (VBE + alpha dVBE) C / C2 (about 0.24 V), a2 = C1' / C2' = 0.5 and b2 = 2 VDD Cf / C2' (about 0.14 V). The term r a1 (mu - bs) is the charge that the front-end plates return in phase 2. It passes through the first integrator's level-shift capacitor, moves its reset level by r = C2 / CLS of its own step, and the second integrator sees that move. It only changes the second integrator's feedback, never the first integrator's balance, so mu is not affected. With these values the loop keeps each half within 0.15 V and the sinc2 result of 256 cycles within 1.4e-4 of mu between 0.2 and 0.5 (difference equations, not circuit).
+with a1 = 2 (VBE + alpha dVBE) C / C2 (about 0.12 V with C2 = 5 pF), a2 = C1' / C2' = 0.5 and b2 = 2 VDD Cf / C2' (about 0.07 V with Cf = 30 fF). The term r a1 (mu - bs) is the charge that the front-end plates return in phase 2. It passes through the first integrator's level-shift capacitor, moves its reset level by r = C2 / CLS (about 1.7) of its own step, and the second integrator sees that move. It only changes the second integrator's feedback, never the first integrator's balance, so mu is not affected. With these values the loop keeps y1 within 0.12 V and y2 within 0.18 V, and the sinc2 result of 256 cycles within 1.4e-4 of mu between 0.2 and 0.5 (difference equations, not circuit).
 
 The comparator decides at the fall of p2e. The latch is transparent until p1 rises and holds bs through phase 1, so the front end never sees a decision change while it moves charge.
+
+### Leak of the first integrator
+
+The hold bench shows that almost all of the charge that the first integrator loses over a hold is not leakage but its opamp's finite gain. In phase 1 the summing node sits (Vout - Vq) / A away from its reset-phase level, so each phase change moves C_X times that step between C2 and the summing node's capacitance C_X (the sampling capacitors, the common-mode capacitors and the input gate). The integrator then leaks a share eps = (C_X / C2) / A of its state every cycle:
+
+    y1[n+1] = (1 - eps) y1[n] + a1 (mu - bs[n])
+
+In the hold bench (fast_hot, schematic, C2 = 2.5 pF) the drop of the held differential output was 1.17 to 1.20 times the summing node's phase-1 step in both modes at typ and at fast_hot, and a holder four times wider on the T switch's middle node changed the loss by 0.2 %. The leakage of the floating plates themselves, fitted in the second half of each reset phase, is about 0.1 fC/us at fast_hot.
+
+In the loop the second integrator holds the mean of y1 at (b2 / a2) (mu - 1/2), and the leak takes eps times that out of y1 every cycle, so it shifts the density by about
+
+    delta mu = eps (b2 / (a1 a2)) (1/2 - mu)
+
+which the difference equations confirm (sinc2 over 256 and 1024 cycles, averaged over mu within 0.004 of each point). With b2 / (a1 a2) = 1.2 the shift is 0.28 eps at mu = 0.27, the lowest mu that a mismatch sample reaches at -40 C, and falls to zero at mu = 1/2.
+
+The hold row takes the accuracy budget's leakage allowance of 0.5 C, which is 5.4e-4 in mu at 925 C per unit of mu, as a bound on this shift before any trim, so eps must stay below 1.9e-3. The bench holds y1 = 0.165 V after its four input cycles, and it reports the loss as C2 times half the drop of y1 a cycle, so the limit is
+
+    charge_lost_fc <= 1.9e-3 x 5 pF x 0.165 V / 2 = 0.8 fC
+
+at every corner in both modes. Using the worst mu with the worst corner's eps is conservative, because eps is largest at 125 C where mu is near 0.48.
+
+A difference between the halves that does not depend on the state acts as an offset, by the expression of the next section. The bench measures it after int_reset, while the integrator holds a zero state (offset_lost_fc). At 3.4e-3 in mu for each fC, 0.16 fC that grows with temperature would use the whole allowance.
 
 ### Charge lost from the floating plates
 
