@@ -12,7 +12,8 @@ from tsensor import conversion, decimator, spice, waveform, wrdata  # noqa: E402
 DECK = ROOT / "benches" / "conversion.sp"
 MODULATOR = ROOT / "circuits" / "modulator.sp"
 IMAGE = ROOT / "build" / "cosim" / "tsensor_cosim.vvp"
-ALPHA = 7
+# Drawn ratio of the first integrator's delta-VBE and VBE capacitors, 7 x 12.88^2 / 13.07^2
+ALPHA = 6.798
 INT1_C2 = 2.5e-12
 PERIOD = 500e-9
 RAMP_END = 2e-6

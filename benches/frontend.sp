@@ -53,23 +53,23 @@ XMop_unit opamp_drain vbp_op vbench vbench sg13_lv_pmos w=6u l=1u ng=1 ad=1.74p 
 Vopamp_drain opamp_drain 0 0.6
 
 * SAMPLING CAPACITORS
-* C is one 0.25 pF unit and alpha C is seven repeats of it.
-XCvp sum_p pl_vbe_p cap_cmim w=12.85u l=12.85u
-XCvn sum_n pl_vbe_n cap_cmim w=12.85u l=12.85u
-XCdp1 sum_p pl_dvbe_p cap_cmim w=12.85u l=12.85u
-XCdp2 sum_p pl_dvbe_p cap_cmim w=12.85u l=12.85u
-XCdp3 sum_p pl_dvbe_p cap_cmim w=12.85u l=12.85u
-XCdp4 sum_p pl_dvbe_p cap_cmim w=12.85u l=12.85u
-XCdp5 sum_p pl_dvbe_p cap_cmim w=12.85u l=12.85u
-XCdp6 sum_p pl_dvbe_p cap_cmim w=12.85u l=12.85u
-XCdp7 sum_p pl_dvbe_p cap_cmim w=12.85u l=12.85u
-XCdn1 sum_n pl_dvbe_n cap_cmim w=12.85u l=12.85u
-XCdn2 sum_n pl_dvbe_n cap_cmim w=12.85u l=12.85u
-XCdn3 sum_n pl_dvbe_n cap_cmim w=12.85u l=12.85u
-XCdn4 sum_n pl_dvbe_n cap_cmim w=12.85u l=12.85u
-XCdn5 sum_n pl_dvbe_n cap_cmim w=12.85u l=12.85u
-XCdn6 sum_n pl_dvbe_n cap_cmim w=12.85u l=12.85u
-XCdn7 sum_n pl_dvbe_n cap_cmim w=12.85u l=12.85u
+* As in the first integrator: alpha C is seven 0.25 pF units and C is 1.03 units, alpha = 6.8.
+XCvp sum_p pl_vbe_p cap_cmim w=13.07u l=13.07u
+XCvn sum_n pl_vbe_n cap_cmim w=13.07u l=13.07u
+XCdp1 sum_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
+XCdp2 sum_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
+XCdp3 sum_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
+XCdp4 sum_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
+XCdp5 sum_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
+XCdp6 sum_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
+XCdp7 sum_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
+XCdn1 sum_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
+XCdn2 sum_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
+XCdn3 sum_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
+XCdn4 sum_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
+XCdn5 sum_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
+XCdn6 sum_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
+XCdn7 sum_n pl_dvbe_n cap_cmim w=12.88u l=12.88u
 
 * SUMMING NODES
 Vsum sum_level 0 0.2
@@ -174,7 +174,7 @@ end
 let vbe2_v = vbe2_sum/count
 let dvbe = dvbe_sum/count
 let dvbe_mv = 1000*dvbe
-let mu = 7*dvbe/(vbe2_v + 7*dvbe)
+let mu = 6.8*dvbe/(vbe2_v + 6.8*dvbe)
 let current_ratio = ratio_sum/count
 
 * SETTLING ON Q1
@@ -238,6 +238,22 @@ echo "settle_n_ppm = $&settle_n_ppm"
 echo "tau_ns = $&tau_ns"
 echo "vcmi_ripple_mv = $&vcmi_ripple_mv"
 echo "vrref_ripple_mv = $&vrref_ripple_mv"
+* DC POINT
+* A second transient with phase 2 held, so the plates rest on their diodes as in the
+* temperature bench's DC points. An operating point alone failed to converge at slow_cold.
+set mu_clocked = "$&mu"
+let top = vecmax(v(vdda))
+alter @vp1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vp2[pulse] = [ $&top $&top 0 1n 1n 1u 2u ]
+tran 2n 4u
+let last = length(time) - 1
+let dvbe_dc = v(vbe2)[last] - v(vbe1)[last]
+let mu_dc = 6.8*dvbe_dc/(v(vbe2)[last] + 6.8*dvbe_dc)
+let mu_clock_dc = $mu_clocked - mu_dc
+let mu_clock_dc_abs = abs(mu_clock_dc)
+echo "mu_dc = $&mu_dc"
+echo "mu_clock_dc = $&mu_clock_dc"
+echo "mu_clock_dc_abs = $&mu_clock_dc_abs"
 .endc
 
 .end

@@ -30,9 +30,10 @@ XRZN o1_n cz_n vssa rppd w=0.5u l=6u
 XCCN opout_n cz_n cap_cmim w=25.8u l=25.8u
 
 * SAMPLING CAPACITORS
-* unit 0.25 pF; the top plate faces the summing node
-XCVP x_p pl_vbe_p cap_cmim w=12.88u l=12.88u
-XCVN x_n pl_vbe_n cap_cmim w=12.88u l=12.88u
+* unit 0.25 pF; the top plate faces the summing node. The VBE capacitor is 1.03 units, so
+* alpha = 6.8, the best of the three corners' best values (6.68 to 6.93) with p = 10.
+XCVP x_p pl_vbe_p cap_cmim w=13.07u l=13.07u
+XCVN x_n pl_vbe_n cap_cmim w=13.07u l=13.07u
 XCDP1 x_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
 XCDP2 x_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
 XCDP3 x_p pl_dvbe_p cap_cmim w=12.88u l=12.88u
