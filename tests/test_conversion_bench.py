@@ -71,7 +71,7 @@ def test_figures_of_an_ideal_conversion():
     result = bench.figures(data, VDD)
     assert result["code"] == code
     assert result["code_bits_difference"] == 0
-    assert result["mu_frontend"] == pytest.approx(7 * 0.06 / (0.76 + 7 * 0.06))
+    assert result["mu_frontend"] == pytest.approx(bench.ALPHA * 0.06 / (0.76 + bench.ALPHA * 0.06))
     assert result["ratio"] == pytest.approx(code / 2 ** 18)
     assert result["ratio_error"] == pytest.approx(abs(code / 2 ** 18 - result["mu_frontend"]))
     assert result["supply_ua"] == pytest.approx(250, rel=1e-6)
@@ -89,7 +89,7 @@ def test_common_mode_settling_counts_from_the_ramp():
 def test_ratio_error_follows_the_front_end():
     data, _, _ = record(vbe2=0.80)
     result = bench.figures(data, VDD)
-    assert result["mu_frontend"] == pytest.approx(7 * 0.10 / (0.80 + 7 * 0.10))
+    assert result["mu_frontend"] == pytest.approx(bench.ALPHA * 0.10 / (0.80 + bench.ALPHA * 0.10))
     assert result["ratio_error"] > 0.05
 
 
