@@ -15,7 +15,7 @@ BENCH = ROOT / "benches" / "frontend.sp"
 CELLS = [ROOT / "circuits" / "bias.sp", ROOT / "circuits" / "frontend.sp"]
 TEMPERATURES = [-40, -20, 0, 25, 50, 75, 105, 125]
 TRIM_POINTS = (25, 105)
-ALPHA = 7.0
+ALPHA = 6.8
 FIGURES = ["vbe2_v", "dvbe_mv", "mu", "tau_ns", "settle_ppm"]
 
 
@@ -107,7 +107,7 @@ def main(argv=None):
               f"{row['tau_ns']:7.2f} {row['settle_ppm']:10.2f} {error[i]:8.3f}")
 
     alpha = best_alpha(temps, vbe, dvbe)
-    print(f"peak_error_alpha7_c = {peak_error(ALPHA, temps, vbe, dvbe):.4f}")
+    print(f"peak_error_alpha_c = {peak_error(ALPHA, temps, vbe, dvbe):.4f}")
     print(f"best_alpha = {alpha:.3f}")
     print(f"peak_error_best_c = {peak_error(alpha, temps, vbe, dvbe):.4f}")
     return 0

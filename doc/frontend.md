@@ -1,11 +1,11 @@
 # Front end and bias
 
-The front end forms VBE and ΔVBE from two npn13G2 diodes (Nx = 1, collector and base joined, emitter and substrate on vssa, self-heating off). Q1 is fed by one PMOS unit cell of 5 uA and Q2 by eight, so p = 8. Its four plate outputs drive the sampling capacitors of the first integrator, C = 0.25 pF on the VBE plates and αC = 1.75 pF (α = 7) on the ΔVBE plates. The bias cell mirrors the external 5 uA into the unit currents of the front end and the opamps, and makes the two references vcmi and vrref.
+The front end forms VBE and ΔVBE from two npn13G2 diodes, each built from four instances (Nx = 1, collector and base joined, emitter and substrate on vssa, self-heating off) in parallel. Q1 is fed by one PMOS unit cell of 5 uA and Q2 by ten, so p = 10. Its four plate outputs drive the sampling capacitors of the first integrator, C = 0.257 pF (1.03 units) on the VBE plates and 1.75 pF (seven 0.25 pF units) on the ΔVBE plates, so α = 6.8. The bias cell mirrors the external 5 uA into the unit currents of the front end and the opamps, and makes the two references vcmi and vrref.
 
 ## Front end
 
-- The unit cells are sg13_lv_pmos, w = 20 um and l = 4 um, at gm/ID 11 at typ. They are repeated instances of the device that forms vbp_fe in the bias cell. Q2's cells keep only 0.24 V at slow_cold, where they give about 2 % less current than a cell at 0.5 V, and the long channel holds the ratio (Q2's collector current is 7.96 times Q1's there, 7.98 at typ).
-- Switches to vbe1 and vbe2 are PMOS with their bodies on vdda. Those of the ΔVBE plates are 12 um wide, about 1 kΩ at fast_hot where VBE1 is only 0.55 V. Those of the VBE plates are 4 um wide. Switches to vssa are 1 um NMOS.
+- The unit cells are sg13_lv_pmos, w = 20 um and l = 4 um, at gm/ID 11 at typ. They are repeated instances of the device that forms vbp_fe in the bias cell. Q2's cells keep 0.265 V at slow_cold, and the long channel holds the ratio (Q2's collector current is 9.96 times Q1's there, 9.98 at typ).
+- Switches to vbe1 and vbe2 are PMOS with their bodies on vdda. Those of the ΔVBE plates are 12 um wide, about 1 kΩ at fast_hot. Those of the VBE plates are 4 um wide. Switches to vssa are 1 um NMOS.
 - The gates are driven by kit cells on vdda (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_or2_1, sg13g2_a21oi_1) from p1_run, p1_rst, p2 and bs. The rest positions are taken in phase 2 and, through int_reset, in phase 1 as well (p1_rst, the delayed phase 1 while int_reset is high).
 
 | Plate | Phase 2 | Phase 1, bs = 1 | Phase 1, bs = 0 |
@@ -15,9 +15,39 @@ The front end forms VBE and ΔVBE from two npn13G2 diodes (Nx = 1, collector and
 | pl_dvbe_p | vbe2 | vbe2 | vbe1 |
 | pl_dvbe_n | vbe1 | vbe1 | vbe2 |
 
-In int_reset every plate stays at its phase-2 level through phase 1, so no charge of the input reaches the first integrator, and the summing node's step between phases (about 11 mV in a run of the conversion deck to 27 us at typ, schematic, as the opamp's gain is lower at the reset level) moves the same charge through the input capacitors as in the conversion. The first integrator's common mode then settles in int_reset to within 4 mV of its level in the conversion at typ (same run); at fast_hot a difference of about 25 mV remains (conversion bench, schematic; see the design failure note "Common mode settles too late after start-up"). Every plate floats while p1_run, p1_rst and p2 are all low. bs must not change while p1_run is high. It may change at any time in phase 2 or in the gap, because no switch then depends on it.
+In int_reset every plate stays at its phase-2 level through phase 1, so no charge of the input reaches the first integrator, and the summing node's step between phases moves the same charge through the input capacitors as in the conversion. Every plate floats while p1_run, p1_rst and p2 are all low. bs must not change while p1_run is high. It may change at any time in phase 2 or in the gap, because no switch then depends on it.
 
-The ΔVBE capacitor lands on Q1's node one ΔVBE away, and the node returns through the diode's resistance nkT/qI and the switch in series. The time constant reaches 14.1 ns at 125 C against the 16 ns allowed.
+The ΔVBE capacitor lands on Q1's node one ΔVBE away, and the node returns through the diode's resistance nkT/qI and the switch in series. The time constant reaches 13.1 ns at fast_hot against the 16 ns allowed.
+
+### Diode matching
+
+The kit draws an area factor of 10 % one-sigma for every npn13G2 instance, whatever its Nx, and the draws of separate instances are independent (a deck that prints each instance's area, 96 draws over 12 seeds, sigma 0.108). A difference in area between the diodes adds (kT/q) ln(A1/A2) to ΔVBE, which the two-point trim cannot remove, and with one instance a diode it gave a trimmed error of mean + 3 sigma 2.61 C at fast_hot (temperature bench, 12 samples, schematic), above the specification's 2.5 C.
+
+We build each diode from four instances, which halves the draw of the area ratio. The other way, swapping the roles of Q1 and Q2 at the middle of each conversion, would cancel the draw to first order, but it needs a new logic output, steering switches on the current cells and the plates, and checks that a stuck swap cannot pass, since at nominal a working and a stuck swap give the same conversion. Four instances were enough to bring the row inside its limit with more than 0.5 C of margin, so the swap waits until the whole specification is built.
+
+The four instances lower each device's current density by four, and VBE by about 36 mV. With p = 8 and α = 7 that raised the nominal trimmed error from 0.25 C to 1.14 C at typ, because the best α moved to 7.56 to 7.82. p = 10 brings the best α to 6.68 to 6.93 over the three corners (p = 9 was worse, 0.46 C at typ and 0.61 C at fast_hot), and a VBE capacitor of 1.03 units sets α = 6.8. The change had one reviewer's reading against the specification before it was kept (see the design review table).
+
+Over most of the range the diodes now sit below 0.65 V, the lower end of the VBE range that the npn13G2 card is fitted for (Q1 from about 45 C, Q2 from about 100 C), so the curvature figures rest on the card's extrapolation there. The instances are drawn in common centroid once the front end is drawn; until then only their independent draws, not a gradient, are simulated.
+
+### Temperature bench
+
+The temperature bench (benches/temperature.py) gives the row temp_error. It lists bias, frontend and integrator1 and runs one ngspice deck for each mismatch sample, so that every figure of a sample comes from one draw:
+
+- an AC point at 1 MHz that reads the drawn capacitor ratio α from the currents into the four plates of integrator1;
+- DC sweeps of VBE2 and ΔVBE from -40 C to 125 C in 5 C steps, with phase 2 held so that the plates rest on their diodes, at 1.2 V and at the corner's supply, in both modes;
+- the current leaving each floating plate of integrator1 at its reset level, as an operating-point estimate of the plates' leakage.
+
+μ follows from the ideal charge balance, α ΔVBE / (VBE2 + α ΔVBE), plus the shift of the leakage estimate (design notes, Loop). Each mode is trimmed with a straight line of T against μ through 25 C and 105 C at 1.2 V, and the error is judged at the corner's supply. temperature.error_c is the worst error of the sample over temperature and both modes. The model of the modulator is not built yet, so the figure leaves out finite gain, settling and the offset of the common-mode feedback's mismatch (design failure note on the first integrator's hold).
+
+No clocked run is inside this bench. A clocked front end differs from its DC point by a nearly constant amount, which the trim removes, and the frontend bench holds that difference to 5e-5 in μ at every corner in both modes' timing (row frontend_clock_dc). A sample costs 2.4 s to 3.9 s of CPU.
+
+| Corner | Errors of seeds 1 to 12 (C) | Mean | Sigma | Mean + 3 sigma | Nominal |
+| --- | --- | --- | --- | --- | --- |
+| typ | 0.54 1.64 0.09 0.40 0.28 0.73 0.44 0.05 0.08 0.20 0.21 0.58 | 0.44 | 0.44 | 1.75 | 0.19 |
+| slow_cold | 0.83 1.34 0.39 0.11 0.17 0.45 0.14 0.35 0.32 0.24 0.24 0.29 | 0.41 | 0.35 | 1.46 | 0.24 |
+| fast_hot | 0.39 1.81 0.18 0.55 0.44 0.84 0.59 0.19 0.23 0.35 0.36 0.72 | 0.55 | 0.45 | 1.89 | 0.34 |
+
+These are temperature bench runs on the schematics of bias, frontend and integrator1, 12 samples at each corner. Seed 2 draws an area ratio about 3.8 sigma out and sets most of the spread. The limit is 2.5 C, met at every corner, and the stretch row's 1.5 C is met at slow_cold only.
 
 ## Bias
 
@@ -42,17 +72,18 @@ The cell has no start-up circuit because it is not self-biased. Its only referen
 
 The frontend bench (benches/frontend.sp) runs both cells on their schematics. ibias is 5 uA in parallel with 10 MΩ from a bench supply that ramps with vdda over 1 us. p1_run and p2 come through sg13g2_buf_2 as non-overlapping phases of 245 ns with 5 ns gaps, and bs follows the pattern 0 1 1 0 0 1 through sg13g2_buf_1, changing in the middle of phase 2. With hires = 1 the phases are 995 ns and mode_q is high.
 
-- Each plate drives cap_cmim units of 0.25 pF (one for C, seven for αC) into a summing node held at 0.2 V by 100 pF and 10 kΩ.
+- Each plate drives cap_cmim as in the first integrator (1.03 units for C, seven units for αC) into a summing node held at 0.2 V by 100 pF and 10 kΩ.
 - Four 3 pF cap_cmim stand for the level-shift capacitors. Kit switches move them between vrref and vcmi and a reset side that follows the references by 67 mV and 3 mV, with the sign of bs and opposite in the two halves of each integrator.
 - One repeat of the opamp unit, with its drain at 0.6 V, reads the current on vbp_op.
 
-The bench runs 18 cycles of settling and measures over the next 12. Phase ends are sampled 0.5 ns before the phase source falls.
+The bench runs 18 cycles of settling and measures over the next 12. Phase ends are sampled 0.5 ns before the phase source falls. A second transient of 4 us then holds phase 2, so that the plates rest on their diodes as in the temperature bench, and gives the DC point. An operating point alone did not converge at slow_cold.
 
 | Figure | Definition |
 | --- | --- |
 | vbe2_v | mean of vbe2 at the phase ends |
 | dvbe_mv | mean of vbe2 - vbe1 at the phase ends |
-| mu | 7 ΔVBE / (VBE2 + 7 ΔVBE) from those means |
+| mu | 6.8 ΔVBE / (VBE2 + 6.8 ΔVBE) from those means |
+| mu_dc, mu_clock_dc | the same at the end of the DC transient, and mu less mu_dc |
 | current_ratio | Q2's collector current over Q1's at the phase ends |
 | settle_ppm | worst movement of pl_dvbe_p over the last 50 ns of phase 1 in bs = 0 cycles, per ΔVBE |
 | settle_n_ppm | the same for pl_dvbe_n over phase 2 after those cycles |
@@ -62,69 +93,26 @@ The bench runs 18 cycles of settling and measures over the next 12. Phase ends a
 | vcmi_ripple_mv, vrref_ripple_mv | their peak-to-peak values |
 | opamp_unit_ua | current of one opamp unit |
 
-The movement over the last 50 ns bounds the residue while the time constant stays under 72 ns. Its figures are near the simulator's tolerances, and an exponential fitted to the tail extrapolates to far less.
+The movement over the last 50 ns bounds the residue while the time constant stays under 72 ns.
 
 ## Results
 
-Bench frontend on the schematics of bias and frontend, with fast-mode timing unless marked. These runs and the sweep below had the diodes' self-heating on, which is the kit's default. The cell now turns it off because it stopped the long transient of the whole sensor (see the failure note on Q2's thermal node). At typ that moves vbe2_v to 0.7650 V, dvbe_mv to 56.36 and mu to 0.34024 (frontend, typ, schematic, selft = 0), and the model must carry the difference.
+Bench frontend on the schematics of bias and frontend, fast-mode timing and high-resolution timing (hires = 1).
 
-| Figure | typ | typ, hires = 1 | slow_cold | fast_hot | Allowed |
-| --- | --- | --- | --- | --- | --- |
-| vbe2_v | 0.7646 | 0.7646 | 0.8394 | 0.6477 | |
-| dvbe_mv | 56.03 | 56.04 | 43.52 | 75.00 | |
-| mu | 0.33905 | 0.33906 | 0.26629 | 0.44768 | |
-| current_ratio | 7.981 | 7.982 | 7.963 | 7.981 | |
-| settle_ppm | 7.3 | 5.0 | 8.3 | 6.7 | 100 |
-| settle_n_ppm | 3.6 | 2.3 | 5.0 | 2.5 | 100 |
-| tau_ns | 10.2 | 10.4 | 8.8 | 12.3 | 16 at 125 C |
-| supply_ua | 66.5 | 63.7 | 65.2 | 67.6 | 75 plus drivers |
-| vcmi_v | 0.2051 | 0.2051 | 0.2210 | 0.1905 | 0.15 to 0.25 |
-| vrref_margin_v | 0.3046 | 0.3046 | 0.3295 | 0.2818 | 0.25 to 0.35 |
-| vcmi_ripple_mv | 0.39 | 0.27 | 0.94 | 0.39 | |
-| vrref_ripple_mv | 0.61 | 0.49 | 1.70 | 0.38 | |
-| opamp_unit_ua | 5.15 | 2.59 | 5.03 | 5.26 | 5 or 2.5 |
+| Figure | typ | typ, hires | slow_cold | slow_cold, hires | fast_hot | fast_hot, hires | Allowed |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| vbe2_v | 0.7331 | 0.7331 | 0.8148 | 0.8148 | 0.6057 | 0.6057 | |
+| dvbe_mv | 61.33 | 61.33 | 47.26 | 47.26 | 82.46 | 82.47 | |
+| mu | 0.36258 | 0.36259 | 0.28285 | 0.28286 | 0.48074 | 0.48075 | |
+| mu_clock_dc | -3.6e-5 | -2.5e-5 | -4.2e-5 | -3.2e-5 | -2.8e-5 | -1.9e-5 | 5e-5 |
+| current_ratio | 9.977 | 9.978 | 9.957 | 9.958 | 9.976 | 9.977 | |
+| settle_ppm | 8.0 | 5.0 | 9.0 | 5.4 | 7.9 | 4.9 | 100 |
+| tau_ns | 10.7 | 10.7 | 9.2 | 9.3 | 13.0 | 13.1 | 16 |
+| supply_ua | 76.7 | 74.0 | 75.3 | 72.6 | 78.1 | 75.3 | |
 
-The temperature sweep runs the same bench at typ, 1.2 V and fast-mode timing, through `PYTHONPATH=model python3 benches/frontend_sweep.py`. The error is that of a straight line of T against μ through 25 C and 105 C, with α = 7.
-
-| T (C) | vbe2_v | dvbe_mv | mu | tau_ns | Error (C) |
-| --- | --- | --- | --- | --- | --- |
-| -40 | 0.83329 | 43.274 | 0.26660 | 7.66 | 0.192 |
-| -20 | 0.81331 | 47.048 | 0.28822 | 8.45 | 0.127 |
-| 0 | 0.79287 | 50.852 | 0.30985 | 9.20 | 0.065 |
-| 25 | 0.76671 | 55.646 | 0.33689 | 10.16 | 0.000 |
-| 50 | 0.73991 | 60.484 | 0.36396 | 11.13 | -0.041 |
-| 75 | 0.71247 | 65.365 | 0.39106 | 12.09 | -0.045 |
-| 105 | 0.67876 | 71.275 | 0.42365 | 13.29 | 0.000 |
-| 125 | 0.65582 | 75.236 | 0.44538 | 14.10 | 0.039 |
-
-The peak error is 0.19 C at α = 7. The α that minimises it is 7.14, which leaves 0.013 C. The search recomputes μ from the simulated VBE2 and ΔVBE for each α, while the bench keeps the switched load of α = 7.
-
-## Against the plan's estimates
-
-The architecture's Signal levels table gives estimates from the model card. We compare them with the sweep (typ process) and with the bench at its corners.
-
-| Quantity | Estimate | Simulated | Bench, corner |
-| --- | --- | --- | --- |
-| VBE2 at -40 C | 0.837 V | 0.833 V | sweep, typ process |
-| VBE2 at -40 C | | 0.839 V | frontend, slow_cold |
-| VBE2 at 27 C | 0.762 V | 0.765 V | frontend, typ |
-| VBE2 at 125 C | 0.640 V | 0.656 V | sweep, typ process |
-| VBE2 at 125 C | | 0.648 V | frontend, fast_hot |
-| ΔVBE at -40 C | 42.6 mV | 43.3 mV | sweep, typ process |
-| ΔVBE at 125 C | 72.7 mV | 75.2 mV | sweep, typ process |
-| μ over temperature | 0.26 to 0.44 | 0.267 to 0.445 | sweep, typ process |
-| α | 7 | 7.14 | sweep, typ process |
-
-- ΔVBE is 0.7 mV to 2.5 mV above the ideal (nkT/q) ln 8 of the estimate. The emitter resistance of an Nx = 1 device (about 29 Ω) accounts for about 1 mV of it at 40 uA. The rest has not been traced.
-- VBE2 at 125 C is 16 mV above the estimate, while the cold end agrees within 4 mV.
-
-## Clock rate
-
-The plan expects the switched load to shift ΔVBE with the clock rate, by about 3e-3 in μ between DC and fast mode. The bench does not show it. At typ, μ is 0.33905 with 250 ns phases and 0.33906 with 1 us phases. Q1's node settles completely within each phase (10 ns against 245 ns), so the voltage sampled at the phase end does not depend on the charge moved earlier. A mean-current argument would apply only to a node that does not settle.
+The clocked μ sits 2e-5 to 4e-5 below the DC point in both timings, so it does not follow the clock rate. Q1's node settles completely within each phase, so the voltage sampled at the phase end does not depend on the charge that the plates moved earlier. With the plates floating in place of resting on the diodes, the DC point moves by about 2e-5 at fast_hot, so a part of the difference is the plates' own connection to the diodes.
 
 ## Not run
 
-- Mismatch samples of either cell.
-- The corner crossings, such as fast and hot at 1.08 V.
-- The sweep at slow_cold and fast_hot, and in high-resolution timing.
+- Mismatch samples of the frontend bench (the temperature bench runs the cells with mismatch as DC points).
 - The real integrators as loads. Their level-shift capacitors are stood in for as described above.
