@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all gmid test clean
+.PHONY: all gmid test crossings clean
 
 all: gmid cosim
 
@@ -12,6 +12,17 @@ build/gmid/typ_nmos.csv: model/tsensor/gmid.py model/tsensor/spice.py
 	$(PYTHON) -m tsensor.gmid build --out build/gmid
 
 include rtl/logic.mk
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+CROSSING_CORNERS = ff_hot_low,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES = frontend opamp_loop opamp_loop2 hold comparator latch clockgen
+JOBS ?= 2
+
+crossings: all
+	mkdir -p build
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--out build/crossings -j $(JOBS) 2>&1 | tee build/crossings.txt
 
 # TESTS
 test:
