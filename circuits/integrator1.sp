@@ -131,14 +131,4 @@ XMKC cmc p1e_rst x_p vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p p
 * OUTPUT
 * the modulator joins opout to out; benches probe the loop between them
 
-* WIRE LOADS
-* wire load estimate
-Cwxp x_p vssa 20f
-Cwxn x_n vssa 20f
-Cwop out_p vssa 40f
-Cwon out_n vssa 40f
-Cwbp b_p vssa 8f
-Cwbn b_n vssa 8f
-Cwlp lsl_p vssa 10f
-Cwln lsl_n vssa 10f
 .ends integrator1

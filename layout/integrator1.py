@@ -1,0 +1,528 @@
+"""Layout of the first integrator, written to build/gds/integrator1.gds."""
+
+import os
+import statistics
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "gds"
+STDCELL_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+# LAYERS
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}  # 6 is TopMetal1
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}  # VIA[n] joins METAL[n] and METAL[n + 1]
+TEXT = 25
+
+# SB T SWITCH (width, length)
+T_SWITCH = {"MSA": ("2u", "0.13u"), "MSB": ("2u", "0.13u"), "MSH": ("0.5u", "0.13u")}
+
+# CAPACITOR ARRAY
+# Rows from the top, in common centroid about the middle. A and a are the VBE units of
+# halves p and n, D and d the delta-VBE units, I and i the integrating units, dots dummies.
+ARRAY = [
+    "........",
+    ".DIdIDi.",
+    ".IdidiI.",
+    ".DiAiID.",
+    ".dIiaid.",
+    ".IiDiDI.",
+    ".idIDId.",
+    "........",
+]
+UNIT = {  # symbol: (top plate, bottom plate)
+    "A": ("x_p", "pl_vbe_p"), "a": ("x_n", "pl_vbe_n"),
+    "D": ("x_p", "pl_dvbe_p"), "d": ("x_n", "pl_dvbe_n"),
+    "I": ("b_p", "out_p"), "i": ("b_n", "out_n"),
+    ".": ("vssa", "vssa"),
+}
+UNIT_SIZE = 12.88
+UNIT_PITCH = 16.0
+
+# Capacitors beside the array, half p: (array row from the bottom, column, size, top, bottom).
+# Half n is the mirror image, with the nets of its own half.
+SIDE_CAPS = [
+    (0, 1, 22.3, "lsl_p", "lsh_p"), (2, 1, 22.3, "lsl_p", "lsh_p"),
+    (4, 1, 22.3, "lsl_p", "lsh_p"), (6, 1, 22.3, "lsl_p", "lsh_p"),
+    (0, 0, 25.8, "opout_p", "cz_p"),
+    (3, 0, 14.1, "cma", "inj"), (5, 0, 12.88, "cma", "out_p"), (6, 0, 12.88, "cmc", "out_p"),
+]
+SIDE_CAPS_N = {"cma": "cmd", "cmc": "cmb"}
+
+PORTS = ("pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n opout_p opout_n out_p out_n x_p x_n "
+         "p1e p1e_b p2e p2e_b p1e_run p1e_rst p2_b vbp_op vcmi vrref vdda vssa").split()
+PROBES = ["b_p", "b_n"]
+
+# ROUTING GRID
+GRID = 0.005
+TRACK_PITCH = {2: 0.5, 4: 0.8}  # by track metal
+TRACK_WIDTH = 0.22
+STUB_WIDTH = {1: 0.26, 5: 0.3}
+TRUNK_PITCH = 1.2
+TRUNK_WIDTH = 0.3
+BAND_MARGIN = 0.45
+GAP = 1.0  # least gap between two spans that share a track
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, level, x, y, size=0.19):
+    x, y = snap(x), snap(y)
+    rect(cell, VIA[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, level, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=METAL[level][0], texttype=TEXT))
+
+
+def wire(cell, level, points, width):
+    """Manhattan wire through the points, each segment a rectangle."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        half = width / 2
+        rect(cell, METAL[level], min(x0, x1) - half, min(y0, y1) - half,
+             max(x0, x1) + half, max(y0, y1) + half)
+
+
+def half_n(net):
+    return net[:-2] + "_n" if net.endswith("_p") else net
+
+
+def twin(net):
+    """The net's counterpart in the other half, if it has one."""
+    if net.endswith("_p") or net.endswith("_n"):
+        return net[:-1] + ("n" if net.endswith("_p") else "p")
+    return {"cma": "cmd", "cmd": "cma", "cmb": "cmc", "cmc": "cmb"}.get(net)
+
+
+# KIT CELLS
+class Kit:
+    """IHP PCells through KLayout, each variant copied into a static cell and read by gdstk."""
+
+    def __init__(self, library):
+        pdk = Path(os.environ["PDK_ROOT"])
+        python = pdk / "ihp-sg13g2/libs.tech/klayout/python"
+        sys.path += [str(python), str(python / "pycell4klayout-api/source/python")]
+        import pya
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        self.pya = pya
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.library = library
+        self.cells = {}
+        self.folder = OUT / "kit"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        stdcells = gdstk.read_gds(str(pdk / STDCELL_GDS))
+        self.buffer = next(c for c in stdcells.cells if c.name == "sg13g2_buf_2")
+        library.add(self.buffer)
+
+    def cell(self, pcell, **params):
+        name = pcell + "_" + "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+        name = name.replace(".", "p").replace("_Metal", "_M").replace("_TopMetal", "_TM")
+        if name in self.cells:
+            return self.cells[name]
+        variant = self.layout.create_cell(pcell, "SG13_dev", params)
+        static = self.layout.create_cell(name)
+        static.copy_tree(variant)
+        static.flatten(True)
+        path = self.folder / f"{name}.gds"
+        options = self.pya.SaveLayoutOptions()
+        options.write_context_info = False
+        options.add_cell(static.cell_index())
+        self.layout.write(str(path), options)
+        cell = next(c for c in gdstk.read_gds(str(path)).cells if c.name == name)
+        self.library.add(cell)
+        self.cells[name] = cell
+        return cell
+
+
+def shapes(cell, layer):
+    """Bounding boxes of a cell's polygons on one layer, without repeats, left to right."""
+    boxes = {tuple(round(v, 3) for corner in p.bounding_box() for v in corner)
+             for p in cell.polygons if (p.layer, p.datatype) == layer}
+    return sorted(boxes)
+
+
+def active_top(cell):
+    return max(box[3] for box in shapes(cell, ACTIV))
+
+
+# ROUTING
+class Band:
+    """Horizontal tracks on one metal, crossing vertical stubs of the metal next to it."""
+
+    def __init__(self, plan, name, track_level, stub_level, bottom):
+        self.plan, self.name = plan, name
+        self.track_level, self.stub_level = track_level, stub_level
+        self.bottom = bottom
+        self.tracks = plan.capacity.get(name, 60)
+        self.top = bottom + 2 * BAND_MARGIN + self.tracks * TRACK_PITCH[track_level]
+        self.pins = []  # (net, x, far end of its stub)
+        plan.bands.append(self)
+
+    def pin(self, net, x, start):
+        self.pins.append((net, x, start))
+
+    def spans(self):
+        spans = {}
+        for net, x, _ in self.pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net in spans:
+            if net in self.plan.trunks:
+                trunk = self.plan.trunks[net]
+                spans[net] = (min(spans[net][0], trunk), max(spans[net][1], trunk))
+        return spans
+
+    def assign(self):
+        ends, self.track = [], {}
+        spans = self.spans()
+        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+            for index, end in enumerate(ends):
+                if end + GAP < low:
+                    ends[index] = high
+                    break
+            else:
+                ends.append(high)
+                index = len(ends) - 1
+            self.track[net] = index
+        self.plan.needed[self.name] = len(ends)
+        return spans
+
+    def y(self, net):
+        return self.bottom + BAND_MARGIN + (self.track[net] + 0.5) * TRACK_PITCH[self.track_level]
+
+    def draw(self, cell):
+        spans = self.assign()
+        for net, (low, high) in spans.items():
+            y = self.y(net)
+            wire(cell, self.track_level, [(low - 0.2, y), (high + 0.2, y)], TRACK_WIDTH)
+            if net in self.plan.trunks:
+                self.plan.trunk_ys.setdefault(net, []).append(y)
+                via(cell, min(self.track_level, 3), self.plan.trunks[net], y)
+        for net, x, start in self.pins:
+            far = self.bottom if start > self.top else self.top
+            wire(cell, self.stub_level, [(x, start), (x, far)], STUB_WIDTH[self.stub_level])
+            via(cell, min(self.track_level, self.stub_level), x, self.y(net))
+
+
+class Plan:
+    def __init__(self, capacity):
+        self.capacity = capacity
+        self.needed = {}
+        self.bands = []
+        self.trunks = {}
+        self.trunk_ys = {}
+
+    def place_trunks(self):
+        """One vertical Metal3 trunk a net that spans bands, near the median of its pins."""
+        pins, bands = {}, {}
+        for band in self.bands:
+            for net, x, _ in band.pins:
+                pins.setdefault(net, []).append(x)
+                bands.setdefault(net, set()).add(band.name)
+        needs = [net for net in pins if len(bands[net]) > 1 or net in PORTS + PROBES]
+        taken = set()
+        for net in sorted(needs, key=lambda n: (-len(pins[n]), n)):
+            if net in self.trunks:
+                continue
+            other = twin(net)
+            slot = round(statistics.median(pins[net]) / TRUNK_PITCH)
+            if other in needs:
+                # twins of the two halves get trunks mirrored about the axis
+                slot = max(abs(slot), 1)
+                while slot in taken or -slot in taken:
+                    slot += 1
+                left, right = sorted((net, other), key=lambda n: statistics.median(pins[n]))
+                taken |= {slot, -slot}
+                self.trunks[left], self.trunks[right] = -slot * TRUNK_PITCH, slot * TRUNK_PITCH
+                continue
+            for step in range(1000):
+                candidate = slot + (step + 1) // 2 * (1 if step % 2 else -1)
+                if candidate not in taken:
+                    break
+            taken.add(candidate)
+            self.trunks[net] = candidate * TRUNK_PITCH
+
+    def draw(self, cell):
+        self.place_trunks()
+        for band in self.bands:
+            band.draw(cell)
+        for net, ys in self.trunk_ys.items():
+            x = self.trunks[net]
+            wire(cell, 3, [(x, min(ys) - 0.2), (x, max(ys) + 0.2)], TRUNK_WIDTH)
+            if net in PORTS + PROBES and net not in ("vssa", "vdda"):
+                label(cell, 3, net, x, (min(ys) + max(ys)) / 2)
+
+
+# DEVICE ROWS
+def mos(kind, w, l, ng, d, g, s):
+    return {"kind": kind, "params": {"w": w, "l": l, "ng": ng}, "nets": (d, g, s)}
+
+
+def fingers(kind, w, l, pattern, nets):
+    """Single-finger devices in the order of pattern, one letter a device of nets."""
+    width = f"{float(w[:-1]) / pattern.count('A'):g}u"
+    return [mos(kind, width, l, 1, *nets[letter]) for letter in pattern]
+
+
+def mirrored(item):
+    item = dict(item)
+    if "nets" in item:
+        item["nets"] = tuple(half_n(net) for net in item["nets"])
+    if "net" in item:
+        item["net"] = half_n(item["net"])
+    return item
+
+
+class Row:
+    """Kit devices on one baseline, a band of source and drain stubs below, a gate band above."""
+
+    def __init__(self, kit, plan, cell, name, half, center=(), gap=2.0):
+        self.kit, self.plan, self.cell, self.name = kit, plan, cell, name
+        self.items = [(mirrored(item), +1) for item in half] + [(item, 0) for item in center] \
+            + [(item, -1) for item in half]
+        self.gap = gap
+
+    def geometry(self, item):
+        kind = item["kind"]
+        if kind in ("nmos", "pmos"):
+            return self.kit.cell(kind, **item["params"])
+        if kind == "ptap":
+            return self.kit.cell("ptap1", w="0.78u", l="0.78u")
+        if kind == "ntap":
+            return self.kit.cell("ntap1", w="1u", l="1u")
+        if kind == "rppd":
+            return self.kit.cell("rppd", w="0.5u", l="6u")
+        return self.kit.buffer
+
+    def draw(self, bottom):
+        cells = [(item, side, self.geometry(item)) for item, side in self.items]
+        self.lower = Band(self.plan, self.name + ".lower", 2, 1, bottom)
+        self.base = self.lower.top + 0.8
+
+        # x of each cell: half p leftwards from the centre group, half n its mirror
+        center = [c for c in cells if c[1] == 0]
+        widths = [c[2].bounding_box()[1][0] - c[2].bounding_box()[0][0] for c in center]
+        x = -(sum(widths) + 1.2 * max(len(center) - 1, 0)) / 2
+        placed = []
+        for (item, side, geometry), width in zip(center, widths):
+            placed.append((item, x - geometry.bounding_box()[0][0], geometry))
+            x += width + 1.2
+        edge = max(x - 1.2, self.gap / 2) if center else self.gap / 2
+        for side in (+1, -1):
+            x = edge
+            for item, s, geometry in cells:
+                if s != side:
+                    continue
+                (left, _), (right, _) = geometry.bounding_box()
+                spacing = 1.2 if item["kind"] in ("ptap", "ntap") else 0.6
+                x += spacing
+                origin = x - left if side > 0 else -x - right
+                placed.append((item, origin, geometry))
+                x += right - left
+        self.placed = placed
+
+        top = self.base + max(self.extent(item, geometry) for item, _, geometry in placed) + 0.8
+        self.upper = Band(self.plan, self.name + ".upper", 2, 1, top)
+        for item, origin, geometry in placed:
+            self.cell.add(gdstk.Reference(geometry, (origin, self.base)))
+            self.connect(item, origin, geometry)
+        self.wells()
+        return self.upper.top
+
+    def extent(self, item, geometry):
+        if item["kind"] in ("nmos", "pmos"):
+            return active_top(geometry) + 0.48
+        return geometry.bounding_box()[1][1]
+
+    def connect(self, item, origin, geometry):
+        base, kind = self.base, item["kind"]
+        if kind in ("nmos", "pmos"):
+            drain, gate, source = item["nets"]
+            strips = shapes(geometry, METAL[1])
+            height = max(s[3] for s in strips)
+            for index, strip in enumerate(strips):
+                net = source if index % 2 == 0 else drain
+                self.lower.pin(net, origin + (strip[0] + strip[2]) / 2, base + 0.3)
+            self.gate(origin, shapes(geometry, GATPOLY), height, gate)
+        elif kind in ("ptap", "ntap"):
+            pad = shapes(geometry, METAL[1])[0]
+            x = origin + (pad[0] + pad[2]) / 2
+            self.lower.pin(item["net"], x, base + (pad[1] + pad[3]) / 2)
+            if item.get("label"):
+                label(self.cell, 1, item["net"], x, base + (pad[1] + pad[3]) / 2)
+        elif kind == "rppd":
+            low, high = shapes(geometry, METAL[1])[0], shapes(geometry, METAL[1])[-1]
+            bottom_pad, top_pad = sorted((low, high), key=lambda b: b[1])
+            x = origin + (low[0] + low[2]) / 2
+            self.lower.pin(item["nets"][0], x, base + bottom_pad[1] + 0.1)
+            self.upper.pin(item["nets"][1], x, base + top_pad[3] - 0.1)
+        else:
+            self.buffer(origin, *item["nets"])
+
+    def gate(self, origin, polys, height, net):
+        """Poly bar over the gate ends with contacts and a Metal1 bar; the PCells draw none."""
+        extra = max(0.0, (0.30 - (polys[0][2] - polys[0][0])) / 2)
+        y0 = self.base + height
+        x0, x1 = origin + polys[0][0] - extra, origin + polys[-1][2] + extra
+        rect(self.cell, GATPOLY, x0, y0 + 0.18, x1, y0 + 0.48)
+        centers = [origin + (p[0] + p[2]) / 2 for p in polys]
+        for x in centers:
+            rect(self.cell, CONT, x - 0.08, y0 + 0.25, x + 0.08, y0 + 0.41)
+        rect(self.cell, METAL[1], centers[0] - 0.11, y0 + 0.20, centers[-1] + 0.11, y0 + 0.46)
+        middle = centers[len(centers) // 2]
+        self.upper.pin(net, middle, y0 + 0.33)
+
+    def buffer(self, origin, output, data, supply, ground):
+        """sg13g2_buf_2: its pins are led out on Metal2 to stubs clear of the cell."""
+        base, cell = self.base, self.cell
+        for pin_x, stub_x, net in ((0.95, -0.7, output), (1.95, 3.1, data)):
+            y = base + 1.685
+            via(cell, 1, origin + pin_x, y)
+            via(cell, 1, origin + stub_x, y)
+            wire(cell, 2, [(origin + pin_x, y), (origin + stub_x, y)], 0.3)
+            rect(cell, METAL[1], origin + stub_x - 0.15, y - 0.15, origin + stub_x + 0.15, y + 0.15)
+            self.lower.pin(net, origin + stub_x, y + 0.1)
+        self.lower.pin(ground, origin + 1.2, base)
+        self.upper.pin(supply, origin + 1.2, base + 3.78)
+
+    def wells(self):
+        """One NWell over each group of PMOS and its tap, which keeps the grown nBuLay clear of the tap's."""
+        groups = {}
+        for item, origin, geometry in self.placed:
+            if item["kind"] in ("pmos", "ntap"):
+                (x0, y0), (x1, y1) = geometry.bounding_box()
+                side = "n" if origin > 0 else "p"
+                box = groups.get(side, [x0 + origin, y0, x1 + origin, y1])
+                groups[side] = [min(box[0], x0 + origin), min(box[1], y0), max(box[2], x1 + origin),
+                                max(box[3], active_top(geometry) + 0.31 if item["kind"] == "pmos" else y1)]
+        for x0, y0, x1, y1 in groups.values():
+            rect(self.cell, NWELL, x0 - 1.0, self.base + y0, x1 + 1.0, self.base + y1)
+
+
+def device_rows():
+    """Half p from the axis outwards; half n is drawn as its mirror image."""
+    sa, sb, sh = (T_SWITCH[name] for name in ("MSA", "MSB", "MSH"))
+    tap = {"kind": "ptap", "net": "vssa"}
+    switches = [
+        tap,
+        mos("nmos", *sa, 1, "sbm_p", "p1e", "x_p"),   # MSAP
+        mos("nmos", *sb, 1, "b_p", "p1e", "sbm_p"),   # MSBP
+        mos("nmos", *sh, 1, "sbm_p", "p2e", "vcmi"),  # MSHP
+        mos("nmos", "2u", "0.13u", 1, "lsl_p", "p2e", "x_p"),  # MRLP
+        mos("nmos", "2u", "0.13u", 1, "lsl_p", "p1e", "vcmi"),  # MQLP
+        tap,
+    ]
+    common_mode = [
+        {"kind": "ptap", "net": "vssa", "label": True},
+        mos("nmos", "0.5u", "0.13u", 1, "cmb", "p2e", "vssa"),   # MGB
+        mos("nmos", "0.5u", "0.13u", 1, "cma", "p2e", "vssa"),   # MGA
+        mos("nmos", "0.5u", "0.13u", 1, "cmc", "p1e_rst", "x_p"),  # MKC
+        mos("nmos", "0.5u", "0.13u", 1, "cmb", "p1e_run", "x_p"),  # MJB
+        mos("nmos", "0.5u", "0.13u", 1, "cma", "p1e", "x_p"),    # MJA
+        {"kind": "buffer", "nets": ("inj", "p2_b", "vdda", "vssa")},  # XINJ
+        mos("nmos", "0.5u", "0.13u", 1, "cmd", "p1e", "x_n"),    # MJD
+        mos("nmos", "0.5u", "0.13u", 1, "cmc", "p1e_run", "x_n"),  # MJC
+        mos("nmos", "0.5u", "0.13u", 1, "cmb", "p1e_rst", "x_n"),  # MKB
+        mos("nmos", "0.5u", "0.13u", 1, "cmd", "p2e", "vssa"),   # MGD
+        mos("nmos", "0.5u", "0.13u", 1, "cmc", "p2e", "vssa"),   # MGC
+        {"kind": "ptap", "net": "vssa"},
+    ]
+    supply_pmos = [
+        mos("pmos", "4u", "0.13u", 1, "lsh_p", "p2e_b", "out_p"),  # MRHP
+        mos("pmos", "4u", "0.13u", 1, "lsh_p", "p1e_b", "vrref"),  # MQHP
+        mos("pmos", "48u", "1u", 8, "opout_p", "vbp_op", "vdda"),  # MOP
+        {"kind": "ntap", "net": "vdda", "label": True},
+        mos("pmos", "18u", "1u", 3, "tail_p", "vbp_op", "vdda"),   # MTP
+    ]
+    pair = fingers("pmos", "28u", "1u", "ABBAABBA",
+                   {"A": ("d1_p", "x_p", "tail_p"), "B": ("o1_p", "vcmi", "tail_p")})
+    pair = [{"kind": "ntap", "net": "tail_p", "label": True}] + pair + [{"kind": "ntap", "net": "tail_p"}]
+    loads = [tap] + fingers("nmos", "4.3u", "2u", "ABBA",
+                            {"A": ("d1_p", "d1_p", "vssa"), "B": ("o1_p", "d1_p", "vssa")})
+    loads += [mos("nmos", "24u", "2u", 4, "opout_p", "o1_p", "vssa"),  # MCSP
+              {"kind": "rppd", "nets": ("o1_p", "cz_p")},  # XRZP
+              tap]
+    return [("switches", switches, common_mode, 2.0), ("supply", supply_pmos, (), 2.0),
+            ("pair", pair, (), 5.0), ("loads", loads, (), 2.0)]
+
+
+# CAPACITORS
+def capacitor(kit, plan, cell, band, x0, y0, size, top, bottom):
+    """cap_cmim with its lower-left MIM corner at (x0, y0), both plates led down into band.
+
+    The top plate leaves on a TopMetal1 tab to a Metal5 pad below the bottom plate. A dummy
+    has that pad joined to its bottom plate, so both plates sit on one net.
+    """
+    text = f"{size:g}u"
+    cell.add(gdstk.Reference(kit.cell("cmim", w=text, l=text), (x0, y0)))
+    top_x, bottom_x, pad_y = snap(x0 + 0.3 * size), snap(x0 + 0.7 * size), y0 - 1.7
+    rect(cell, METAL[6], top_x - 1.0, pad_y - 0.65, top_x + 1.0, y0 + 1.0)
+    rect(cell, METAL[5], top_x - 0.5, pad_y - 0.5, top_x + 0.5, pad_y + 0.5)
+    via(cell, 5, top_x, pad_y, 0.42)
+    band.pin(top, top_x, pad_y - 0.3)
+    if top == bottom:
+        rect(cell, METAL[5], top_x - 0.5, pad_y, top_x + 0.5, y0 - 0.5)
+    else:
+        band.pin(bottom, bottom_x, y0 - 0.3)
+
+
+def capacitors(kit, plan, cell, bottom):
+    """Array rows from the bottom, each above its own band; side capacitors share the bands."""
+    assert sorted("".join(ARRAY)) == sorted("." * 28 + "A" + "a" + "D" * 7 + "d" * 7 + "I" * 10 + "i" * 10)
+    columns = len(ARRAY[0])
+    array_edge = columns / 2 * UNIT_PITCH - (UNIT_PITCH - UNIT_SIZE) / 2 + 0.6
+    side_x = [array_edge + 4.6, array_edge + 4.6 + 25.8 + 1.2 + 4.6]
+    y = bottom
+    for row, pattern in enumerate(reversed(ARRAY)):
+        band = Band(plan, f"array{row}", 4, 5, y)
+        y0 = band.top + 2.7
+        for column, symbol in enumerate(pattern):
+            x0 = (column - columns / 2) * UNIT_PITCH + (UNIT_PITCH - UNIT_SIZE) / 2
+            capacitor(kit, plan, cell, band, x0, y0, UNIT_SIZE, *UNIT[symbol])
+        for side_row, column, size, top, bottom_net in SIDE_CAPS:
+            if side_row != row:
+                continue
+            x0 = side_x[column]
+            capacitor(kit, plan, cell, band, -x0 - size, y0, size, top, bottom_net)
+            capacitor(kit, plan, cell, band, x0, y0, size,
+                      SIDE_CAPS_N.get(top, half_n(top)), half_n(bottom_net))
+        y = y0 + UNIT_SIZE + 0.6 + 0.8
+    return y
+
+
+def build(capacity):
+    library = gdstk.Library("integrator1")
+    kit = Kit(library)
+    cell = library.new_cell("integrator1")
+    plan = Plan(capacity)
+    y = capacitors(kit, plan, cell, 0.0)
+    for name, half, center, gap in device_rows():
+        y = Row(kit, plan, cell, name, half, center, gap).draw(y + 1.0)
+    plan.draw(cell)
+    return library, plan
+
+
+def main():
+    # The first pass counts the tracks that each band needs, the second draws to size.
+    _, plan = build({})
+    library, second = build(plan.needed)
+    assert second.needed == plan.needed, "track counts moved between passes"
+    OUT.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(OUT / "integrator1.gds"))
+
+
+if __name__ == "__main__":
+    main()
