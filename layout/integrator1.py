@@ -48,13 +48,31 @@ SIDE_CAPS = [
     (0, 1, 22.3, "lsl_p", "lsh_p"), (2, 1, 22.3, "lsl_p", "lsh_p"),
     (4, 1, 22.3, "lsl_p", "lsh_p"), (6, 1, 22.3, "lsl_p", "lsh_p"),
     (0, 0, 25.8, "opout_p", "cz_p"),
-    (3, 0, 14.1, "cma", "inj"), (5, 0, 12.88, "cma", "out_p"), (6, 0, 12.88, "cmc", "out_p"),
 ]
-SIDE_CAPS_N = {"cma": "cmd", "cmc": "cmb"}
+
+# Common-mode capacitors in a row below the array, half p from the axis outwards: (size, top,
+# bottom). The injection plate stays there, away from the array's bands.
+COMMON_MODE_CAPS = [(14.1, "cma", "inj"), (12.88, "cma", "out_p"), (12.88, "cmc", "out_p")]
+MIRROR = {"cma": "cmd", "cmd": "cma", "cmb": "cmc", "cmc": "cmb"}
 
 PORTS = ("pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n opout_p opout_n out_p out_n x_p x_n "
          "p1e p1e_b p2e p2e_b p1e_run p1e_rst p2_b vbp_op vcmi vrref vdda vssa").split()
 PROBES = ["b_p", "b_n"]
+
+# The summing nodes keep their distance from every net that moves in reset, the floating
+# plates from the clocks and the switched common-mode nodes, and those nodes, which join the
+# summing nodes in phase 1, from the clocks and outputs: QUIET_SLOTS free trunk slots, and GUARD_TRACKS free tracks in a band.
+SUMMING = {"x_p", "x_n"}
+FLOATING = {"b_p", "b_n"}
+CLOCKS = {"p1e", "p1e_b", "p2e", "p2e_b", "p1e_run", "p1e_rst", "p2_b", "inj"}
+COMMON_MODE = {"cma", "cmb", "cmc", "cmd"}
+OUTPUTS = {"out_p", "out_n", "opout_p", "opout_n", "lsh_p", "lsh_n"}
+MOVING = CLOCKS | COMMON_MODE | FLOATING | OUTPUTS
+AVOID = {**{net: MOVING for net in SUMMING}, **{net: CLOCKS | COMMON_MODE for net in FLOATING},
+         **{net: CLOCKS | OUTPUTS for net in COMMON_MODE}}
+GROUPS = [SUMMING, FLOATING, COMMON_MODE]  # packed in this order, the other nets last
+QUIET_SLOTS = 3
+GUARD_TRACKS = 2
 
 # ROUTING GRID
 GRID = 0.005
@@ -69,6 +87,10 @@ GAP = 1.0  # least gap between two spans that share a track
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def apart(one, other):
+    return one[1] + GAP < other[0] or other[1] + GAP < one[0]
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -102,7 +124,7 @@ def twin(net):
     """The net's counterpart in the other half, if it has one."""
     if net.endswith("_p") or net.endswith("_n"):
         return net[:-1] + ("n" if net.endswith("_p") else "p")
-    return {"cma": "cmd", "cmd": "cma", "cmb": "cmc", "cmc": "cmb"}.get(net)
+    return MIRROR.get(net)
 
 
 # KIT CELLS
@@ -186,18 +208,35 @@ class Band:
         return spans
 
     def assign(self):
-        ends, self.track = [], {}
+        """Left-edge packing, with a net and its twin of the other half kept on one track.
+
+        The groups are packed from the bottom, each GUARD_TRACKS clear of the one below.
+        """
         spans = self.spans()
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-            for index, end in enumerate(ends):
-                if end + GAP < low:
-                    ends[index] = high
-                    break
-            else:
-                ends.append(high)
-                index = len(ends) - 1
-            self.track[net] = index
-        self.plan.needed[self.name] = len(ends)
+        tracks, self.track = [], {}
+        rest = set(spans) - set().union(*GROUPS)
+        for group_nets in GROUPS + [rest]:
+            nets = sorted((n for n in spans if n in group_nets), key=lambda n: (spans[n][0], n))
+            if not nets:
+                continue
+            first = len(tracks) + (GUARD_TRACKS if tracks else 0)
+            tracks += [[] for _ in range(first - len(tracks))]
+            for net in nets:
+                if net in self.track:
+                    continue
+                group = [net]
+                other = twin(net)
+                if other in nets and other not in self.track and apart(spans[net], spans[other]):
+                    group.append(other)
+                for index in range(first, len(tracks) + 1):
+                    if index == len(tracks):
+                        tracks.append([])
+                    if all(apart(spans[n], span) for n in group for span in tracks[index]):
+                        break
+                for n in group:
+                    tracks[index].append(spans[n])
+                    self.track[n] = index
+        self.plan.needed[self.name] = len(tracks)
         return spans
 
     def y(self, net):
@@ -233,8 +272,15 @@ class Plan:
                 pins.setdefault(net, []).append(x)
                 bands.setdefault(net, set()).add(band.name)
         needs = [net for net in pins if len(bands[net]) > 1 or net in PORTS + PROBES]
-        taken = set()
-        for net in sorted(needs, key=lambda n: (-len(pins[n]), n)):
+        taken = {}
+
+        def free(slot, net):
+            if slot in taken:
+                return False
+            near = {taken.get(slot + step) for step in range(-QUIET_SLOTS, QUIET_SLOTS + 1)} - {None}
+            return not any(other in AVOID.get(net, ()) or net in AVOID.get(other, ()) for other in near)
+
+        for net in sorted(needs, key=lambda n: (n not in AVOID, -len(pins[n]), n)):
             if net in self.trunks:
                 continue
             other = twin(net)
@@ -242,17 +288,17 @@ class Plan:
             if other in needs:
                 # twins of the two halves get trunks mirrored about the axis
                 slot = max(abs(slot), 1)
-                while slot in taken or -slot in taken:
+                while not (free(slot, net) and free(-slot, other)):
                     slot += 1
                 left, right = sorted((net, other), key=lambda n: statistics.median(pins[n]))
-                taken |= {slot, -slot}
+                taken[-slot], taken[slot] = left, right
                 self.trunks[left], self.trunks[right] = -slot * TRUNK_PITCH, slot * TRUNK_PITCH
                 continue
             for step in range(1000):
                 candidate = slot + (step + 1) // 2 * (1 if step % 2 else -1)
-                if candidate not in taken:
+                if free(candidate, net):
                     break
-            taken.add(candidate)
+            taken[candidate] = net
             self.trunks[net] = candidate * TRUNK_PITCH
 
     def draw(self, cell):
@@ -386,7 +432,7 @@ class Row:
         self.upper.pin(net, middle, y0 + 0.33)
 
     def buffer(self, origin, output, data, supply, ground):
-        """sg13g2_buf_2: its pins are led out on Metal2 to stubs clear of the cell."""
+        """sg13g2_buf_2: its pins are led out on Metal2 to stubs clear of the cell, up among the clocks."""
         base, cell = self.base, self.cell
         for pin_x, stub_x, net in ((0.95, -0.7, output), (1.95, 3.1, data)):
             y = base + 1.685
@@ -394,7 +440,7 @@ class Row:
             via(cell, 1, origin + stub_x, y)
             wire(cell, 2, [(origin + pin_x, y), (origin + stub_x, y)], 0.3)
             rect(cell, METAL[1], origin + stub_x - 0.15, y - 0.15, origin + stub_x + 0.15, y + 0.15)
-            self.lower.pin(net, origin + stub_x, y + 0.1)
+            self.upper.pin(net, origin + stub_x, y - 0.1)
         self.lower.pin(ground, origin + 1.2, base)
         self.upper.pin(supply, origin + 1.2, base + 3.78)
 
@@ -481,11 +527,22 @@ def capacitor(kit, plan, cell, band, x0, y0, size, top, bottom):
 
 def capacitors(kit, plan, cell, bottom):
     """Array rows from the bottom, each above its own band; side capacitors share the bands."""
-    assert sorted("".join(ARRAY)) == sorted("." * 28 + "A" + "a" + "D" * 7 + "d" * 7 + "I" * 10 + "i" * 10)
+    counts = {symbol: "".join(ARRAY).count(symbol) for symbol in UNIT}
+    if counts != {"A": 1, "a": 1, "D": 7, "d": 7, "I": 10, "i": 10, ".": 28}:
+        raise ValueError(f"capacitor array holds {counts}, not the schematic's units and 28 dummies")
     columns = len(ARRAY[0])
     array_edge = columns / 2 * UNIT_PITCH - (UNIT_PITCH - UNIT_SIZE) / 2 + 0.6
     side_x = [array_edge + 4.6, array_edge + 4.6 + 25.8 + 1.2 + 4.6]
     y = bottom
+    band = Band(plan, "common_mode", 4, 5, y)
+    y0 = band.top + 2.7
+    x = 2.0
+    for size, top, bottom_net in COMMON_MODE_CAPS:
+        capacitor(kit, plan, cell, band, -x - size, y0, size, top, bottom_net)
+        capacitor(kit, plan, cell, band, x, y0, size, MIRROR.get(top, top), half_n(bottom_net))
+        x += size + 1.2 + 4.6
+    y = y0 + max(size for size, _, _ in COMMON_MODE_CAPS) + 0.6 + 2.0
+
     for row, pattern in enumerate(reversed(ARRAY)):
         band = Band(plan, f"array{row}", 4, 5, y)
         y0 = band.top + 2.7
@@ -497,8 +554,7 @@ def capacitors(kit, plan, cell, bottom):
                 continue
             x0 = side_x[column]
             capacitor(kit, plan, cell, band, -x0 - size, y0, size, top, bottom_net)
-            capacitor(kit, plan, cell, band, x0, y0, size,
-                      SIDE_CAPS_N.get(top, half_n(top)), half_n(bottom_net))
+            capacitor(kit, plan, cell, band, x0, y0, size, half_n(top), half_n(bottom_net))
         y = y0 + UNIT_SIZE + 0.6 + 0.8
     return y
 
