@@ -6,7 +6,7 @@ With the layout in place, opamp_loop at fast_hot gave 55.7 dB of gain in fast mo
 
 ## Cause
 
-The kit's sg13_lv_pmos model gives a single wide finger far less current per width than a narrow one. At -0.31 V of gate drive and -0.21 V of drain voltage, a 28 um finger (ng = 1) carries 0.09 times the current of four 7 um fingers at tt and 27 C, and 0.26 times at ff and 125 C; at -0.6 V of gate drive it carries 0.44 times (ngspice operating points of single devices). The current per width is nearly flat up to 14 um and falls beyond it. A 28 um device with ng = 4 equals four 7 um devices exactly. The schematic's input pairs (w = 28 um, ng = 1) were therefore simulated as much weaker devices than the drawn ones (four fingers of 7 um).
+The kit's sg13_lv_pmos model gives a single wide finger far less current per width than a narrow one. At -0.31 V of gate drive and -0.21 V of drain voltage, a 28 um finger (ng = 1) carries 0.09 times the current of four 7 um fingers at tt and 27 C, and 0.26 times at ff and 125 C. At -0.6 V of gate drive it carries 0.44 times at tt and 27 C (ngspice operating points of single devices). The current per width is nearly flat up to 14 um and falls beyond it. A 28 um device with ng = 4 equals four 7 um devices exactly. The schematic's input pairs (w = 28 um, ng = 1) were therefore simulated as much weaker devices than the drawn ones (four fingers of 7 um).
 
 ## Fix
 
