@@ -1,5 +1,3 @@
-"""Layout of the first integrator, written to build/gds/integrator1.gds."""
-
 import os
 import statistics
 import sys
@@ -59,9 +57,11 @@ PORTS = ("pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n opout_p opout_n out_p out_n x_p 
          "p1e p1e_b p2e p2e_b p1e_run p1e_rst p2_b vbp_op vcmi vrref vdda vssa").split()
 PROBES = ["b_p", "b_n"]
 
-# The summing nodes keep their distance from every net that moves in reset, the floating
-# plates from the clocks and the switched common-mode nodes, and those nodes, which join the
-# summing nodes in phase 1, from the clocks and outputs: QUIET_SLOTS free trunk slots, and GUARD_TRACKS free tracks in a band.
+# COUPLING
+# A few femtofarads from a net that moves between phases to a summing node, a floating plate
+# or a common-mode node (which joins a summing node in phase 1) lose charge in every cycle.
+# Their trunks keep QUIET_SLOTS free slots from the nets in AVOID, and in a band each group
+# keeps GUARD_TRACKS free tracks from the next.
 SUMMING = {"x_p", "x_n"}
 FLOATING = {"b_p", "b_n"}
 CLOCKS = {"p1e", "p1e_b", "p2e", "p2e_b", "p1e_run", "p1e_rst", "p2_b", "inj"}
@@ -83,6 +83,7 @@ TRUNK_PITCH = 1.2
 TRUNK_WIDTH = 0.3
 BAND_MARGIN = 0.45
 GAP = 1.0  # least gap between two spans that share a track
+TRUNK_SLOTS = 400  # search limit for a free trunk slot
 
 
 def snap(value):
@@ -151,7 +152,7 @@ class Kit:
 
     def cell(self, pcell, **params):
         name = pcell + "_" + "_".join(f"{key}{value}" for key, value in sorted(params.items()))
-        name = name.replace(".", "p").replace("_Metal", "_M").replace("_TopMetal", "_TM")
+        name = name.replace(".", "p")
         if name in self.cells:
             return self.cells[name]
         variant = self.layout.create_cell(pcell, "SG13_dev", params)
@@ -190,7 +191,7 @@ class Band:
         self.bottom = bottom
         self.tracks = plan.capacity.get(name, 60)
         self.top = bottom + 2 * BAND_MARGIN + self.tracks * TRACK_PITCH[track_level]
-        self.pins = []  # (net, x, far end of its stub)
+        self.pins = []  # (net, x, where its stub starts)
         plan.bands.append(self)
 
     def pin(self, net, x, start):
@@ -287,17 +288,18 @@ class Plan:
             slot = round(statistics.median(pins[net]) / TRUNK_PITCH)
             if other in needs:
                 # twins of the two halves get trunks mirrored about the axis
-                slot = max(abs(slot), 1)
-                while not (free(slot, net) and free(-slot, other)):
-                    slot += 1
+                slot = next((s for s in range(max(abs(slot), 1), TRUNK_SLOTS)
+                             if free(s, net) and free(-s, other)), None)
+                if slot is None:
+                    raise RuntimeError(f"no free trunk slots for {net} and {other}")
                 left, right = sorted((net, other), key=lambda n: statistics.median(pins[n]))
                 taken[-slot], taken[slot] = left, right
                 self.trunks[left], self.trunks[right] = -slot * TRUNK_PITCH, slot * TRUNK_PITCH
                 continue
-            for step in range(1000):
-                candidate = slot + (step + 1) // 2 * (1 if step % 2 else -1)
-                if free(candidate, net):
-                    break
+            nearest = (slot + (step + 1) // 2 * (1 if step % 2 else -1) for step in range(2 * TRUNK_SLOTS))
+            candidate = next((c for c in nearest if free(c, net)), None)
+            if candidate is None:
+                raise RuntimeError(f"no free trunk slot for {net}")
             taken[candidate] = net
             self.trunks[net] = candidate * TRUNK_PITCH
 
@@ -432,7 +434,7 @@ class Row:
         self.upper.pin(net, middle, y0 + 0.33)
 
     def buffer(self, origin, output, data, supply, ground):
-        """sg13g2_buf_2: its pins are led out on Metal2 to stubs clear of the cell, up among the clocks."""
+        """sg13g2_buf_2, its pins led out on Metal2 to stubs clear of the cell, up among the clocks."""
         base, cell = self.base, self.cell
         for pin_x, stub_x, net in ((0.95, -0.7, output), (1.95, 3.1, data)):
             y = base + 1.685
@@ -445,7 +447,11 @@ class Row:
         self.upper.pin(supply, origin + 1.2, base + 3.78)
 
     def wells(self):
-        """One NWell over each group of PMOS and its tap, which keeps the grown nBuLay clear of the tap's."""
+        """One NWell over each half's PMOS and taps.
+
+        The DRC deck grows nBuLay under a wide NWell. One rectangle that holds the tap keeps
+        that nBuLay clear of the tap's own.
+        """
         groups = {}
         for item, origin, geometry in self.placed:
             if item["kind"] in ("pmos", "ntap"):
@@ -506,7 +512,7 @@ def device_rows():
 
 
 # CAPACITORS
-def capacitor(kit, plan, cell, band, x0, y0, size, top, bottom):
+def capacitor(kit, cell, band, x0, y0, size, top, bottom):
     """cap_cmim with its lower-left MIM corner at (x0, y0), both plates led down into band.
 
     The top plate leaves on a TopMetal1 tab to a Metal5 pad below the bottom plate. A dummy
@@ -538,8 +544,8 @@ def capacitors(kit, plan, cell, bottom):
     y0 = band.top + 2.7
     x = 2.0
     for size, top, bottom_net in COMMON_MODE_CAPS:
-        capacitor(kit, plan, cell, band, -x - size, y0, size, top, bottom_net)
-        capacitor(kit, plan, cell, band, x, y0, size, MIRROR.get(top, top), half_n(bottom_net))
+        capacitor(kit, cell, band, -x - size, y0, size, top, bottom_net)
+        capacitor(kit, cell, band, x, y0, size, MIRROR.get(top, top), half_n(bottom_net))
         x += size + 1.2 + 4.6
     y = y0 + max(size for size, _, _ in COMMON_MODE_CAPS) + 0.6 + 2.0
 
@@ -548,13 +554,13 @@ def capacitors(kit, plan, cell, bottom):
         y0 = band.top + 2.7
         for column, symbol in enumerate(pattern):
             x0 = (column - columns / 2) * UNIT_PITCH + (UNIT_PITCH - UNIT_SIZE) / 2
-            capacitor(kit, plan, cell, band, x0, y0, UNIT_SIZE, *UNIT[symbol])
+            capacitor(kit, cell, band, x0, y0, UNIT_SIZE, *UNIT[symbol])
         for side_row, column, size, top, bottom_net in SIDE_CAPS:
             if side_row != row:
                 continue
             x0 = side_x[column]
-            capacitor(kit, plan, cell, band, -x0 - size, y0, size, top, bottom_net)
-            capacitor(kit, plan, cell, band, x0, y0, size, half_n(top), half_n(bottom_net))
+            capacitor(kit, cell, band, -x0 - size, y0, size, top, bottom_net)
+            capacitor(kit, cell, band, x0, y0, size, half_n(top), half_n(bottom_net))
         y = y0 + UNIT_SIZE + 0.6 + 0.8
     return y
 
@@ -575,7 +581,8 @@ def main():
     # The first pass counts the tracks that each band needs, the second draws to size.
     _, plan = build({})
     library, second = build(plan.needed)
-    assert second.needed == plan.needed, "track counts moved between passes"
+    if second.needed != plan.needed:
+        raise RuntimeError("track counts moved between the two passes")
     OUT.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUT / "integrator1.gds"))
 
