@@ -62,7 +62,7 @@ Wiring capacitance of the sensitive nets, from the extracted netlist of the same
 | --- | --- | --- |
 | x_p, x_n | 94.8 fF, 94.8 fF | 35 fF to vssa, 10 fF to its own ΔVBE plate, 7.6 fF to its own floating plate |
 | b_p, b_n | 89.2 fF, 86.0 fF | 37 and 33 fF to vssa, 14 and 15 fF to its own output |
-| out_p, out_n | 138 fF, 133 fF | mostly to vssa |
+| out_p, out_n | 143 fF, 134 fF | 63 and 56 fF to vssa, 16 fF to each other |
 
 Opamp in unity-gain reset, loop bench, extracted:
 
@@ -72,7 +72,7 @@ Opamp in unity-gain reset, loop bench, extracted:
 | slow_cold | 60.7 dB | 62.4 dB | 62.1 deg | 63.8 deg |
 | fast_hot | 56.5 dB | 59.0 dB | 59.4 deg | 61.3 deg |
 
-In the models configuration integrator1 now carries its layout, so opamp_loop, hold and the conversion simulate the extracted netlist with the other blocks as schematics. opamp_loop, extracted integrator1, against the same bench with every block as schematic (no wire-load estimates in either):
+In the models configuration integrator1 now carries its layout, so opamp_loop, hold and the conversion simulate the extracted netlist with the other blocks as schematics. The planted level-shift fault of that configuration therefore makes its slip in the layout script as well as in the schematic, so that the extracted netlist carries it. opamp_loop, extracted integrator1, against the same bench with every block as schematic (no wire-load estimates in either):
 
 | Corner | Gain, extracted | Gain, schematic | Phase margin, extracted | Phase margin, schematic |
 | --- | --- | --- | --- | --- |

@@ -15,7 +15,7 @@ Every net had one Metal3 trunk near the median of its pins and its tracks were p
 - In every band the summing nodes, the floating plates and the common-mode nodes are packed in groups two free tracks apart, and their trunks keep three free slots from the nets that move.
 - The buffer's pins join the gate band, among the clocks.
 
-The loss fell to 1.71 fC and 1.73 fC (hold, fast_hot, extracted integrator1), with 94.8 fF on each summing node and under 0.3 fF from any clock to a summing node or a floating plate.
+The loss fell to 1.71 fC and 1.73 fC (hold, fast_hot, extracted integrator1), with 94.8 fF on each summing node and at most 0.3 fF from any clock or the injection plate to a summing node or a floating plate.
 
 ## Still open
 
