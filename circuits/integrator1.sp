@@ -5,9 +5,11 @@
 * OPAMP HALF P
 * tail, 3 bias units of 5 uA (2.5 uA in high-resolution mode)
 XMTP tail_p vbp_op vdda vdda sg13_lv_pmos w=18u l=1u ng=3 ad=4.08p as=4.08p pd=25.36u ps=25.36u
-* input pair, gm/ID 18 at 7.5 uA, L = 1 um for gm/gds near 170 and low 1/f noise
-XMIAP d1_p x_p tail_p tail_p sg13_lv_pmos w=28u l=1u ng=1 ad=8.12p as=8.12p pd=56.58u ps=56.58u
-XMIBP o1_p vcmi tail_p tail_p sg13_lv_pmos w=28u l=1u ng=1 ad=8.12p as=8.12p pd=56.58u ps=56.58u
+* input pair, gm/ID 18 at 7.5 uA, L = 1 um for gm/gds near 170 and low 1/f noise. Four 7 um
+* fingers, as drawn: the PMOS model gives a single 28 um finger a fraction of the current
+* per width of narrow ones.
+XMIAP d1_p x_p tail_p tail_p sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
+XMIBP o1_p vcmi tail_p tail_p sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
 * mirror load, gm/ID 12 at 7.5 uA, L = 2 um for output resistance
 XMLAP d1_p d1_p vssa vssa sg13_lv_nmos w=4.3u l=2u ng=1 ad=1.25p as=1.25p pd=9.18u ps=9.18u
 XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=4.3u l=2u ng=1 ad=1.25p as=1.25p pd=9.18u ps=9.18u
@@ -20,8 +22,8 @@ XCCP opout_p cz_p cap_cmim w=25.8u l=25.8u
 
 * OPAMP HALF N
 XMTN tail_n vbp_op vdda vdda sg13_lv_pmos w=18u l=1u ng=3 ad=4.08p as=4.08p pd=25.36u ps=25.36u
-XMIAN d1_n x_n tail_n tail_n sg13_lv_pmos w=28u l=1u ng=1 ad=8.12p as=8.12p pd=56.58u ps=56.58u
-XMIBN o1_n vcmi tail_n tail_n sg13_lv_pmos w=28u l=1u ng=1 ad=8.12p as=8.12p pd=56.58u ps=56.58u
+XMIAN d1_n x_n tail_n tail_n sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
+XMIBN o1_n vcmi tail_n tail_n sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
 XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=4.3u l=2u ng=1 ad=1.25p as=1.25p pd=9.18u ps=9.18u
 XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=4.3u l=2u ng=1 ad=1.25p as=1.25p pd=9.18u ps=9.18u
 XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=24u l=2u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
