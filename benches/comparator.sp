@@ -3,8 +3,10 @@ comparator and latch: decisions, decision time, supply current and input load at
 .param vdd=1.2
 .param period=500n
 .param start=1.2u
-.param reset_level={vdd-0.3}
+.param reset_drop=0.3
+.param reset_level={vdd-reset_drop}
 .param common=0.5
+.param fall={reset_level-common}
 
 * SUPPLIES
 * Comparator and latch share Vdda, which supply_ua measures. The clock generator
@@ -65,8 +67,8 @@ Vstep step 0 pwl(0 0.3
 + {start+14*period+150n} 1m {start+14*period+151n} -1m
 + {start+15*period+150n} -1m {start+15*period+151n} 10m
 + {start+16*period+150n} 10m {start+16*period+151n} -10m)
-Bin_p src_p 0 v={reset_level - v(envelope)*(reset_level - common - v(step)/2)}
-Bin_n src_n 0 v={reset_level - v(envelope)*(reset_level - common + v(step)/2)}
+Bin_p src_p 0 v={reset_level - v(envelope)*(fall - v(step)/2)}
+Bin_n src_n 0 v={reset_level - v(envelope)*(fall + v(step)/2)}
 Rin_p src_p meter_p 5k
 Rin_n src_n meter_n 5k
 Vmeter_p meter_p in_p 0

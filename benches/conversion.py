@@ -20,6 +20,7 @@ RAMP_END = 2e-6
 NAMES = ["i_vdda", "p1e", "p2e", "bs", "vbe1", "vbe2", "out1_p", "out1_n", "out2_p", "out2_n",
          "x1_p", "x1_n", "x2_p", "x2_n", "b1_p", "b1_n", "b2_p", "b2_n", "int_reset", "valid"]
 NAMES += [f"dout{k}" for k in range(18, -1, -1)]
+NAMES += ["cmp_gate_p", "cmp_gate_n"]
 
 # The co-simulation runs on with the logic's outputs at zero when it cannot load
 # its image, so these lines must fail the bench.
@@ -35,6 +36,9 @@ def build_deck(header, netlist, vdd):
 
 
 def figures(data, vdd):
+    missing = [name for name in ["scale"] + NAMES if name not in data]
+    if missing:
+        raise conversion.ConversionError("the record has no " + ", ".join(missing))
     t = data["scale"]
     level = vdd / 2
 
@@ -92,6 +96,15 @@ def figures(data, vdd):
     during = (t >= start) & (t <= t_valid)
     summing_low = min(float(data[name][during].min()) for name in ("x1_p", "x1_n", "x2_p", "x2_n"))
 
+    # SECOND INTEGRATOR'S RESET LEVEL
+    # Read at the end of phase 1, after the first integrator's step has lifted it.
+    reset2 = [waveform.sample(t, data[name], t1) for name in ("out2_p", "out2_n")]
+    reset2_high = float(max(r.max() for r in reset2))
+    reset2_low = float(min(r.min() for r in reset2))
+
+    # COMPARATOR GATES
+    gate_low = min(float(data[name][during].min()) for name in ("cmp_gate_p", "cmp_gate_n"))
+
     out1 = [waveform.sample(t, data[name], t1) for name in ("out1_p", "out1_n")]
     out2 = [waveform.sample(t, data[name], t2) for name in ("out2_p", "out2_n")]
     return {
@@ -106,6 +119,10 @@ def figures(data, vdd):
         "summing_low_v": summing_low,
         "int1_swing_v": float(max(np.ptp(out1[0]), np.ptp(out1[1]))),
         "int2_swing_v": float(max(np.ptp(out2[0]), np.ptp(out2[1]))),
+        "int2_reset_v": reset2_high,
+        "int2_reset_margin_v": vdd - reset2_high,
+        "int2_reset_low_v": reset2_low,
+        "cmp_gate_low_v": gate_low,
         "ones": int(bs.sum()),
     }
 

@@ -55,6 +55,7 @@ save i(vdda) v(xmod.p1e) v(xmod.p2e) v(bs) v(vbe1) v(vbe2) v(out1_p) v(out1_n) v
 + v(x1_p) v(x1_n) v(x2_p) v(x2_n) v(xmod.xint1.b_p) v(xmod.xint1.b_n) v(xmod.xint2.b_p) v(xmod.xint2.b_n)
 + v(int_reset) v(valid) v(dout18) v(dout17) v(dout16) v(dout15) v(dout14) v(dout13) v(dout12) v(dout11)
 + v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xmod.xcmp.gate_p) v(xmod.xcmp.gate_n)
 * With A devices present ngspice lowers trtol to 1 for the whole circuit, which doubles
 * the run time. The bridges need no tighter truncation error than the analog, so the
 * default is kept.
@@ -64,7 +65,7 @@ wrdata conversion.txt i(vdda) v(xmod.p1e) v(xmod.p2e) v(bs) v(vbe1) v(vbe2) v(ou
 + v(out2_p) v(out2_n) v(x1_p) v(x1_n) v(x2_p) v(x2_n) v(xmod.xint1.b_p) v(xmod.xint1.b_n)
 + v(xmod.xint2.b_p) v(xmod.xint2.b_n) v(int_reset) v(valid) v(dout18) v(dout17) v(dout16)
 + v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6)
-+ v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xmod.xcmp.gate_p) v(xmod.xcmp.gate_n)
 .endc
 
 .end

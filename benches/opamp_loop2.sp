@@ -2,6 +2,7 @@ Loop gain of the second integrator's opamp in unity-gain reset
 
 .param vdd=1.2
 .param mode=0
+.param reset_drop=0.3
 .option rshunt=1e12
 
 * SUPPLY AND BIAS CURRENT
@@ -40,7 +41,7 @@ Vn opout_n out_n 0
 * The capacitors hold these levels by charge. The inductors set them at DC and are open
 * at every analysed frequency; the levels come from their own sources so that the
 * fixture draws no current from the bias cell.
-Vreset level 0 {vdd-0.3}
+Vreset level 0 {vdd-reset_drop}
 Vcommon common 0 {0.45*vdd}
 Lop out_p level 1e15
 Lon out_n level 1e15

@@ -14,9 +14,10 @@ XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=2.9u l=2u ng=1 ad=0.84p as=0.84p pd=6.3
 * output stage, 25 uA at the current density of the first integrator's
 XMCSP opout_p o1_p vssa vssa sg13_lv_nmos w=15u l=2u ng=1 ad=4.35p as=4.35p pd=30.58u ps=30.58u
 XMOP opout_p vbp_op vdda vdda sg13_lv_pmos w=30u l=1u ng=5 ad=6.12p as=6.12p pd=38.04u ps=38.04u
-* Miller compensation, 0.5 pF
+* Miller compensation, 0.65 pF, up from 0.5 pF because the larger level shift raises the
+* reset loop's feedback factor from 0.68 to 0.84
 XRZP o1_p cz_p vssa rppd w=0.5u l=9.5u
-XCCP opout_p cz_p cap_cmim w=18.2u l=18.2u
+XCCP opout_p cz_p cap_cmim w=20.8u l=20.8u
 
 * OPAMP HALF N
 XMTN tail_n vbp_op vdda vdda sg13_lv_pmos w=12u l=1u ng=2 ad=3.06p as=3.06p pd=19.02u ps=19.02u
@@ -27,7 +28,7 @@ XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=2.9u l=2u ng=1 ad=0.84p as=0.84p pd=6.3
 XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=15u l=2u ng=1 ad=4.35p as=4.35p pd=30.58u ps=30.58u
 XMON opout_n vbp_op vdda vdda sg13_lv_pmos w=30u l=1u ng=5 ad=6.12p as=6.12p pd=38.04u ps=38.04u
 XRZN o1_n cz_n vssa rppd w=0.5u l=9.5u
-XCCN opout_n cz_n cap_cmim w=18.2u l=18.2u
+XCCN opout_n cz_n cap_cmim w=20.8u l=20.8u
 
 * INPUT FROM THE FIRST INTEGRATOR
 * 0.5 pF against 1 pF integrating gives a2 = 0.5; no switch, the first integrator's reset moves it
@@ -64,28 +65,47 @@ XMSBN sbm_n p2e b_n vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.5
 XMSHN sbm_n p1e vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * LEVEL SHIFT FOR THE RESET
-* 1.5 pF keeps the reset level within 50 mV while the first integrator moves its input
+* CLS (4 x 0.75 pF) is precharged between vrref and vcmi. CLB (0.5 pF) is shorted in phase 2
+* and joins CLS in reset. The first integrator's fall lifts the reset level through the input
+* capacitors by C1' / (CLS + CLB) of its step, and CLB's share of the shift takes back that
+* lift on average, so the level sits near vrref and neither reference carries charge each cycle.
 XCLP1 lsl_p lsh_p cap_cmim w=22.3u l=22.3u
 XCLP2 lsl_p lsh_p cap_cmim w=22.3u l=22.3u
+XCLP3 lsl_p lsh_p cap_cmim w=22.3u l=22.3u
+XCLP4 lsl_p lsh_p cap_cmim w=22.3u l=22.3u
+XCBP lsl_p lsb_p cap_cmim w=18.2u l=18.2u
 XCLN1 lsl_n lsh_n cap_cmim w=22.3u l=22.3u
 XCLN2 lsl_n lsh_n cap_cmim w=22.3u l=22.3u
-XMRHP lsh_p p1e_b out_p vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMRLP lsl_p p1e x_p vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMRHN lsh_n p1e_b out_n vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMRLN lsl_n p1e x_n vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XCLN3 lsl_n lsh_n cap_cmim w=22.3u l=22.3u
+XCLN4 lsl_n lsh_n cap_cmim w=22.3u l=22.3u
+XCBN lsl_n lsb_n cap_cmim w=18.2u l=18.2u
+* reset switches, twice as wide as for the 1.5 pF shift they replace, to keep them out of
+* the reset loop's phase
+XMRHP lsh_p p1e_b out_p vdda sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XMRLP lsl_p p1e x_p vssa sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMRBP lsb_p p1e_b lsh_p vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMRHN lsh_n p1e_b out_n vdda sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XMRLN lsl_n p1e x_n vssa sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMRBN lsb_n p1e_b lsh_n vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+* precharge in phase 2. The low plate goes to vcmi and not to ground, because an off switch to
+* ground on the summing node leaks 20 nA at fast_hot.
 XMQHP lsh_p p2e_b vrref vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XMQLP lsl_p p2e vcmi vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMQBP lsb_p p2e lsl_p vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMQHN lsh_n p2e_b vrref vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XMQLN lsl_n p2e vcmi vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMQBN lsb_n p2e lsl_n vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * COMMON-MODE FEEDBACK
 XCAA cma out_p cap_cmim w=12.88u l=12.88u
 XCAB cmb out_n cap_cmim w=12.88u l=12.88u
 XCAC cmc out_p cap_cmim w=12.88u l=12.88u
 XCAD cmd out_n cap_cmim w=12.88u l=12.88u
-* 140 fF injection balances the first integrator's level arriving through the input capacitors
-XCCAP cma inj cap_cmim w=9.6u l=9.6u
-XCCDN cmd inj cap_cmim w=9.6u l=9.6u
+* 80 fF injection, down from 140 fF because the reset level no longer rides up to 0.25 V above
+* vrref. It keeps the floating plate above the summing node at slow_cold and the outputs
+* above 0.25 V at fast_hot.
+XCCAP cma inj cap_cmim w=7.3u l=7.3u
+XCCDN cmd inj cap_cmim w=7.3u l=7.3u
 XINJ inj p1_b vdda vssa sg13g2_buf_1
 XMGA cma p1e vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMGB cmb p1e vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -108,4 +128,6 @@ Cwbp b_p vssa 6f
 Cwbn b_n vssa 6f
 Cwlp lsl_p vssa 8f
 Cwln lsl_n vssa 8f
+Cwsp lsb_p vssa 4f
+Cwsn lsb_n vssa 4f
 .ends integrator2

@@ -31,7 +31,8 @@ def modulator_bits(mu, count):
     return np.array(bits)
 
 
-def record(mu=0.35, vbe1=0.70, vbe2=0.76, supply=250e-6, settle=0.7, margin=0.2):
+def record(mu=0.35, vbe1=0.70, vbe2=0.76, supply=250e-6, settle=0.7, margin=0.2,
+           reset2=(0.86, 0.84)):
     total = RESET + CYCLES + 4
     step = 2.5e-9
     t = np.arange(0, START + total * PERIOD, step)
@@ -55,8 +56,9 @@ def record(mu=0.35, vbe1=0.70, vbe2=0.76, supply=250e-6, settle=0.7, margin=0.2)
     data = {"scale": t, "i_vdda": np.full_like(t, -supply), "p1e": p1e, "p2e": p2e, "bs": bs,
             "vbe1": np.full_like(t, vbe1), "vbe2": np.full_like(t, vbe2),
             "out1_p": common + 0.05, "out1_n": common - 0.05,
-            "out2_p": np.full_like(t, 0.6), "out2_n": np.full_like(t, 0.55),
-            "int_reset": reset, "valid": valid}
+            "out2_p": np.where(p1e > 0, reset2[0], 0.6), "out2_n": np.where(p1e > 0, reset2[1], 0.55),
+            "int_reset": reset, "valid": valid,
+            "cmp_gate_p": np.full_like(t, 0.2), "cmp_gate_n": np.full_like(t, 0.2)}
     for name in ("1_p", "1_n", "2_p", "2_n"):
         data[f"x{name}"] = np.full_like(t, 0.2)
         data[f"b{name}"] = np.full_like(t, 0.2 + margin)
@@ -64,6 +66,11 @@ def record(mu=0.35, vbe1=0.70, vbe2=0.76, supply=250e-6, settle=0.7, margin=0.2)
         level = (code >> k) & 1
         data[f"dout{k}"] = np.where(t > t_valid - 5e-9, float(level), 0.0)
     return data, code, mu
+
+
+def conversion_cycle(k):
+    """Start time of the conversion's cycle k."""
+    return START + (RESET + k) * PERIOD
 
 
 def test_figures_of_an_ideal_conversion():
@@ -102,4 +109,51 @@ def test_missing_valid_fails():
     data, _, _ = record()
     data["valid"] = np.zeros_like(data["valid"])
     with pytest.raises(bench.conversion.ConversionError, match="never rose"):
+        bench.figures(data, VDD)
+
+
+def test_second_integrator_reset_level_is_the_highest_at_the_end_of_phase_1():
+    data, _, _ = record(reset2=(0.86, 0.84))
+    t = data["scale"]
+    # one late high reset on each half in turn, and a higher one during int_reset that must not count
+    late_n = (t > conversion_cycle(100)) & (t < conversion_cycle(100) + 245e-9) & (data["p1e"] > 0)
+    early = (t > conversion_cycle(-5)) & (t < conversion_cycle(-5) + 245e-9) & (data["p1e"] > 0)
+    data["out2_n"] = np.where(late_n, 0.93, data["out2_n"])
+    data["out2_p"] = np.where(early, 1.15, data["out2_p"])
+    result = bench.figures(data, VDD)
+    assert result["int2_reset_v"] == pytest.approx(0.93)
+    assert result["int2_reset_margin_v"] == pytest.approx(VDD - 0.93)
+    assert result["int2_reset_low_v"] == pytest.approx(0.84)
+
+    data, _, _ = record(reset2=(0.84, 0.86))
+    late_p = (t > conversion_cycle(200)) & (t < conversion_cycle(200) + 245e-9) & (data["p1e"] > 0)
+    data["out2_p"] = np.where(late_p, 0.91, data["out2_p"])
+    result = bench.figures(data, VDD)
+    assert result["int2_reset_v"] == pytest.approx(0.91)
+    assert result["int2_reset_low_v"] == pytest.approx(0.84)
+
+
+def test_integrated_level_is_not_read_as_the_reset_level():
+    data, _, _ = record(reset2=(0.5, 0.5))
+    result = bench.figures(data, VDD)
+    assert result["int2_reset_v"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("low, other", [("cmp_gate_p", "cmp_gate_n"), ("cmp_gate_n", "cmp_gate_p")])
+def test_comparator_gate_low_is_the_lowest_of_both_gates(low, other):
+    data, _, _ = record()
+    t = data["scale"]
+    inside = (t > conversion_cycle(50) + 300e-9) & (t < conversion_cycle(50) + 400e-9)
+    data[low] = np.where(inside, -0.07, data[low])
+    data[other] = np.where(inside, -0.03, data[other])
+    # a lower dip at power-up, before the conversion, is outside the judged window
+    data[other] = np.where(t < 2e-6, -0.3, data[other])
+    assert bench.figures(data, VDD)["cmp_gate_low_v"] == pytest.approx(-0.07)
+
+
+@pytest.mark.parametrize("name", ["cmp_gate_p", "cmp_gate_n", "out2_n"])
+def test_missing_node_fails(name):
+    data, _, _ = record()
+    del data[name]
+    with pytest.raises(bench.conversion.ConversionError, match=name):
         bench.figures(data, VDD)

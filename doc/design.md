@@ -15,6 +15,34 @@ The input capacitors hang on X with no switch. Charge that reaches X in the rese
 
 The next stage's sampling capacitor hangs on the output with no switch, so it takes C(V_R - Vout) when the output moves from its integrated value to V_R.
 
+### Reset level of the second integrator
+
+The second integrator resets in phase 1, while the first one integrates and its outputs fall by 0.2 V to 0.6 V from their own reset level. Through C1' that fall lifts the second integrator's reset level by C1' / CLS of the step, and the fall of the feedback plate at the end of phase 2 adds Cf VDD / CLS. A plain CLS of 1.5 pF put the level 0.1 V to 0.26 V above vrref, within 4 mV of the supply at typ, where the PMOS load of the output stage leaves saturation (conversion deck cut to 40 us, typ, schematic).
+
+Each half of the second integrator therefore has a level shift in two parts:
+
+- CLS (3 pF) is precharged between vrref and vcmi, as in the first integrator.
+- CLB (0.5 pF) has its plates shorted in phase 2 and is joined in parallel with CLS in reset.
+
+In reset the bank settles to
+
+    V_R2 = vcmi + [CLS (vrref - vcmi) + C1' dV1 + Cf VDD f] / (CLS + CLB)
+
+where dV1 is the first integrator's fall in that phase and f is 1 when the feedback plate of the half fell. CLB's share of the shift, CLB (vrref - vcmi), is about the mean of the charge that the lift brings, so V_R2 stays near vrref and follows the first integrator's step by only C1' / (CLS + CLB) = 1/7. CLS then returns to vrref with little charge to exchange, and CLB's short moves none into vcmi, so the switched load of the second integrator no longer shifts either reference. A separate, lower reference from the bias cell would have needed a new port on that cell and on every testbench that places it.
+
+The larger bank raises the reset loop's feedback factor from 0.68 to 0.84 (computed), so the Miller capacitor is 0.65 pF, and the reset switches are twice as wide. The bank's low plate is precharged to vcmi and not to ground, because an off switch to ground on that plate leaks 20 nA into the summing node at fast_hot (opamp_loop2 operating point, fast_hot, schematic).
+
+| Figure | typ | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| reset level, highest (int2_reset_v) | 0.881 V | 0.738 V | 0.981 V |
+| reset level, lowest (int2_reset_low_v) | 0.809 V | 0.677 V | 0.903 V |
+| supply less the highest reset level | 0.319 V | 0.342 V | 0.339 V |
+| outputs at the end of phase 2 | 0.297 to 0.557 V | 0.315 to 0.578 V | 0.260 to 0.535 V |
+| floating plate above the summing node | 0.257 V | 0.097 V | 0.351 V |
+| lowest comparator gate (cmp_gate_low_v) | -0.009 V | 0.074 V | -0.064 V |
+
+The figures are from one fast-mode conversion at each corner (conversion, schematic). opamp_loop2 steps its reset level from 0.3 V to 0.45 V below vdd, which covers these levels, and gives 56.9 dB to 63.0 dB and 59.0 to 71.9 degrees over that range at every corner in both modes (opamp_loop2, schematic). The row int2_reset_margin keeps the conversion inside the stepped range.
+
 ### Common-mode feedback
 
 Four capacitors CA per integrator sense the outputs and a capacitor CC per half injects a fixed charge. Nodes A, B, C and D carry CA from out_p, out_n, out_p and out_n.
@@ -25,7 +53,7 @@ Four capacitors CA per integrator sense the outputs and a capacitor CC per half 
 
 Every one of these switches is at ground or at X. The driven plate rises as the reset phase ends, while the nodes float, and falls only after they are grounded, so its charge always reaches X.
 
-The level settles to v = vcmi + V_R - (CC / 2 CA)(VDD - vcmi) when no other charge arrives. In the second integrator the input capacitors bring C(V_R1 - V1) every cycle and the feedback capacitor its share of VDD, and CC is sized to keep its level near 0.55 V.
+The level settles to v = vcmi + V_R - (CC / 2 CA)(VDD - vcmi) when no other charge arrives. In the second integrator the input capacitors bring C(V_R1 - V1) every cycle and the feedback capacitor its share of VDD. Its CC is 80 fF, which places the outputs between 0.26 V and 0.58 V in the conversions, clear of ground and at least 0.09 V below the reset level (conversion, every corner, schematic).
 
 ## Phases
 
@@ -52,6 +80,12 @@ The first integrator takes the front end's charge in phase 1, with bs from the d
     bs[n+1] = y2[n+1] > 0
 
 with a1 = 2 (VBE + alpha dVBE) C / C2 (about 0.24 V), a2 = C1' / C2' = 0.5 and b2 = 2 VDD Cf / C2' (about 0.14 V). The term r a1 (mu - bs) is the charge that the front-end plates return in phase 2. It passes through the first integrator's level-shift capacitor, moves its reset level by r = C2 / CLS of its own step, and the second integrator sees that move. It only changes the second integrator's feedback, never the first integrator's balance, so mu is not affected. With these values the loop keeps each half within 0.15 V and the sinc2 result of 256 cycles within 1.4e-4 of mu between 0.2 and 0.5 (difference equations, not circuit).
+
+The comparator compares each output of the second integrator with the level that it had at the end of the reset phase, and that level carries C1' / (CLS + CLB) of the first integrator's step and the fall of the feedback plate. The decision is therefore
+
+    bs[n+1] = y2[n+1] + q (y1[n+1] + r a1 (mu - bs[n-1])) - qf (bs[n-1] - 1/2) > 0
+
+with q = C1' / (CLS + CLB) = 1/7 and qf = 2 VDD Cf / (CLS + CLB) (about 0.04 V). With these terms the loop keeps each half within 0.15 V and the sinc2 result within 1.3e-4 of mu between 0.2 and 0.5. The former 1.5 pF level shift gave q = 1/3 and 1.9e-4 (difference equations, not circuit).
 
 The comparator decides at the fall of p2e. The latch is transparent until p1 rises and holds bs through phase 1, so the front end never sees a decision change while it moves charge.
 
