@@ -68,7 +68,7 @@ XMSHN sbm_n p1e vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p p
 * CLS (4 x 0.75 pF) is precharged between vrref and vcmi. CLB (0.5 pF) is shorted in phase 2
 * and joins CLS in reset. The first integrator's fall lifts the reset level through the input
 * capacitors by C1' / (CLS + CLB) of its step, and CLB's share of the shift takes back that
-* lift on average, so the level sits near vrref and neither reference carries charge each cycle.
+* lift on average, so the level sits near vrref and neither reference takes net charge.
 XCLP1 lsl_p lsh_p cap_cmim w=22.3u l=22.3u
 XCLP2 lsl_p lsh_p cap_cmim w=22.3u l=22.3u
 XCLP3 lsl_p lsh_p cap_cmim w=22.3u l=22.3u
@@ -83,18 +83,18 @@ XCBN lsl_n lsb_n cap_cmim w=18.2u l=18.2u
 * the reset loop's phase
 XMRHP lsh_p p1e_b out_p vdda sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 XMRLP lsl_p p1e x_p vssa sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMRBP lsb_p p1e_b lsh_p vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMRBP lsb_p p1e_b lsh_p vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; joins CLB, a quarter of the output switch for a sixth of the capacitance
 XMRHN lsh_n p1e_b out_n vdda sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 XMRLN lsl_n p1e x_n vssa sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMRBN lsb_n p1e_b lsh_n vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMRBN lsb_n p1e_b lsh_n vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; joins CLB, a quarter of the output switch for a sixth of the capacitance
 * precharge in phase 2. The low plate goes to vcmi and not to ground, because an off switch to
 * ground on the summing node leaks 20 nA at fast_hot.
 XMQHP lsh_p p2e_b vrref vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XMQLP lsl_p p2e vcmi vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMQBP lsb_p p2e lsl_p vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQBP lsb_p p2e lsl_p vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; shorts CLB, a few ns for 0.5 pF
 XMQHN lsh_n p2e_b vrref vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XMQLN lsl_n p2e vcmi vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMQBN lsb_n p2e lsl_n vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQBN lsb_n p2e lsl_n vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; shorts CLB, a few ns for 0.5 pF
 
 * COMMON-MODE FEEDBACK
 XCAA cma out_p cap_cmim w=12.88u l=12.88u
