@@ -1,6 +1,6 @@
 * Second integrator: integrates in phase 2, resets in phase 1, feedback from bs
 .subckt integrator2 in_p in_n opout_p opout_n out_p out_n x_p x_n bs
-+ p1e p1e_b p2e p2e_b p2e_run p2e_rst p1_b p2_run vbp_op vcmi vrref vdda vssa
++ p1e p1e_b p2e p2e_b p2e_run p2e_rst p1_b p2 vbp_op vcmi vrref vdda vssa
 
 * OPAMP HALF P
 * tail, 2 bias units; its errors are shaped by the first integrator, so it runs leaner
@@ -38,12 +38,15 @@ XCSN1 x_n in_n cap_cmim w=12.88u l=12.88u
 XCSN2 x_n in_n cap_cmim w=12.88u l=12.88u
 
 * FEEDBACK FROM BS
-* 60 fF switched over vdda against 1 pF: a step of 0.14 V differential, b2 near a1 a2 / 0.5
-XCFP x_p fb_p cap_cmim w=6.3u l=6.3u
-XCFN x_n fb_n cap_cmim w=6.3u l=6.3u
-XFBP fb_p p2_run bs vdda vssa sg13g2_and2_1
+* 30 fF switched over vdda against 1 pF: a step of 0.07 V differential, so that b2 / (a1 a2)
+* stays near 1.2 with the first integrator's 5 pF. The plates move in int_reset too, where bs
+* toggles, so the second integrator's common mode (and vcmi's load) does not step when the
+* conversion starts.
+XCFP x_p fb_p cap_cmim w=4.45u l=4.45u
+XCFN x_n fb_n cap_cmim w=4.45u l=4.45u
+XFBP fb_p p2 bs vdda vssa sg13g2_and2_1
 XBSB bs_b bs vdda vssa sg13g2_inv_1
-XFBN fb_n p2_run bs_b vdda vssa sg13g2_and2_1
+XFBN fb_n p2 bs_b vdda vssa sg13g2_and2_1
 
 * INTEGRATING CAPACITORS
 XCIP1 b_p out_p cap_cmim w=12.88u l=12.88u

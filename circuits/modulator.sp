@@ -15,7 +15,7 @@ Xfe pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n vbe1 vbe2 bs p1_run p1_rst p2 vbp_fe v
 Xint1 pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n out1_p out1_n out1_p out1_n x1_p x1_n
 + p1e p1e_b p2e p2e_b p1e_run p1e_rst p2_b vbp_op vcmi vrref vdda vssa integrator1
 Xint2 out1_p out1_n out2_p out2_n out2_p out2_n x2_p x2_n bs
-+ p1e p1e_b p2e p2e_b p2e_run p2e_rst p1_b p2_run vbp_op vcmi vrref vdda vssa integrator2
++ p1e p1e_b p2e p2e_b p2e_run p2e_rst p1_b p2 vbp_op vcmi vrref vdda vssa integrator2
 Xcmp out2_p out2_n cmp_clk q qb p1e vcmi vdda vssa comparator
 Xlatch q lat_en bs vdda vssa latch
 
