@@ -66,7 +66,7 @@ The clock generator makes two non-overlapping early phases and copies of them de
 | p1, p2, p1_b, p2_b | delayed phases and complements |
 | p1e_run, p2e_run | early phase while int_reset is low |
 | p1e_rst, p2e_rst | early phase while int_reset is high |
-| p1_run, p2_run | delayed phase while int_reset is low |
+| p1_run, p2_run | delayed phase while int_reset is low; p2_run is spare since the second integrator's feedback runs through int_reset |
 | p1_rst | delayed phase 1 while int_reset is high; holds the front-end plates at rest |
 | cmp_clk | comparator clock, evaluates at the fall of p2e |
 | lat_en | latch enable, low during p1 |
@@ -85,7 +85,7 @@ The comparator compares each output of the second integrator with the level that
 
     bs[n+1] = y2[n+1] + q (y1[n+1] + r a1 (mu - bs[n-1])) - qf (bs[n-1] - 1/2) > 0
 
-with q = C1' / (CLS + CLB) = 1/7 and qf = 2 VDD Cf / (CLS + CLB) (about 0.04 V). With these terms the loop keeps each half within 0.15 V and the sinc2 result within 1.3e-4 of mu between 0.2 and 0.5. The former 1.5 pF level shift gave q = 1/3 and 1.9e-4 (difference equations, not circuit).
+with q = C1' / (CLS + CLB) = 1/7 and qf = 2 VDD Cf / (CLS + CLB) (about 0.02 V with Cf = 30 fF). With these terms the loop keeps y1 within 0.125 V and y2 within 0.18 V, and the sinc2 result within 1.5e-4 of mu between 0.2 and 0.5 in fast mode and 1.1e-5 in high-resolution mode (difference equations, not circuit). The former 1.5 pF level shift gave q = 1/3 and 1.9e-4.
 
 The comparator decides at the fall of p2e. The latch is transparent until p1 rises and holds bs through phase 1, so the front end never sees a decision change while it moves charge.
 
@@ -130,7 +130,7 @@ with C = 0.25 pF. The density rises when the p half loses more. A loss common to
 | bias | ibias mode_q vbp_fe vbp_op vcmi vrref vdda vssa |
 | frontend | pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n vbe1 vbe2 bs p1_run p1_rst p2 vbp_fe vdda vssa |
 | integrator1 | pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n opout_p opout_n out_p out_n x_p x_n p1e p1e_b p2e p2e_b p1e_run p1e_rst p2_b vbp_op vcmi vrref vdda vssa |
-| integrator2 | in_p in_n opout_p opout_n out_p out_n x_p x_n bs p1e p1e_b p2e p2e_b p2e_run p2e_rst p1_b p2_run vbp_op vcmi vrref vdda vssa |
+| integrator2 | in_p in_n opout_p opout_n out_p out_n x_p x_n bs p1e p1e_b p2e p2e_b p2e_run p2e_rst p1_b p2 vbp_op vcmi vrref vdda vssa |
 | comparator | in_p in_n clk q qb p1e vcmi vdda vssa |
 | latch | d en q vdda vssa |
 | clockgen | mod_clk int_reset p1e p1e_b p2e p2e_b p1 p1_b p2 p2_b p1e_run p1e_rst p2e_run p2e_rst p1_run p2_run p1_rst cmp_clk lat_en vdda vssa |
