@@ -27,7 +27,7 @@ The front end now holds its plates at their phase-2 levels through phase 1 while
 
 ## Corrected analysis at fast_hot
 
-The open row was first explained by an opamp gain of about 33 dB at the reset level. opamp_loop with its fixture at 0.90 V, 0.93 V and 0.96 V gives 61.0, 60.7 and 60.1 dB at typ, so the gain was not the cause. We then read the common mode of both integrators, vcmi and vrref at every phase end of a conversion at fast_hot (schematic, with the first integrator's 5 pF and the second integrator's split level shift):
+The open row was first explained by an opamp gain of about 33 dB at the reset level. opamp_loop with its fixture at 0.90 V, 0.93 V and 0.96 V gives 61.0, 60.7 and 60.1 dB at typ, so the gain was not the cause. We then read the common mode of both integrators, vcmi and vrref at every phase end of a conversion at fast_hot (schematic, with the first integrator's 5 pF and the former second integrator):
 
 - In int_reset the first integrator's common mode rose like a first-order settle with a retention of 0.88 a cycle, from 0.23 V when rst_n rose to 0.519 V when int_reset fell.
 - When the conversion started it fell to 0.506 V, while the second integrator's common mode fell by 0.13 V and vcmi by 4.2 mV. vrref moved by 1 mV. The level follows vcmi with a gain of 1 + CC / 2 CA = 1.6, which accounts for 6.7 mV of the 13 mV step, and the summing node followed vcmi.
@@ -39,6 +39,6 @@ The summing node's dip (-0.31 V in the conversion at fast_hot) was not changed i
 
 1. int_reset lengthened from 4 to 32 cycles, with each half's common-mode feedback seeing its own output in int_reset: 42 cycles at typ, 41 at slow_cold, 47 at fast_hot (conversion bench, schematic).
 2. Front-end plates held at rest in int_reset: 28 cycles at typ and 29 at slow_cold, met; 43 at fast_hot, missed (conversion bench, schematic).
-3. The second integrator's feedback plates move on p2 through int_reset as well, where bs toggles, so its common mode and vcmi no longer step when the conversion starts. Its feedback capacitor is 30 fF (b2 / (a1 a2) near 1.2 with the first integrator's 5 pF). With the first integrator's 5 pF before this change the step was 13 mV and the row gave 38 cycles at fast_hot; after it there is no step and the row gives 31 cycles at fast_hot (conversion bench, schematic).
+3. The second integrator's feedback plates move on p2 through int_reset as well, where bs toggles, so its common mode and vcmi no longer step when the conversion starts. Its feedback capacitor is 30 fF (b2 / (a1 a2) near 1.2 with the first integrator's 5 pF). In a run with the first integrator's 5 pF and the former second integrator the step was 13 mV and the row gave 38 cycles at fast_hot; with both changes there is no step and the row gives 31 cycles at fast_hot (conversion bench, schematic).
 
 What is left is the first integrator's own settle from power-up, 0.88 a cycle from about 0.3 V away, which takes about 29 cycles to come within 10 mV.
