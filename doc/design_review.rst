@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who had no part in it, and each fault below was shown with a failing case before the plan was changed. No limit of the specification was eased. Later cases came from a second reading of the plan and are marked S1 to S4. The table keeps what was found, what changed and which run covers it now.
+The plan was read against the requirements by reviewers who had no part in it, and each fault below was shown with a failing case before the plan was changed. No limit of the specification was eased. Later cases came from a second reading of the plan and are marked S1 to S4. F1 to F4 and G1 to G5 came from a reading of the first cut and of the changes after it, A1 to A3 from one reviewer's reading of the four-instance front end before it was kept, and M1 from a mismatch run of this work. The table keeps what was found, what changed and which run covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - The switched load moves charge from Q2's node to Q1's every cycle, so a model fed from DC sweeps misses the conversion by 0.02 at 1 uA units.
      - serious
      - Front-end figures come from a clocked transient at each mode's rate, sampled at the phase ends, and each mode has its own trim. The frontend bench shows mu within 1e-5 between the two rates at typ, because Q1's node settles completely in every phase.
-     - frontend bench (fast and high-resolution timing); conversion bench measures mu of its own front end. The temperature bench is not built yet and is pending.
+     - frontend bench (fast and high-resolution timing, row frontend_clock_dc); conversion bench measures mu of its own front end; the temperature bench trims each mode.
    * - R4
      - alpha = 9 and the plan's VBE table did not match the npn13G2 card and left 1.6 C of curvature after the trim.
      - serious
-     - alpha = 7 on Q2's VBE. The clocked sweep of the front end at typ gives 0.19 C peak curvature at alpha = 7 and a best alpha of 7.14.
-     - frontend sweep (make target, not in CI); row temp_error is pending with the model.
+     - alpha set from simulation. With four diode instances and p = 10 (F3) it is 6.8, which leaves 0.19 C to 0.34 C of nominal error over the three corners.
+     - temperature bench, row temp_error.
    * - R5
      - MODE went straight to the bias, so a change in the middle of a fast conversion ran its rest at half bias.
      - moderate
@@ -66,7 +66,7 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - Four reset cycles left up to 26 cycles of the conversion with the common mode still settling, with VALID asserted on the result.
      - serious
      - int_reset lasts 32 cycles with the clock running, and during int_reset each half's common-mode feedback sees its own output, so the common mode and the differential state both settle. The front-end plates stay at their rest levels through int_reset, so the common mode settles there to its level in the conversion rather than stepping when the conversion starts. A fast conversion takes 144 us.
-     - conversion bench (first conversion after reset, no added wait), row cm_startup: met at typ and slow_cold, still open at fast_hot (43 cycles against 32) and listed as pending.
+     - conversion bench (first conversion after reset, no added wait), row cm_startup; see F4.
    * - S3
      - A code finished in fast mode was read with the high-resolution trim after a mode change, an error of about 2 C.
      - moderate
@@ -76,4 +76,69 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - The second integrator's stability was never shown, and its bias is halved in high-resolution mode.
      - moderate
      - A loop-gain bench of the second integrator in unity-gain reset with the comparator as its load.
-     - opamp_loop2 bench, row opamp2_pm (55 degrees at every corner in both modes).
+     - opamp_loop2 bench, rows opamp2_pm and opamp2_gain (every corner, both modes, three reset levels).
+   * - F1
+     - The first integrator lost 0.81 fC a cycle in fast mode and 1.15 fC in high-resolution mode at fast_hot over a hold, and no row judged it.
+     - serious
+     - The loss was traced to the opamp's finite gain at the integrating level, (C_X / C2) / A of the state a cycle, not to the plate switches (a holder four times wider changed it by 0.2 %; the plates' own leakage is about 0.1 fC/us). C2 is 5 pF with the common-mode capacitors doubled, and the second integrator's feedback is 30 fF so that b2 / (a1 a2) keeps its value.
+     - hold bench, row hold_charge_lost (0.8 fC at every corner in both modes, derived in the design notes from the leakage allowance), each floating plate's leakage and the zero-state offset printed; a 4-sample mismatch run at fast_hot and typ recorded in the failure note on the first integrator's hold.
+   * - F2
+     - The second integrator reset within 0.1 V of the supply, where its output stage loses gain, while its benches assumed vdda - 0.3 V.
+     - serious
+     - A split level shift (3 pF precharged between vrref and vcmi, 0.5 pF shorted in phase 2 and joined in reset) keeps the reset level near vrref. Miller capacitor 0.65 pF, injection capacitor 80 fF. opamp_loop2 and the comparator bench step their levels over the range that the conversion shows.
+     - conversion bench, rows int2_reset_margin (0.3 V) and cmp_gate_low (-0.2 V); opamp_loop2, rows opamp2_pm and opamp2_gain; comparator rows at four level pairs; reset_switch bench.
+   * - F3
+     - The kit's 10 % area draw on every npn13G2 instance left a trimmed error of mean + 3 sigma 2.61 C at fast_hot from the front end alone, above the specification's 2.5 C.
+     - serious
+     - Each diode is four instances in parallel, which halves the draw of the area ratio. p = 10 and alpha = 6.8 (a 1.03-unit VBE capacitor) restore the curvature that the lower current density moved. The swap of Q1 and Q2 waits until the whole specification is built.
+     - temperature bench, row temp_error (12 samples at each corner).
+   * - F4
+     - The common-mode start-up note blamed a low opamp gain at the reset level, which opamp_loop does not show (60 to 61 dB at 0.90 V to 0.96 V).
+     - moderate
+     - The step at the start of the conversion came from the second integrator's feedback plates, which stood still in int_reset, and its load on vcmi. They now run through int_reset.
+     - conversion bench, row cm_startup; the three attempts are in the failure note on the common-mode start-up.
+   * - G1
+     - A clocked run inside the sampled temperature bench would have carried CI past its limit on two cores.
+     - serious
+     - Each sample runs one deck of DC points and one AC point.
+     - temperature bench (2.4 s to 3.9 s of CPU a sample).
+   * - G2
+     - A fault aimed at temp_error would rerun all 36 samples on one core and time out.
+     - serious
+     - No fault is aimed at temp_error. The fault that moves a model figure comes with the model and aims at a row without samples.
+     - pending with the model.
+   * - G3
+     - A stuck swap of the diodes would pass every row.
+     - serious, if the swap is built
+     - The swap is not built, so nothing can stick. If it is built later, the checks of the finding come with it.
+     - none needed now.
+   * - G4
+     - A nominal clocked correction inside the sampled bench would only add a constant that the trim removes.
+     - moderate
+     - The temperature bench has no clocked run, and the frontend bench bounds the clocked-to-DC difference instead.
+     - frontend bench, row frontend_clock_dc (5e-5 at every corner in both timings).
+   * - G5
+     - The agreement rows cannot tell the model from an ideal charge balance.
+     - moderate
+     - The conversion bench will replay the transistors' bitstream through the model's integrator equations.
+     - pending with the model.
+   * - A1
+     - Review of the four-instance front end: the delta-VBE switches on vbe1 settle in 20.8 ns on ss MOS at 125 C and 1.32 V, against 16 ns.
+     - moderate
+     - Twice as wide switches were tried and set back, because at fast_hot they slowed the plate to 15.6 ns and raised the clocked-to-DC difference to 8.7e-5.
+     - make crossings (frontend at ss_hot); recorded in doc/crossings.md.
+   * - A2
+     - Review: with p = 10, alpha = 7 was no longer near its best at slow_cold (0.49 C of nominal error).
+     - moderate
+     - alpha = 6.8 through a 1.03-unit VBE capacitor; 0.19 C, 0.24 C and 0.34 C nominal at typ, slow_cold and fast_hot.
+     - temperature bench, nominal points.
+   * - A3
+     - Review: the diodes now sit below the card's fitted VBE range over much of the range, and self-heating cannot be checked at fast_hot with four instances.
+     - low
+     - Written as caveats in the front-end notes.
+     - none.
+   * - M1
+     - Found with the hold bench's mismatch run: the common-mode feedback injects about 660 fC a cycle into each half against 175 fC of signal, so a mismatch of CC or CA between the halves gives an offset of up to 1.7 fC a cycle (4 samples).
+     - moderate
+     - Not changed. A constant offset is removed by the trim, and between 1.08 V and 1.32 V the samples' offsets moved by less than 0.1 fC (about 0.1 C).
+     - hold bench figure offset_lost_fc with samples; pending for the model, which takes it into temp_error.
