@@ -1,3 +1,4 @@
+import math
 import os
 import statistics
 import sys
@@ -22,14 +23,15 @@ T_SWITCH = {"MSA": ("2u", "0.13u"), "MSB": ("2u", "0.13u"), "MSH": ("0.5u", "0.1
 # Rows from the top, in common centroid about the middle. A and a are the VBE units of
 # halves p and n, D and d the delta-VBE units, I and i the integrating units, dots dummies.
 ARRAY = [
-    "........",
-    ".DIdIDi.",
-    ".IdidiI.",
-    ".DiAiID.",
-    ".dIiaid.",
-    ".IiDiDI.",
-    ".idIDId.",
-    "........",
+    "..........",
+    ".IiIdIDiI.",
+    ".iIdDidIi.",
+    ".IiDiDIiI.",
+    ".iIiAaiIi.",
+    ".IiIdidiI.",
+    ".iIDidDIi.",
+    ".IidIDIiI.",
+    "..........",
 ]
 UNIT = {  # symbol: (top plate, bottom plate)
     "A": ("x_p", "pl_vbe_p"), "a": ("x_n", "pl_vbe_n"),
@@ -38,6 +40,8 @@ UNIT = {  # symbol: (top plate, bottom plate)
     ".": ("vssa", "vssa"),
 }
 UNIT_SIZE = 12.88
+VBE_SIZE = 13.07  # 1.03 units, for alpha = 6.8
+SIZE = {symbol: VBE_SIZE if symbol in "Aa" else UNIT_SIZE for symbol in UNIT}
 UNIT_PITCH = 16.0
 
 # Capacitors beside the array, half p: (array row from the bottom, column, size, top, bottom).
@@ -48,9 +52,11 @@ SIDE_CAPS = [
     (0, 0, 25.8, "opout_p", "cz_p"),
 ]
 
-# Common-mode capacitors in a row below the array, half p from the axis outwards: (size, top,
-# bottom). The injection plate stays there, away from the array's bands.
-COMMON_MODE_CAPS = [(14.1, "cma", "inj"), (12.88, "cma", "out_p"), (12.88, "cmc", "out_p")]
+# Common-mode capacitors in a row between the array and the switches, half p from the axis
+# outwards: (size, top, bottom). The injection plate stays out of the array's bands, and the
+# common-mode nodes' trunks stay short.
+COMMON_MODE_CAPS = [(14.1, "cma", "inj"), (14.1, "cma", "inj"), (12.88, "cma", "out_p"),
+                    (12.88, "cma", "out_p"), (12.88, "cmc", "out_p"), (12.88, "cmc", "out_p")]
 MIRROR = {"cma": "cmd", "cmd": "cma", "cmb": "cmc", "cmc": "cmb"}
 
 PORTS = ("pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n opout_p opout_n out_p out_n x_p x_n "
@@ -58,21 +64,34 @@ PORTS = ("pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n opout_p opout_n out_p out_n x_p 
 PROBES = ["b_p", "b_n"]
 
 # COUPLING
-# A few femtofarads from a net that moves between phases to a summing node, a floating plate
-# or a common-mode node (which joins a summing node in phase 1) lose charge in every cycle.
-# Their trunks keep QUIET_SLOTS free slots from the nets in AVOID, and in a band each group
-# keeps GUARD_TRACKS free tracks from the next.
+# Trunks of the nets in AVOID keep QUIET_SLOTS free slots from the nets listed for them.
 SUMMING = {"x_p", "x_n"}
 FLOATING = {"b_p", "b_n"}
 CLOCKS = {"p1e", "p1e_b", "p2e", "p2e_b", "p1e_run", "p1e_rst", "p2_b", "inj"}
 COMMON_MODE = {"cma", "cmb", "cmc", "cmd"}
 OUTPUTS = {"out_p", "out_n", "opout_p", "opout_n", "lsh_p", "lsh_n"}
 MOVING = CLOCKS | COMMON_MODE | FLOATING | OUTPUTS
-AVOID = {**{net: MOVING for net in SUMMING}, **{net: CLOCKS | COMMON_MODE for net in FLOATING},
+PLATES = {"pl_vbe_p", "pl_vbe_n", "pl_dvbe_p", "pl_dvbe_n"}
+AVOID = {**{net: MOVING for net in SUMMING}, **{net: CLOCKS | COMMON_MODE | PLATES for net in FLOATING},
          **{net: CLOCKS | OUTPUTS for net in COMMON_MODE}}
-GROUPS = [SUMMING, FLOATING, COMMON_MODE]  # packed in this order, the other nets last
 QUIET_SLOTS = 3
 GUARD_TRACKS = 2
+
+# SHIELDS
+# The nodes that join a summing node in phase 1 and are driven in reset (SHIELDED) lose charge
+# in proportion to the state through a coupling to a net that follows the output (the
+# outputs and the floating plates), and whatever they see that the other half's do not is an
+# offset. Their trunks run between two vssa trunks. In a band their tracks come first, each
+# twin pair between two vssa tracks, so that both members of a pair that cannot share a
+# track have the same neighbours.
+SWITCH_MIDDLE = {"sbm_p", "sbm_n"}
+SHIELDED = SUMMING | COMMON_MODE | SWITCH_MIDDLE
+SHIELD = "vssa"
+QUIET_GROUPS = [SUMMING | SWITCH_MIDDLE, COMMON_MODE]
+# The other groups follow, from the bottom (nets, free tracks below), with the remaining nets
+# in place of None. The floating plates go last, nearest the devices above, so that their
+# stubs run short beside those of the T switch's middle node.
+GROUPS = [(None, 0), (FLOATING, GUARD_TRACKS)]
 
 # ROUTING GRID
 GRID = 0.005
@@ -189,6 +208,7 @@ class Band:
         self.plan, self.name = plan, name
         self.track_level, self.stub_level = track_level, stub_level
         self.bottom = bottom
+        self.index = len(plan.bands)
         self.tracks = plan.capacity.get(name, 60)
         self.top = bottom + 2 * BAND_MARGIN + self.tracks * TRACK_PITCH[track_level]
         self.pins = []  # (net, x, where its stub starts)
@@ -203,24 +223,65 @@ class Band:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         for net in spans:
-            if net in self.plan.trunks:
-                trunk = self.plan.trunks[net]
-                spans[net] = (min(spans[net][0], trunk), max(spans[net][1], trunk))
+            reach = list(spans[net]) + self.plan.trunks.get(net, [])
+            spans[net] = (min(reach), max(reach))
+            if net in CLOCKS:
+                spans[net] = (-max(map(abs, reach)), max(map(abs, reach)))
         return spans
 
-    def assign(self):
-        """Left-edge packing, with a net and its twin of the other half kept on one track.
+    def shields(self):
+        return [x for x, (low, high) in self.plan.shields.items() if low <= self.index <= high]
 
-        The groups are packed from the bottom, each GUARD_TRACKS clear of the one below.
-        """
+    def assign(self):
+        """Left-edge packing, with a net and its twin of the other half kept on one track."""
         spans = self.spans()
         tracks, self.track = [], {}
-        rest = set(spans) - set().union(*GROUPS)
-        for group_nets in GROUPS + [rest]:
-            nets = sorted((n for n in spans if n in group_nets), key=lambda n: (spans[n][0], n))
+
+        def place(group, first):
+            for index in range(first, len(tracks) + 1):
+                if index == len(tracks):
+                    tracks.append([])
+                if all(apart(spans[n], span) for n in group for span in tracks[index]):
+                    break
+            for n in group:
+                tracks[index].append(spans[n])
+                self.track[n] = index
+
+        quiet = [net for net in spans if net in SHIELDED]
+        if quiet and set(spans) - SHIELDED:
+            reach = [x for net in quiet for x in spans[net]] + self.shields()
+            reach += self.plan.trunks.get(SHIELD, [])
+            extent = (min(reach), max(reach))
+
+            def shield():
+                name = f"{SHIELD}:{len(tracks)}"
+                spans[name] = extent
+                self.track[name] = len(tracks)
+                tracks.append([extent])
+
+            shield()
+            for group_nets in QUIET_GROUPS:
+                for net in sorted((n for n in quiet if n in group_nets), key=lambda n: (spans[n][0], n)):
+                    if net in self.track:
+                        continue
+                    other = twin(net)
+                    pair = other in spans and other not in self.track
+                    if pair and apart(spans[net], spans[other]):
+                        place([net, other], len(tracks))
+                    else:
+                        place([net], len(tracks))
+                        if pair:
+                            place([other], len(tracks))
+                    shield()
+
+        rest = set(spans) - set(self.track) - set().union(*(nets for nets, _ in GROUPS if nets))
+        for group_nets, guard in GROUPS:
+            group_nets = rest if group_nets is None else group_nets
+            nets = sorted((n for n in spans if n in group_nets and n not in self.track),
+                          key=lambda n: (spans[n][0], n))
             if not nets:
                 continue
-            first = len(tracks) + (GUARD_TRACKS if tracks else 0)
+            first = len(tracks) + (guard if tracks else 0)
             tracks += [[] for _ in range(first - len(tracks))]
             for net in nets:
                 if net in self.track:
@@ -229,14 +290,7 @@ class Band:
                 other = twin(net)
                 if other in nets and other not in self.track and apart(spans[net], spans[other]):
                     group.append(other)
-                for index in range(first, len(tracks) + 1):
-                    if index == len(tracks):
-                        tracks.append([])
-                    if all(apart(spans[n], span) for n in group for span in tracks[index]):
-                        break
-                for n in group:
-                    tracks[index].append(spans[n])
-                    self.track[n] = index
+                place(group, first)
         self.plan.needed[self.name] = len(tracks)
         return spans
 
@@ -248,12 +302,18 @@ class Band:
         for net, (low, high) in spans.items():
             y = self.y(net)
             wire(cell, self.track_level, [(low - 0.2, y), (high + 0.2, y)], TRACK_WIDTH)
+            net = net.split(":")[0]
             if net in self.plan.trunks:
                 self.plan.trunk_ys.setdefault(net, []).append(y)
-                via(cell, min(self.track_level, 3), self.plan.trunks[net], y)
+                for x in self.plan.trunks[net]:
+                    via(cell, min(self.track_level, 3), x, y)
+            if net == SHIELD:
+                for x in (x for x in self.shields() if low <= x <= high):
+                    self.plan.shield_ys.setdefault(x, []).append(y)
+                    via(cell, min(self.track_level, 3), x, y)
         for net, x, start in self.pins:
-            far = self.bottom if start > self.top else self.top
-            wire(cell, self.stub_level, [(x, start), (x, far)], STUB_WIDTH[self.stub_level])
+            end = self.y(net) - 0.2 if start > self.top else self.y(net) + 0.2
+            wire(cell, self.stub_level, [(x, start), (x, end)], STUB_WIDTH[self.stub_level])
             via(cell, min(self.track_level, self.stub_level), x, self.y(net))
 
 
@@ -264,54 +324,82 @@ class Plan:
         self.bands = []
         self.trunks = {}
         self.trunk_ys = {}
+        self.shields = {}  # x: (first band, last band)
+        self.guarded = {}
+        self.shield_ys = {}
 
     def place_trunks(self):
-        """One vertical Metal3 trunk a net that spans bands, near the median of its pins."""
+        """Vertical Metal3 trunks for the nets that span bands, near the median of their pins."""
         pins, bands = {}, {}
         for band in self.bands:
             for net, x, _ in band.pins:
                 pins.setdefault(net, []).append(x)
                 bands.setdefault(net, set()).add(band.name)
         needs = [net for net in pins if len(bands[net]) > 1 or net in PORTS + PROBES]
-        taken = {}
+        taken, shield_slots = {}, {}
+        reach = {net: [band.index for band in self.bands if band.name in names]
+                 for net, names in bands.items()}
 
         def free(slot, net):
-            if slot in taken:
+            if slot in taken or slot in shield_slots:
+                return False
+            if net in SHIELDED and any(slot + side in taken for side in (-1, 1)):
+                return False
+            if any(taken.get(slot + side) in SHIELDED for side in (-1, 1)):
                 return False
             near = {taken.get(slot + step) for step in range(-QUIET_SLOTS, QUIET_SLOTS + 1)} - {None}
             return not any(other in AVOID.get(net, ()) or net in AVOID.get(other, ()) for other in near)
+
+        def take(slot, net):
+            taken[slot] = net
+            self.trunks.setdefault(net, []).append(slot * TRUNK_PITCH)
+            if net in SHIELDED:
+                for side in (-1, 1):
+                    shield_slots.setdefault(slot + side, set()).add(net)
 
         for net in sorted(needs, key=lambda n: (n not in AVOID, -len(pins[n]), n)):
             if net in self.trunks:
                 continue
             other = twin(net)
             slot = round(statistics.median(pins[net]) / TRUNK_PITCH)
+            if net in CLOCKS:
+                # A clock serves both halves, so it gets two trunks mirrored about the axis and
+                # tracks that span the axis evenly, and every coupling of it to a half has a twin.
+                other = net
             if other in needs:
                 # twins of the two halves get trunks mirrored about the axis
                 slot = next((s for s in range(max(abs(slot), 1), TRUNK_SLOTS)
                              if free(s, net) and free(-s, other)), None)
                 if slot is None:
                     raise RuntimeError(f"no free trunk slots for {net} and {other}")
-                left, right = sorted((net, other), key=lambda n: statistics.median(pins[n]))
-                taken[-slot], taken[slot] = left, right
-                self.trunks[left], self.trunks[right] = -slot * TRUNK_PITCH, slot * TRUNK_PITCH
+                left, right = sorted((net, other), key=lambda n: (statistics.median(pins[n]), n))
+                take(-slot, left)
+                take(slot, right)
                 continue
             nearest = (slot + (step + 1) // 2 * (1 if step % 2 else -1) for step in range(2 * TRUNK_SLOTS))
             candidate = next((c for c in nearest if free(c, net)), None)
             if candidate is None:
                 raise RuntimeError(f"no free trunk slot for {net}")
-            taken[candidate] = net
-            self.trunks[net] = candidate * TRUNK_PITCH
+            take(candidate, net)
+        self.shields = {slot * TRUNK_PITCH: (min(reach[net][0] for net in nets),
+                                             max(reach[net][-1] for net in nets))
+                        for slot, nets in shield_slots.items()}
+        self.guarded = {slot * TRUNK_PITCH: nets for slot, nets in shield_slots.items()}
 
     def draw(self, cell):
         self.place_trunks()
         for band in self.bands:
             band.draw(cell)
         for net, ys in self.trunk_ys.items():
-            x = self.trunks[net]
-            wire(cell, 3, [(x, min(ys) - 0.2), (x, max(ys) + 0.2)], TRUNK_WIDTH)
+            for x in self.trunks[net]:
+                wire(cell, 3, [(x, min(ys) - 0.2), (x, max(ys) + 0.2)], TRUNK_WIDTH)
             if net in PORTS + PROBES and net not in ("vssa", "vdda"):
-                label(cell, 3, net, x, (min(ys) + max(ys)) / 2)
+                label(cell, 3, net, self.trunks[net][0], (min(ys) + max(ys)) / 2)
+        for x, nets in self.guarded.items():
+            ys = self.shield_ys.get(x, []) + [y for net in nets for y in self.trunk_ys[net]]
+            if not self.shield_ys.get(x):
+                raise RuntimeError(f"shield trunk at x = {x:g} meets no vssa track")
+            wire(cell, 3, [(x, min(ys) - 0.2), (x, max(ys) + 0.2)], TRUNK_WIDTH)
 
 
 # DEVICE ROWS
@@ -332,6 +420,21 @@ def mirrored(item):
     if "net" in item:
         item["net"] = half_n(item["net"])
     return item
+
+
+class Place:
+    """Where a cell's own x lands, reflected about its origin when flip is set."""
+
+    def __init__(self, origin, flip):
+        self.origin, self.flip = origin, flip
+
+    def x(self, local):
+        return self.origin - local if self.flip else self.origin + local
+
+    def reference(self, geometry, y):
+        if self.flip:
+            return gdstk.Reference(geometry, (self.origin, y), rotation=math.pi, x_reflection=True)
+        return gdstk.Reference(geometry, (self.origin, y))
 
 
 class Row:
@@ -364,9 +467,13 @@ class Row:
         center = [c for c in cells if c[1] == 0]
         widths = [c[2].bounding_box()[1][0] - c[2].bounding_box()[0][0] for c in center]
         x = -(sum(widths) + 1.2 * max(len(center) - 1, 0)) / 2
+        # Cells left of the axis are reflected, so that every strip of half p lies at the mirror
+        # image of its twin's in half n. The buffer straddles the axis and keeps its own face.
         placed = []
         for (item, side, geometry), width in zip(center, widths):
-            placed.append((item, x - geometry.bounding_box()[0][0], geometry))
+            (left, _), (right, _) = geometry.bounding_box()
+            flip = item["kind"] != "buffer" and x + width / 2 < 0
+            placed.append((item, Place(x + right if flip else x - left, flip), geometry))
             x += width + 1.2
         edge = max(x - 1.2, self.gap / 2) if center else self.gap / 2
         for side in (+1, -1):
@@ -377,16 +484,15 @@ class Row:
                 (left, _), (right, _) = geometry.bounding_box()
                 spacing = 1.2 if item["kind"] in ("ptap", "ntap") else 0.6
                 x += spacing
-                origin = x - left if side > 0 else -x - right
-                placed.append((item, origin, geometry))
+                placed.append((item, Place(x - left, False) if side > 0 else Place(left - x, True), geometry))
                 x += right - left
         self.placed = placed
 
         top = self.base + max(self.extent(item, geometry) for item, _, geometry in placed) + 0.8
         self.upper = Band(self.plan, self.name + ".upper", 2, 1, top)
-        for item, origin, geometry in placed:
-            self.cell.add(gdstk.Reference(geometry, (origin, self.base)))
-            self.connect(item, origin, geometry)
+        for item, place, geometry in placed:
+            self.cell.add(place.reference(geometry, self.base))
+            self.connect(item, place, geometry)
         self.wells()
         return self.upper.top
 
@@ -395,7 +501,7 @@ class Row:
             return active_top(geometry) + 0.48
         return geometry.bounding_box()[1][1]
 
-    def connect(self, item, origin, geometry):
+    def connect(self, item, place, geometry):
         base, kind = self.base, item["kind"]
         if kind in ("nmos", "pmos"):
             drain, gate, source = item["nets"]
@@ -403,33 +509,33 @@ class Row:
             height = max(s[3] for s in strips)
             for index, strip in enumerate(strips):
                 net = source if index % 2 == 0 else drain
-                self.lower.pin(net, origin + (strip[0] + strip[2]) / 2, base + 0.3)
-            self.gate(origin, shapes(geometry, GATPOLY), height, gate)
+                self.lower.pin(net, place.x((strip[0] + strip[2]) / 2), base + 0.3)
+            self.gate(place, shapes(geometry, GATPOLY), height, gate)
         elif kind in ("ptap", "ntap"):
             pad = shapes(geometry, METAL[1])[0]
-            x = origin + (pad[0] + pad[2]) / 2
+            x = place.x((pad[0] + pad[2]) / 2)
             self.lower.pin(item["net"], x, base + (pad[1] + pad[3]) / 2)
             if item.get("label"):
                 label(self.cell, 1, item["net"], x, base + (pad[1] + pad[3]) / 2)
         elif kind == "rppd":
             low, high = shapes(geometry, METAL[1])[0], shapes(geometry, METAL[1])[-1]
             bottom_pad, top_pad = sorted((low, high), key=lambda b: b[1])
-            x = origin + (low[0] + low[2]) / 2
+            x = place.x((low[0] + low[2]) / 2)
             self.lower.pin(item["nets"][0], x, base + bottom_pad[1] + 0.1)
             self.upper.pin(item["nets"][1], x, base + top_pad[3] - 0.1)
         else:
-            self.buffer(origin, *item["nets"])
+            self.buffer(place.origin, *item["nets"])
 
-    def gate(self, origin, polys, height, net):
+    def gate(self, place, polys, height, net):
         """Poly bar over the gate ends with contacts and a Metal1 bar; the PCells draw none."""
         extra = max(0.0, (0.30 - (polys[0][2] - polys[0][0])) / 2)
         y0 = self.base + height
-        x0, x1 = origin + polys[0][0] - extra, origin + polys[-1][2] + extra
+        x0, x1 = sorted((place.x(polys[0][0] - extra), place.x(polys[-1][2] + extra)))
         rect(self.cell, GATPOLY, x0, y0 + 0.18, x1, y0 + 0.48)
-        centers = [origin + (p[0] + p[2]) / 2 for p in polys]
+        centers = [place.x((p[0] + p[2]) / 2) for p in polys]
         for x in centers:
             rect(self.cell, CONT, x - 0.08, y0 + 0.25, x + 0.08, y0 + 0.41)
-        rect(self.cell, METAL[1], centers[0] - 0.11, y0 + 0.20, centers[-1] + 0.11, y0 + 0.46)
+        rect(self.cell, METAL[1], min(centers) - 0.11, y0 + 0.20, max(centers) + 0.11, y0 + 0.46)
         middle = centers[len(centers) // 2]
         self.upper.pin(net, middle, y0 + 0.33)
 
@@ -453,12 +559,13 @@ class Row:
         that nBuLay clear of the tap's own.
         """
         groups = {}
-        for item, origin, geometry in self.placed:
+        for item, place, geometry in self.placed:
             if item["kind"] in ("pmos", "ntap"):
                 (x0, y0), (x1, y1) = geometry.bounding_box()
-                side = "n" if origin > 0 else "p"
-                box = groups.get(side, [x0 + origin, y0, x1 + origin, y1])
-                groups[side] = [min(box[0], x0 + origin), min(box[1], y0), max(box[2], x1 + origin),
+                x0, x1 = sorted((place.x(x0), place.x(x1)))
+                side = "p" if place.flip else "n"
+                box = groups.get(side, [x0, y0, x1, y1])
+                groups[side] = [min(box[0], x0), min(box[1], y0), max(box[2], x1),
                                 max(box[3], active_top(geometry) + 0.31 if item["kind"] == "pmos" else y1)]
         for x0, y0, x1, y1 in groups.values():
             rect(self.cell, NWELL, x0 - 1.0, self.base + y0, x1 + 1.0, self.base + y1)
@@ -520,7 +627,8 @@ def capacitor(kit, cell, band, x0, y0, size, top, bottom):
     """
     text = f"{size:g}u"
     cell.add(gdstk.Reference(kit.cell("cmim", w=text, l=text), (x0, y0)))
-    top_x, bottom_x, pad_y = snap(x0 + 0.3 * size), snap(x0 + 0.7 * size), y0 - 1.7
+    near, far = (0.7, 0.3) if x0 + size / 2 > 0 else (0.3, 0.7)  # half n is the mirror image
+    top_x, bottom_x, pad_y = snap(x0 + near * size), snap(x0 + far * size), y0 - 1.7
     rect(cell, METAL[6], top_x - 1.0, pad_y - 0.65, top_x + 1.0, y0 + 1.0)
     rect(cell, METAL[5], top_x - 0.5, pad_y - 0.5, top_x + 0.5, pad_y + 0.5)
     via(cell, 5, top_x, pad_y, 0.42)
@@ -534,27 +642,19 @@ def capacitor(kit, cell, band, x0, y0, size, top, bottom):
 def capacitors(kit, plan, cell, bottom):
     """Array rows from the bottom, each above its own band; side capacitors share the bands."""
     counts = {symbol: "".join(ARRAY).count(symbol) for symbol in UNIT}
-    if counts != {"A": 1, "a": 1, "D": 7, "d": 7, "I": 10, "i": 10, ".": 28}:
-        raise ValueError(f"capacitor array holds {counts}, not the schematic's units and 28 dummies")
+    ring = 2 * (len(ARRAY) + len(ARRAY[0])) - 4
+    if counts != {"A": 1, "a": 1, "D": 7, "d": 7, "I": 20, "i": 20, ".": ring}:
+        raise ValueError(f"capacitor array holds {counts}, not the schematic's units in a ring of {ring} dummies")
     columns = len(ARRAY[0])
     array_edge = columns / 2 * UNIT_PITCH - (UNIT_PITCH - UNIT_SIZE) / 2 + 0.6
     side_x = [array_edge + 4.6, array_edge + 4.6 + 25.8 + 1.2 + 4.6]
     y = bottom
-    band = Band(plan, "common_mode", 4, 5, y)
-    y0 = band.top + 2.7
-    x = 2.0
-    for size, top, bottom_net in COMMON_MODE_CAPS:
-        capacitor(kit, cell, band, -x - size, y0, size, top, bottom_net)
-        capacitor(kit, cell, band, x, y0, size, MIRROR.get(top, top), half_n(bottom_net))
-        x += size + 1.2 + 4.6
-    y = y0 + max(size for size, _, _ in COMMON_MODE_CAPS) + 0.6 + 2.0
-
     for row, pattern in enumerate(reversed(ARRAY)):
         band = Band(plan, f"array{row}", 4, 5, y)
         y0 = band.top + 2.7
         for column, symbol in enumerate(pattern):
-            x0 = (column - columns / 2) * UNIT_PITCH + (UNIT_PITCH - UNIT_SIZE) / 2
-            capacitor(kit, cell, band, x0, y0, UNIT_SIZE, *UNIT[symbol])
+            x0 = (column - columns / 2) * UNIT_PITCH + (UNIT_PITCH - SIZE[symbol]) / 2
+            capacitor(kit, cell, band, x0, y0 - (SIZE[symbol] - UNIT_SIZE) / 2, SIZE[symbol], *UNIT[symbol])
         for side_row, column, size, top, bottom_net in SIDE_CAPS:
             if side_row != row:
                 continue
@@ -562,7 +662,15 @@ def capacitors(kit, plan, cell, bottom):
             capacitor(kit, cell, band, -x0 - size, y0, size, top, bottom_net)
             capacitor(kit, cell, band, x0, y0, size, half_n(top), half_n(bottom_net))
         y = y0 + UNIT_SIZE + 0.6 + 0.8
-    return y
+
+    band = Band(plan, "common_mode", 4, 5, y)
+    y0 = band.top + 2.7
+    x = 2.0
+    for size, top, bottom_net in COMMON_MODE_CAPS:
+        capacitor(kit, cell, band, -x - size, y0, size, top, bottom_net)
+        capacitor(kit, cell, band, x, y0, size, MIRROR.get(top, top), half_n(bottom_net))
+        x += size + 1.2 + 4.6
+    return y0 + max(size for size, _, _ in COMMON_MODE_CAPS) + 0.6 + 0.8
 
 
 def build(capacity):
@@ -580,7 +688,12 @@ def build(capacity):
 def main():
     # The first pass counts the tracks that each band needs, the second draws to size.
     _, plan = build({})
-    library, second = build(plan.needed)
+    capacity = dict(plan.needed)
+    # Every array band gets the tallest one's height, so that the stubs of the two halves'
+    # units, which lie in rows that are point images of each other, have equal lengths.
+    tallest = max(count for name, count in capacity.items() if name.startswith("array"))
+    capacity.update({name: tallest for name in capacity if name.startswith("array")})
+    library, second = build(capacity)
     if second.needed != plan.needed:
         raise RuntimeError("track counts moved between the two passes")
     OUT.mkdir(parents=True, exist_ok=True)
