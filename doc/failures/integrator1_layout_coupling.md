@@ -17,6 +17,8 @@ Every net had one Metal3 trunk near the median of its pins and its tracks were p
 
 The loss fell to 1.71 fC and 1.73 fC (hold, fast_hot, extracted integrator1), with 94.8 fF on each summing node and at most 0.3 fF from any clock or the injection plate to a summing node or a floating plate.
 
-## Still open
+## Closed
 
 That is still about twice the schematic's loss. In the fast-mode run with the extracted netlist edited by hand, removing the floating plates' couplings (except to vssa) gives 1.04 fC. Packing b_p and b_n in separate groups cut their mutual coupling from 13.3 fF to 5.7 fF but left the loss at 1.76 fC and 1.80 fC (hold, fast_hot, extracted), because the couplings from each plate to the summing nodes became unequal, so that change was not kept.
+
+The layout for the 5 pF integrating capacitors replaced this routing. The failure note "Charge lost and offset through couplings in the 5 pF layout" gives the cause in full (a coupling matters when one side joins the summing node in phase 1 and is driven in reset, and the other follows the output) and the shielded, mirrored routing that met the row.

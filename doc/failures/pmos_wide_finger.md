@@ -15,3 +15,5 @@ The layout keeps the drawn fingers, and the extracted netlist, which the models 
 ## Still open
 
 integrator2's input pairs (w = 18.5 um, ng = 1) lie in the same region of the model. The 20 um, l = 4 um PMOS units of the bias cell and the front end are all the same device, so their current ratios hold, but their gate voltages do not match a drawn layout in narrower fingers.
+
+The NMOS model shows the same effect, more weakly. The first integrator's output device (w = 24 um) and mirror loads (w = 4.3 um) are single fingers in the schematic and are drawn as four 6 um and two 2.15 um fingers. A copy of the schematic with the drawn fingers gives the extracted gain exactly (56.5 dB against 57.4 dB at fast_hot in fast mode) and 59.3 degrees of phase margin against 61.9 degrees (loop bench of the integrator1 configuration, schematic copy).
