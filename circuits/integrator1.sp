@@ -10,11 +10,11 @@ XMTP tail_p vbp_op vdda vdda sg13_lv_pmos w=18u l=1u ng=3 ad=4.08p as=4.08p pd=2
 * per width of narrow ones.
 XMIAP d1_p x_p tail_p tail_p sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
 XMIBP o1_p vcmi tail_p tail_p sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
-* mirror load, gm/ID 12 at 7.5 uA, L = 2 um for output resistance
-XMLAP d1_p d1_p vssa vssa sg13_lv_nmos w=4.3u l=2u ng=1 ad=1.25p as=1.25p pd=9.18u ps=9.18u
-XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=4.3u l=2u ng=1 ad=1.25p as=1.25p pd=9.18u ps=9.18u
+* mirror load, gm/ID 12 at 7.5 uA, L = 2 um for output resistance, two fingers as drawn
+XMLAP d1_p d1_p vssa vssa sg13_lv_nmos w=4.3u l=2u ng=2 ad=1.03p as=1.25p pd=0.96u ps=5.17u
+XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=4.3u l=2u ng=2 ad=1.03p as=1.25p pd=0.96u ps=5.17u
 * output stage, gm/ID 12 at 40 uA (gm2 near 0.48 mS) puts the second pole above the loop crossover, L = 2 um for gain at fast_hot
-XMCSP opout_p o1_p vssa vssa sg13_lv_nmos w=24u l=2u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
+XMCSP opout_p o1_p vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
 XMOP opout_p vbp_op vdda vdda sg13_lv_pmos w=48u l=1u ng=8 ad=9.18p as=9.18p pd=57.06u ps=57.06u
 * Miller compensation, 1 pF for 21 MHz unity gain, zero near the second pole
 XRZP o1_p cz_p vssa rppd w=0.5u l=6u
@@ -24,9 +24,9 @@ XCCP opout_p cz_p cap_cmim w=25.8u l=25.8u
 XMTN tail_n vbp_op vdda vdda sg13_lv_pmos w=18u l=1u ng=3 ad=4.08p as=4.08p pd=25.36u ps=25.36u
 XMIAN d1_n x_n tail_n tail_n sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
 XMIBN o1_n vcmi tail_n tail_n sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
-XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=4.3u l=2u ng=1 ad=1.25p as=1.25p pd=9.18u ps=9.18u
-XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=4.3u l=2u ng=1 ad=1.25p as=1.25p pd=9.18u ps=9.18u
-XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=24u l=2u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
+XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=4.3u l=2u ng=2 ad=1.03p as=1.25p pd=0.96u ps=5.17u
+XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=4.3u l=2u ng=2 ad=1.03p as=1.25p pd=0.96u ps=5.17u
+XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
 XMON opout_n vbp_op vdda vdda sg13_lv_pmos w=48u l=1u ng=8 ad=9.18p as=9.18p pd=57.06u ps=57.06u
 XRZN o1_n cz_n vssa rppd w=0.5u l=6u
 XCCN opout_n cz_n cap_cmim w=25.8u l=25.8u

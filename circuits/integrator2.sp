@@ -5,9 +5,10 @@
 * OPAMP HALF P
 * tail, 2 bias units; its errors are shaped by the first integrator, so it runs leaner
 XMTP tail_p vbp_op vdda vdda sg13_lv_pmos w=12u l=1u ng=2 ad=3.06p as=3.06p pd=19.02u ps=19.02u
-* input pair, gm/ID 18 at 5 uA
-XMIAP d1_p x_p tail_p tail_p sg13_lv_pmos w=18.5u l=1u ng=1 ad=5.37p as=5.37p pd=37.58u ps=37.58u
-XMIBP o1_p vcmi tail_p tail_p sg13_lv_pmos w=18.5u l=1u ng=1 ad=5.37p as=5.37p pd=37.58u ps=37.58u
+* input pair, gm/ID 18 at 5 uA, three fingers of 6.2 um: the PMOS model gives a single
+* wide finger a fraction of the current per width of narrow ones
+XMIAP d1_p x_p tail_p tail_p sg13_lv_pmos w=18.5u l=1u ng=3 ad=2.96p as=3.57p pd=0.96u ps=13.4u
+XMIBP o1_p vcmi tail_p tail_p sg13_lv_pmos w=18.5u l=1u ng=3 ad=2.96p as=3.57p pd=0.96u ps=13.4u
 * mirror load, gm/ID 12 at 5 uA
 XMLAP d1_p d1_p vssa vssa sg13_lv_nmos w=2.9u l=2u ng=1 ad=0.84p as=0.84p pd=6.38u ps=6.38u
 XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=2.9u l=2u ng=1 ad=0.84p as=0.84p pd=6.38u ps=6.38u
@@ -21,8 +22,8 @@ XCCP opout_p cz_p cap_cmim w=20.8u l=20.8u
 
 * OPAMP HALF N
 XMTN tail_n vbp_op vdda vdda sg13_lv_pmos w=12u l=1u ng=2 ad=3.06p as=3.06p pd=19.02u ps=19.02u
-XMIAN d1_n x_n tail_n tail_n sg13_lv_pmos w=18.5u l=1u ng=1 ad=5.37p as=5.37p pd=37.58u ps=37.58u
-XMIBN o1_n vcmi tail_n tail_n sg13_lv_pmos w=18.5u l=1u ng=1 ad=5.37p as=5.37p pd=37.58u ps=37.58u
+XMIAN d1_n x_n tail_n tail_n sg13_lv_pmos w=18.5u l=1u ng=3 ad=2.96p as=3.57p pd=0.96u ps=13.4u
+XMIBN o1_n vcmi tail_n tail_n sg13_lv_pmos w=18.5u l=1u ng=3 ad=2.96p as=3.57p pd=0.96u ps=13.4u
 XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=2.9u l=2u ng=1 ad=0.84p as=0.84p pd=6.38u ps=6.38u
 XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=2.9u l=2u ng=1 ad=0.84p as=0.84p pd=6.38u ps=6.38u
 XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=15u l=2u ng=1 ad=4.35p as=4.35p pd=30.58u ps=30.58u
