@@ -65,6 +65,6 @@ Cw_pl_dvbe_p pl_dvbe_p vssa 30f  ; wire load estimate, run to integrator1
 Cw_pl_dvbe_n pl_dvbe_n vssa 30f  ; wire load estimate, run to integrator1
 Cw_vbe1 vbe1 vssa 10f  ; wire load estimate
 Cw_vbe2 vbe2 vssa 15f  ; wire load estimate
-Cw_vbp_fe vbp_fe vdda 20f  ; wire load estimate, gate line of nine cells
+Cw_vbp_fe vbp_fe vdda 20f  ; wire load estimate, gate line of eleven cells
 
 .ends frontend

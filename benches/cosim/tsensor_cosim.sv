@@ -16,8 +16,8 @@ module tsensor_cosim (
     output logic [18:0] dout
 );
 
-    // Fixed thresholds, since no bench trims the part. They trip at mu = 0.44, the
-    // top of the front end's range, with 2048 codes of hysteresis.
+    // Fixed thresholds, since no bench trims the part. They trip at mu = 0.44, near
+    // 90 C at typ, with 2048 codes of hysteresis.
     localparam logic [18:0] OT_THRESHOLD = 19'd115343;
     localparam logic [11:0] OT_HYSTERESIS = 12'd2048;
 
