@@ -130,12 +130,9 @@ def figures(data, vdd):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as exc:
-        print(f"conversion: {exc.args[0]} is not set; run through signoff", file=sys.stderr)
+        header, netlist, folder, vdd = spice.signoff_run()
+    except spice.SimulationError as exc:
+        print(f"conversion: {exc}", file=sys.stderr)
         return 2
     if not IMAGE.is_file():
         print(f"conversion: {IMAGE} is missing; run make cosim", file=sys.stderr)

@@ -15,7 +15,7 @@ FREQUENCY = 1e6
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 MODES = {"fast": 0, "hires": 1}
 PLATES = ["vbe_p", "vbe_n", "dvbe_p", "dvbe_n"]
-AC_NAMES = ["x_p", "x_n"] + [f"v_{plate}" for plate in PLATES] + [f"i_{plate}" for plate in PLATES]
+AC_NAMES = ["v_x_p", "v_x_n", "i_x_p", "i_x_n", "v_plate_p", "v_plate_n"]
 DC_NAMES = ["vdda", "mode_q", "vbe1", "vbe2", "i_plate_p", "i_plate_n"]
 
 
@@ -34,9 +34,13 @@ def build_deck(header, netlist, vdd):
     lines += [f".param vdd={vdd}", ".control"]
 
     # CAPACITOR RATIO AT THE CORNER
-    lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-              "wrdata ac.txt v(x_p) v(x_n) v(pl_vbe_p) v(pl_vbe_n) v(pl_dvbe_p) v(pl_dvbe_n)"
-              " i(vvbe_p) i(vvbe_n) i(vdvbe_p) i(vdvbe_n)"]
+    # One pair of plates driven at a time; the current into each summing node is read.
+    for pair in ("vbe", "dvbe"):
+        other = "dvbe" if pair == "vbe" else "vbe"
+        lines += [f"alter v{pair}_p acmag = 1", f"alter v{pair}_n acmag = 1",
+                  f"alter v{other}_p acmag = 0", f"alter v{other}_n acmag = 0",
+                  f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                  f"wrdata ac_{pair}.txt v(xs_p) v(xs_n) i(vx_p) i(vx_n) v(pl_{pair}_p) v(pl_{pair}_n)"]
 
     # TEMPERATURE SWEEPS
     # One run for every sweep, so every sweep sees the sample's own mismatch draw.
@@ -52,14 +56,15 @@ def build_deck(header, netlist, vdd):
 
 
 def read_ac(folder):
-    data = wrdata.read(Path(folder) / "ac.txt", AC_NAMES, minimum_rows=1, complex_values=True)
-    frequency = float(data["scale"][0].real)
-    if abs(frequency - FREQUENCY) > 1e-6 * FREQUENCY:
-        raise BenchError(f"AC run at {frequency:g} Hz, expected {FREQUENCY:g} Hz")
     values = {}
-    for plate in PLATES:
-        node = data["x_p"][0] if plate.endswith("_p") else data["x_n"][0]
-        values[plate] = accuracy.capacitance(data[f"i_{plate}"][0], data[f"v_{plate}"][0], node, frequency)
+    for pair in ("vbe", "dvbe"):
+        data = wrdata.read(Path(folder) / f"ac_{pair}.txt", AC_NAMES, minimum_rows=1, complex_values=True)
+        frequency = float(data["scale"][0].real)
+        if abs(frequency - FREQUENCY) > 1e-6 * FREQUENCY:
+            raise BenchError(f"AC run at {frequency:g} Hz, expected {FREQUENCY:g} Hz")
+        for half in ("p", "n"):
+            values[f"{pair}_{half}"] = accuracy.capacitance(
+                data[f"i_x_{half}"][0], data[f"v_plate_{half}"][0], data[f"v_x_{half}"][0], frequency)
     return values
 
 
@@ -118,12 +123,9 @@ def figures(capacitors, sweeps):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as exc:
-        print(f"temperature: {exc.args[0]} is not set; run through signoff", file=sys.stderr)
+        header, netlist, folder, vdd = spice.signoff_run()
+    except spice.SimulationError as exc:
+        print(f"temperature: {exc}", file=sys.stderr)
         return 2
 
     try:

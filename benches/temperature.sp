@@ -31,11 +31,13 @@ Xmode mode_q mode_in vdda 0 sg13g2_buf_2
 * CELLS
 Xbias ibias mode_q vbp_fe vbp_op vcmi vrref vdda 0 bias
 Xfe fe_vbe_p fe_vbe_n fe_dvbe_p fe_dvbe_n vbe1 vbe2 bs p1_run p1_rst p2 vbp_fe vdda 0 frontend
-Xint1 pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n out_p out_n out_p out_n x_p x_n
+Xint1 pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n out_p out_n out_p out_n xs_p xs_n
 + p1e p1e_b p2e p2e_b p1e_run p1e_rst p2_b vbp_op vcmi vrref vdda 0 integrator1
 
-* PLATE PROBES
-* Shorts at DC. In the AC run each drives its plate with 1 V and reads the current into it.
+* PLATE DRIVES
+* Shorts at DC. In the AC runs one pair of plates at a time is driven with 1 V, and the
+* current that arrives at the summing node gives the capacitance that moves charge into it.
+* The plates' own capacitance to ground and to other nets carries no charge into it.
 Vvbe_p fe_vbe_p pl_vbe_p dc 0 ac 1
 Vvbe_n fe_vbe_n pl_vbe_n dc 0 ac 1
 Vdvbe_p fe_dvbe_p pl_dvbe_p dc 0 ac 1
@@ -47,6 +49,14 @@ Vdvbe_n fe_dvbe_n pl_dvbe_n dc 0 ac 1
 * outputs then rest near a rail, which nothing here reads.
 Rhold_p x_p vcmi 10Meg
 Rhold_n x_n vcmi 10Meg
+
+* SUMMING-NODE PROBES
+* Shorts at DC. 1 F holds each summing node at AC ground, so the probe reads the current
+* that a driven plate sends into it.
+Vx_p xs_p x_p 0
+Vx_n xs_n x_n 0
+Cx_p x_p 0 1
+Cx_n x_n 0 1
 
 * NEXT STAGE
 * the second integrator's input capacitors, 0.5 pF to its held summing node

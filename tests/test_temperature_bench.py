@@ -32,14 +32,17 @@ def write_sweep(folder, mode, supply, volts, vbe, dvbe, leak_p=0.0, leak_n=0.0, 
 
 
 def write_ac(folder, units=(1.0, 1.0, 7.0, 7.0), frequency=bench.FREQUENCY):
+    """Two AC records, one pair of plates driven in each; units are vbe_p, vbe_n, dvbe_p, dvbe_n."""
     omega = 2 * math.pi * frequency
-    x = {"p": 0.1 + 0.02j, "n": 0.1 - 0.01j}
-    plates = {plate: 1.0 + 0.0j for plate in bench.PLATES}
-    currents = {plate: 1j * omega * 0.25e-12 * unit * (plates[plate] - x[plate[-1]])
-                for plate, unit in zip(bench.PLATES, units)}
-    values = [x["p"], x["n"]] + [plates[p] for p in bench.PLATES] + [currents[p] for p in bench.PLATES]
-    line = " ".join(f"{frequency:.6e} {v.real:.12e} {v.imag:.12e}" for v in values)
-    (Path(folder) / "ac.txt").write_text(line + "\n")
+    x = {"p": 1e-6 + 2e-7j, "n": 1e-6 - 1e-7j}
+    unit = dict(zip(bench.PLATES, units))
+    for pair in ("vbe", "dvbe"):
+        plate = {"p": 1.0 + 0.0j, "n": 1.0 + 0.0j}
+        current = {half: 1j * omega * 0.25e-12 * unit[f"{pair}_{half}"] * (plate[half] - x[half])
+                   for half in ("p", "n")}
+        values = [x["p"], x["n"], current["p"], current["n"], plate["p"], plate["n"]]
+        line = " ".join(f"{frequency:.6e} {v.real:.12e} {v.imag:.12e}" for v in values)
+        (Path(folder) / f"ac_{pair}.txt").write_text(line + "\n")
 
 
 def write_all(folder, corner_vdd=1.08, extra_mu=0.0, leak=(0.0, 0.0)):
@@ -144,9 +147,27 @@ def test_deck_sweeps_each_mode_at_both_supplies():
     lines = deck.splitlines()
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert deck.count("dc temp -40 125 5") == 4
-    alters = [line for line in lines if line.startswith("alter")]
+    alters = [line for line in lines if line.startswith("alter") and "acmag" not in line]
     assert alters == ["alter vdda dc = 1.2", "alter vmode dc = 0", "alter vdda dc = 1.08", "alter vmode dc = 0",
                       "alter vdda dc = 1.2", "alter vmode dc = 1.2", "alter vdda dc = 1.08",
                       "alter vmode dc = 1.08"]
     assert lines.index(".param vdd=1.08") < lines.index(".control")
+    drives = [line for line in lines if "acmag = 1" in line]
+    assert drives == ["alter vvbe_p acmag = 1", "alter vvbe_n acmag = 1",
+                      "alter vdvbe_p acmag = 1", "alter vdvbe_n acmag = 1"]
+    assert deck.count("ac lin 1 1e+06 1e+06") == 2
     assert lines[-1] == ".end" and deck.count(".end\n") == 1
+
+
+def test_missing_ac_record_fails(tmp_path):
+    write_all(tmp_path)
+    (tmp_path / "ac_dvbe.txt").unlink()
+    with pytest.raises(wrdata.WrdataError, match="not found"):
+        run_figures(tmp_path)
+
+
+def test_current_leaving_the_summing_node_fails(tmp_path):
+    write_all(tmp_path)
+    write_ac(tmp_path, units=(1.0, 1.0, -7.0, 7.0))
+    with pytest.raises(bench.accuracy.AccuracyError, match="not positive"):
+        run_figures(tmp_path)

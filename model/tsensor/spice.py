@@ -27,6 +27,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+def signoff_run():
+    """Header, netlist, run folder and supply that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as exc:
+        raise SimulationError(f"{exc.args[0]} is not set; run through signoff") from exc
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

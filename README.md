@@ -33,7 +33,7 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | Second integrator's reset level below vdda | 0.349 V, 0.366 V, 0.354 V | conversion, same runs |
 | Lowest comparator gate | 0.036 V, 0.114 V, -0.026 V | conversion, same runs |
 | CPU time of the typical conversion | 2126 s (35 min), three conversions and a bench run side by side | conversion, typ |
-| Temperature error after the two-point trim, mean + 3 sigma of 12 samples | 1.75 C, 1.46 C, 1.89 C (stretch 1.5 C met at slow_cold only) | temperature, typ, slow_cold, fast_hot, schematic |
+| Temperature error after the two-point trim, mean + 3 sigma of 12 samples | 1.75 C, 1.46 C, 1.90 C (stretch 1.5 C met at slow_cold only) | temperature, typ, slow_cold, fast_hot, integrator1 extracted |
 | First opamp, low-frequency gain in reset | 55.7 to 62.6 dB | opamp_loop, every corner, both modes, integrator1 extracted |
 | First opamp, phase margin in unity-gain reset | 59.7 to 62.9 degrees | opamp_loop, same runs |
 | Second opamp, gain and phase margin in unity-gain reset, reset level 0.3 V to 0.45 V below vdda | 56.4 to 63.0 dB, 60.1 to 72.7 degrees | opamp_loop2, every corner, both modes, schematic |

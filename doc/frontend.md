@@ -33,7 +33,7 @@ Over most of the range the diodes now sit below 0.65 V, the lower end of the VBE
 
 The temperature bench (benches/temperature.py) gives the row temp_error. It lists bias, frontend and integrator1 and runs one ngspice deck for each mismatch sample, so that every figure of a sample comes from one draw:
 
-- an AC point at 1 MHz that reads the drawn capacitor ratio α from the currents into the four plates of integrator1;
+- two AC points at 1 MHz, with the VBE plates and then the ΔVBE plates of integrator1 driven, that read the capacitor ratio α from the currents arriving at the summing nodes, so that the plates' own capacitance to ground does not count (it raised α to 7.20 on the extracted layout when the current into the plates was read);
 - DC sweeps of VBE2 and ΔVBE from -40 C to 125 C in 5 C steps, with phase 2 held so that the plates rest on their diodes, at 1.2 V and at the corner's supply, in both modes;
 - the current leaving each floating plate of integrator1 at its reset level, as an operating-point estimate of the plates' leakage.
 
@@ -43,11 +43,11 @@ No clocked run is inside this bench. A clocked front end differs from its DC poi
 
 | Corner | Errors of seeds 1 to 12 (C) | Mean | Sigma | Mean + 3 sigma | Nominal |
 | --- | --- | --- | --- | --- | --- |
-| typ | 0.54 1.64 0.09 0.40 0.28 0.73 0.44 0.05 0.08 0.20 0.21 0.58 | 0.44 | 0.44 | 1.75 | 0.19 |
-| slow_cold | 0.83 1.34 0.39 0.11 0.17 0.45 0.14 0.35 0.32 0.24 0.24 0.29 | 0.41 | 0.35 | 1.46 | 0.24 |
-| fast_hot | 0.39 1.81 0.18 0.55 0.44 0.84 0.59 0.19 0.23 0.35 0.36 0.72 | 0.55 | 0.45 | 1.89 | 0.34 |
+| typ | 0.55 1.65 0.10 0.35 0.28 0.72 0.44 0.06 0.05 0.19 0.21 0.57 | 0.43 | 0.44 | 1.75 | 0.19 |
+| slow_cold | 0.81 1.36 0.40 0.10 0.16 0.44 0.16 0.36 0.32 0.23 0.24 0.28 | 0.40 | 0.35 | 1.46 | 0.24 |
+| fast_hot | 0.44 1.81 0.16 0.50 0.43 0.88 0.55 0.18 0.20 0.30 0.35 0.74 | 0.54 | 0.45 | 1.90 | 0.34 |
 
-These are temperature bench runs on the schematics of bias, frontend and integrator1, 12 samples at each corner. Seed 2 draws an area ratio about 3.8 sigma out and sets most of the spread. The limit is 2.5 C, met at every corner, and the stretch row's 1.5 C is met at slow_cold only.
+These are temperature bench runs with integrator1 as its extracted layout and bias and frontend as schematics, 12 samples at each corner. The drawn α of the samples lies between 6.793 and 6.807 (6.801 nominal). Seed 2 draws an area ratio about 3.8 sigma out and sets most of the spread. The limit is 2.5 C, met at every corner, and the stretch row's 1.5 C is met at slow_cold only.
 
 ## Bias
 

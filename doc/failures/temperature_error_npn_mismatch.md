@@ -28,4 +28,4 @@ The samples with the npn draws alone are different samples from those with every
 
 ## Fix
 
-Each diode is now four npn13G2 instances in parallel, which halves the draw of the area ratio. The lower current density a device moved the best α, so p went from 8 to 10 and the VBE capacitor to 1.03 units (α = 6.8), as the front-end notes describe (Diode matching). The temperature bench then gives mean + 3 sigma of 1.75 C at typ, 1.46 C at slow_cold and 1.89 C at fast_hot (12 samples, schematic).
+Each diode is now four npn13G2 instances in parallel, which halves the draw of the area ratio. The lower current density a device moved the best α, so p went from 8 to 10 and the VBE capacitor to 1.03 units (α = 6.8), as the front-end notes describe (Diode matching). The temperature bench then gives mean + 3 sigma of 1.75 C at typ, 1.46 C at slow_cold and 1.90 C at fast_hot (12 samples, integrator1 extracted).
