@@ -98,8 +98,8 @@ XCIN20 b_n out_n cap_cmim w=12.88u l=12.88u
 * SB joins the floating plate in phase 1 as a T switch. Its middle node is held at vcmi
 * in reset, because the summing node dips 0.3 V below ground when the level-shift
 * capacitor is joined, and a single open switch then conducted charge off C2.
-* Two 2 um devices in series join the plate as fast as the single 1 um switch (3 ns with
-* 2.5 pF); the 0.5 um holder only charges the middle node's junctions.
+* Two 2 um devices in series join the plate as fast as the single 1 um switch (6 ns with
+* 5 pF); the 0.5 um holder only charges the middle node's junctions.
 XMSAP x_p p1e sbm_p vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMSBP sbm_p p1e b_p vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMSHP sbm_p p2e vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
