@@ -8,8 +8,8 @@ all: gmid cosim layout
 # GM/ID TABLES
 gmid: build/gmid/typ_nmos.csv
 
-build/gmid/typ_nmos.csv: model/tsensor/gmid.py model/tsensor/spice.py
-	$(PYTHON) -m tsensor.gmid build --out build/gmid
+build/gmid/typ_nmos.csv: model/tsensor/product/gmid.py model/tsensor/measure/spice.py
+	$(PYTHON) -m tsensor.product.gmid build --out build/gmid
 
 include rtl/logic.mk
 

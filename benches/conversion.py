@@ -7,7 +7,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from tsensor import conversion, decimator, spice, waveform, wrdata  # noqa: E402
+from tsensor.measure import conversion, spice, waveform, wrdata  # noqa: E402
+from tsensor.model import decimator  # noqa: E402
 
 DECK = ROOT / "benches" / "conversion.sp"
 MODULATOR = ROOT / "circuits" / "modulator.sp"

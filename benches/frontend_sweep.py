@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from tsensor import spice
+from tsensor.measure import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "frontend.sp"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from tsensor import hold, waveform, wrdata  # noqa: E402
+from tsensor.measure import hold, waveform, wrdata  # noqa: E402
 
 
 def main():

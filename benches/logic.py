@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import icarus  # noqa: E402
-from tsensor import decimator as dec  # noqa: E402
-from tsensor.decimator import FAST, FULL_SCALE, HIGH_RESOLUTION  # noqa: E402
+from tsensor.model import decimator as dec  # noqa: E402
+from tsensor.model.decimator import FAST, FULL_SCALE, HIGH_RESOLUTION  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "tsensor_logic.sv", ROOT / "benches" / "logic" / "tsensor_logic_tb.sv"]
 SEED = 20261223

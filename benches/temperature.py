@@ -7,7 +7,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from tsensor import accuracy, spice, trim, wrdata  # noqa: E402
+from tsensor.measure import accuracy, spice, wrdata  # noqa: E402
+from tsensor.product import trim  # noqa: E402
 
 DECK = ROOT / "benches" / "temperature.sp"
 TRIM_VDD = 1.2

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tsensor import accuracy
+from tsensor.measure import accuracy
 
 
 def test_capacitance_from_an_ideal_capacitor():

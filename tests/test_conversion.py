@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tsensor import conversion
+from tsensor.measure import conversion
 
 
 def bit_waves(code, t, start):

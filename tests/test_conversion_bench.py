@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tsensor import decimator
+from tsensor.model import decimator
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("conversion_bench", ROOT / "benches" / "conversion.py")

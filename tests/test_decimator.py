@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from tsensor import decimator as dec
-from tsensor.decimator import FAST, HIGH_RESOLUTION
+from tsensor.model import decimator as dec
+from tsensor.model.decimator import FAST, HIGH_RESOLUTION
 
 MODES = [FAST, HIGH_RESOLUTION]
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tsensor import gmid
+from tsensor.product import gmid
 
 CASES = Path(__file__).parent / "cases" / "gmid"
 UT = 0.025852

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tsensor import hold, waveform
+from tsensor.measure import hold, waveform
 
 C2 = 5e-12
 PERIOD = 500e-9

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tsensor import loopgain
+from tsensor.measure import loopgain
 
 
 # SYNTHETIC PROBE

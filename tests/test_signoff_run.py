@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tsensor import spice
+from tsensor.measure import spice
 
 NAMES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tsensor import wrdata
+from tsensor.measure import wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("temperature_bench", ROOT / "benches" / "temperature.py")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tsensor import trim
+from tsensor.product import trim
 
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 

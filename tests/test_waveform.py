@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tsensor import waveform
+from tsensor.measure import waveform
 
 
 def square(period=10.0, high=4.0, cycles=5, step=0.01):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice, wrdata
+from ..measure import spice, wrdata
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LENGTHS_UM = [0.13, 0.25, 0.5, 1.0, 2.0, 4.0]

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import trim
+from ..product import trim
 
 C_UNIT = 0.25e-12
 RESET_S = {"fast": 250e-9, "hires": 1e-6}

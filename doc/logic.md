@@ -45,7 +45,7 @@ With h = N/2 the code is the sum of w[j] b[j], where w[j] = j for j < h and w[j]
 
 The RTL builds the filter as two cascaded accumulators. For each sampled bit the first adds b and the second adds the updated first, the second is copied at bit h - 1, and the code is the final second accumulator less twice that copy. The second accumulator and its copy are 19 bits wide and wrap. The difference is still exact because the code never exceeds 2^18.
 
-The reference model in tsensor.decimator has both forms. Its pytest cases show that the accumulator form answers every unit impulse with w[j], which proves the two equal on any stream because both are linear, and compare them on random streams with and without the 19-bit wrap.
+The reference model in tsensor.model.decimator has both forms. Its pytest cases show that the accumulator form answers every unit impulse with w[j], which proves the two equal on any stream because both are linear, and compare them on random streams with and without the 19-bit wrap.
 
 ## Result, range check and over-temperature
 
@@ -123,7 +123,7 @@ Every figure below was printed by the named bench in one run of the current RTL.
 | cosim smoke | reset_cycles | 32.0 |
 | cosim smoke | first_valid_us | 144 |
 
-The logic bench (`python3 benches/logic.py`) steps the clock-accurate model of tsensor.decimator and the RTL in Icarus on the same inputs and compares every output at every clk. failures counts the clk periods in which any output differs. Outside phase 1 of a conversion cycle bs is random, so a sample at the wrong edge shows. Its cases are:
+The logic bench (`python3 benches/logic.py`) steps the clock-accurate model of tsensor.model.decimator and the RTL in Icarus on the same inputs and compares every output at every clk. failures counts the clk periods in which any output differs. Outside phase 1 of a conversion cycle bs is random, so a sample at the wrong edge shows. Its cases are:
 
 - a second-order modulator at six inputs in fast mode and five in high-resolution mode
 - mode toggled in the middle of a fast conversion and again in the middle of a high-resolution one
