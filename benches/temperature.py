@@ -18,6 +18,7 @@ MODES = {"fast": 0, "hires": 1}
 PLATES = ["vbe_p", "vbe_n", "dvbe_p", "dvbe_n"]
 AC_NAMES = ["v_x_p", "v_x_n", "i_x_p", "i_x_n", "v_plate_p", "v_plate_n"]
 DC_NAMES = ["vdda", "mode_q", "vbe1", "vbe2", "i_plate_p", "i_plate_n"]
+CURVES = "curves.txt"
 
 
 class BenchError(RuntimeError):
@@ -93,8 +94,11 @@ def density(sweep, alpha, mode):
     return ideal, shift
 
 
-def figures(capacitors, sweeps):
-    """Figures of one sample from its capacitors and its sweeps[(mode, supply)]."""
+def figures(capacitors, sweeps, curves=None):
+    """Figures of one sample from its capacitors and its sweeps[(mode, supply)].
+
+    When curves is a dict, it receives each mode's temperatures, mu and error at the corner's supply.
+    """
     alpha = accuracy.alpha_eff(capacitors["dvbe_p"], capacitors["dvbe_n"],
                                capacitors["vbe_p"], capacitors["vbe_n"])
     result = {"alpha_eff": alpha}
@@ -106,6 +110,8 @@ def figures(capacitors, sweeps):
         ideal, shift = density(judged, alpha, mode)
         error = accuracy.mode_errors(trimmed["temps"], ideal_trim + shift_trim, judged["temps"], ideal + shift)
         worst[mode] = float(np.max(np.abs(error)))
+        if curves is not None:
+            curves[mode] = (judged["temps"], ideal + shift, error)
         result[f"error_{mode}_c"] = worst[mode]
         hot = np.argmax(judged["temps"])
         result[f"leak_shift_hot_{mode}"] = float(shift[hot])
@@ -122,6 +128,16 @@ def figures(capacitors, sweeps):
     return result
 
 
+def write_curves(path, curves):
+    """Temperature, then mu and error of each mode, one row a temperature; read by the datasheet."""
+    temps = curves["fast"][0]
+    columns = [temps]
+    for mode in MODES:
+        columns += [curves[mode][1], curves[mode][2]]
+    header = "temp_c " + " ".join(f"mu_{mode} error_{mode}_c" for mode in MODES)
+    np.savetxt(path, np.column_stack(columns), fmt="%.9g", header=header)
+
+
 def main():
     try:
         header, netlist, folder, vdd = spice.signoff_run()
@@ -136,7 +152,9 @@ def main():
         for mode in MODES:
             for supply, volts in (("trim", TRIM_VDD), ("corner", vdd)):
                 sweeps[(mode, supply)] = read_sweep(folder, mode, supply, volts)
-        result = figures(capacitors, sweeps)
+        curves = {}
+        result = figures(capacitors, sweeps, curves)
+        write_curves(folder / CURVES, curves)
     except (spice.SimulationError, wrdata.WrdataError, accuracy.AccuracyError, trim.TrimError,
             BenchError) as exc:
         print(f"temperature: {exc}", file=sys.stderr)

@@ -171,3 +171,20 @@ def test_current_leaving_the_summing_node_fails(tmp_path):
     write_ac(tmp_path, units=(1.0, 1.0, -7.0, 7.0))
     with pytest.raises(bench.accuracy.AccuracyError, match="not positive"):
         run_figures(tmp_path)
+
+
+def test_curves_hold_each_mode_and_its_worst_error(tmp_path):
+    write_all(tmp_path, extra_mu=2e-4)
+    capacitors = bench.read_ac(tmp_path)
+    sweeps = {(mode, supply): bench.read_sweep(tmp_path, mode, supply, volts)
+              for mode in bench.MODES
+              for supply, volts in (("trim", bench.TRIM_VDD), ("corner", 1.08))}
+    curves = {}
+    result = bench.figures(capacitors, sweeps, curves)
+    bench.write_curves(tmp_path / bench.CURVES, curves)
+    table = np.loadtxt(tmp_path / bench.CURVES)
+    assert table.shape == (TEMPS.size, 5)
+    assert np.allclose(table[:, 0], TEMPS)
+    assert np.max(np.abs(table[:, 2])) == pytest.approx(result["error_fast_c"], rel=1e-6)
+    assert np.max(np.abs(table[:, 4])) == pytest.approx(result["error_hires_c"], rel=1e-6)
+    assert result["error_fast_c"] > 0.1
