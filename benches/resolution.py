@@ -26,6 +26,9 @@ LOGIC_TIMEOUT_S = 120
 LINE_VALID = re.compile(r"valid clock (\d+) time_ns (\d+(?:\.\d+)?) mode ([01])")
 LINE_FINISHED = re.compile(r"finished strobes (\d+)")
 
+# ngspice goes on from the last iterate when a DC point fails, so these lines fail the bench.
+DC_FAILURES = ["stepping failed", "no convergence"]
+
 
 class BenchError(RuntimeError):
     pass
@@ -62,6 +65,12 @@ def build_deck(header, netlist, vdd, temp):
                   f"wrdata {temperature.sweep_file(mode, 'corner')} {probes}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_dc_log(log):
+    for line in log.splitlines():
+        if any(words in line.lower() for words in DC_FAILURES):
+            raise BenchError(f"a DC point of the front end failed: {line.strip()}")
 
 
 def read_point(folder, mode, vdd, temp):
@@ -190,7 +199,8 @@ def main():
 
     try:
         blocks, loop = load_model()
-        spice.run(build_deck(header, netlist, vdd, temp), folder, name="frontend_points", timeout=600)
+        log = spice.run(build_deck(header, netlist, vdd, temp), folder, name="frontend_points", timeout=600)
+        check_dc_log(log)
         front_end = read_front_end(folder, vdd, temp)
         result = {"alpha_eff": front_end["alpha"]}
         for mode, level in MODES.items():

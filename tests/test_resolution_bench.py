@@ -243,3 +243,9 @@ def test_garbled_testbench_output_fails(text, words):
 def test_rtl_conversion_time(tmp_path):
     # 32 reset and 256 counted cycles of two 4 MHz clocks each
     assert bench.conversion_time_us(tmp_path) == pytest.approx(288 * 2 * 0.25, abs=1e-6)
+
+
+def test_failed_dc_point_fails():
+    bench.check_dc_log("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\n")
+    with pytest.raises(bench.BenchError, match="gmin stepping failed"):
+        bench.check_dc_log("Warning: gmin stepping failed\nsource stepping failed\n")
