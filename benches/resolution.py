@@ -178,14 +178,16 @@ def load_model():
     return blocks, loop
 
 
-def clocked_noise_mu(params):
-    """rms of the clocked noise a cycle, in mu, which the model takes from .noise."""
-    value = getattr(params, "noise_mu", None)
-    if value is None:
-        raise BenchError("the model's parameters carry no noise_mu")
-    value = float(value)
+def clocked_noise_mu(loop, params, vbe, dvbe, mu):
+    """rms a cycle of the noise that the model adds to the first integrator, in mu.
+
+    The model takes it from .noise, so it is an estimate. The first integrator moves by
+    a1 (mu - bs) a cycle, so its noise divided by a1 is the same noise at the input.
+    """
+    variance = (1 - mu) * loop.noise_y1(params, 0) ** 2 + mu * loop.noise_y1(params, 1) ** 2
+    value = float(np.sqrt(variance) / loop.a1(params, vbe, dvbe))
     if not (np.isfinite(value) and value > 0):
-        raise BenchError(f"the model's noise_mu is {value}, not a positive number")
+        raise BenchError(f"the model's clocked noise is {value} of mu, not a positive number")
     return value
 
 
@@ -196,25 +198,31 @@ def main():
     except (spice.SimulationError, KeyError, ValueError) as exc:
         print(f"resolution: {exc}", file=sys.stderr)
         return 2
-
     try:
         blocks, loop = load_model()
+    except BenchError as exc:
+        print(f"resolution: {exc}", file=sys.stderr)
+        return 1
+
+    try:
         log = spice.run(build_deck(header, netlist, vdd, temp), folder, name="frontend_points", timeout=600)
         check_dc_log(log)
         front_end = read_front_end(folder, vdd, temp)
         result = {"alpha_eff": front_end["alpha"]}
+        parameters, _ = blocks.full(header, netlist, folder / "blocks", vdd)
         for mode, level in MODES.items():
-            params = blocks.full(header, netlist, folder / f"blocks_{mode}", vdd, level)
+            params = parameters[level]
             point = front_end[mode]
             codes = convert(loop.simulate, params, point["vbe"], point["dvbe"], level)
             write_codes(folder / CODES.format(mode=mode), SEEDS, codes)
+            noise = clocked_noise_mu(loop, params, point["vbe"], point["dvbe"], point["mu"])
             result[f"mu_{mode}"] = point["mu"]
-            result.update(mode_figures(mode, codes, point["sensitivity"], clocked_noise_mu(params)))
+            result.update(mode_figures(mode, codes, point["sensitivity"], noise))
         result["conversions"] = CONVERSIONS
         result["fast_conversion_us"] = conversion_time_us(folder / "logic")
     except (spice.SimulationError, wrdata.WrdataError, accuracy.AccuracyError, trim.TrimError,
             temperature.BenchError, resolution.ResolutionError, decimator.BitstreamError,
-            icarus.IcarusError, BenchError, OSError) as exc:
+            icarus.IcarusError, loop.ModelError, blocks.BlockError, BenchError, OSError) as exc:
         print(f"resolution: {exc}", file=sys.stderr)
         return 1
 

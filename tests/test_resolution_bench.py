@@ -115,15 +115,33 @@ def test_codes_file_has_a_seed_and_a_code_a_line(tmp_path):
         bench.write_codes(path, range(3), codes)
 
 
-def test_missing_noise_figure_fails():
-    @dataclass(frozen=True)
-    class Quiet:
-        mode: int
+class NoiseStandIn:
+    """First-integrator noise of 1 mV in bs = 0 cycles and 2 mV in bs = 1 cycles, 0.5 V a unit of mu."""
 
-    with pytest.raises(bench.BenchError, match="noise_mu"):
-        bench.clocked_noise_mu(Quiet(FAST))
+    def __init__(self, low=1e-3, high=2e-3):
+        self.low, self.high = low, high
+
+    def noise_y1(self, params, bit):
+        return self.high if bit else self.low
+
+    def a1(self, params, vbe, dvbe):
+        return 0.5
+
+
+def test_clocked_noise_in_mu():
+    # sqrt(0.75 * 1e-6 + 0.25 * 4e-6) / 0.5
+    params = Parameters(FAST, ALPHA, 0.0)
+    value = bench.clocked_noise_mu(NoiseStandIn(), params, VBE, DVBE, 0.25)
+    assert value == pytest.approx(math.sqrt(1.75e-6) / 0.5, rel=1e-12)
+    swapped = bench.clocked_noise_mu(NoiseStandIn(2e-3, 1e-3), params, VBE, DVBE, 0.25)
+    assert swapped == pytest.approx(math.sqrt(3.25e-6) / 0.5, rel=1e-12)
+
+
+def test_missing_clocked_noise_fails():
     with pytest.raises(bench.BenchError, match="not a positive"):
-        bench.clocked_noise_mu(Parameters(FAST, ALPHA, math.nan))
+        bench.clocked_noise_mu(NoiseStandIn(0.0, 0.0), Parameters(FAST, ALPHA, 0.0), VBE, DVBE, 0.3)
+    with pytest.raises(bench.BenchError, match="not a positive"):
+        bench.clocked_noise_mu(NoiseStandIn(math.nan, 1e-3), Parameters(FAST, ALPHA, 0.0), VBE, DVBE, 0.3)
 
 
 # FRONT-END RECORDS
