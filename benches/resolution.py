@@ -130,7 +130,8 @@ def mode_figures(mode, codes, sensitivity, noise_mu):
             f"spread_{mode}_mu": float(np.std(ratios, ddof=1)),
             f"ratio_{mode}": float(np.mean(ratios)),
             f"sensitivity_{mode}_c": sensitivity,
-            f"noise_estimate_{mode}_mu": noise_mu}
+            f"noise_estimate_{mode}_mu": noise_mu,
+            f"noise_estimate_decimated_{mode}_c": sensitivity * noise_mu * resolution.noise_gain(MODES[mode])}
 
 
 # CONVERSION TIME FROM THE RTL

@@ -74,8 +74,9 @@ def test_noise_gains_of_the_two_modes():
     # sqrt(2 / (3 h)) to within the 1 / h of the triangle's corner
     assert noise_gain(FAST) == pytest.approx(math.sqrt(2 / (3 * 128)), rel=0.01)
     assert noise_gain(HIGH_RESOLUTION) == pytest.approx(math.sqrt(2 / (3 * 512)), rel=0.01)
-    weights = dec.weights(256)
-    assert noise_gain(FAST) == pytest.approx(np.sqrt(weights @ weights) / weights.sum(), rel=1e-12)
+    for mode in MODES:
+        assert resolution.noise_gain(mode) == pytest.approx(noise_gain(mode), rel=1e-12)
+    assert resolution.noise_gain(HIGH_RESOLUTION) == pytest.approx(noise_gain(FAST) / 2, rel=0.01)
 
 
 def test_doubled_noise_doubles_the_answer():

@@ -74,6 +74,7 @@ def test_spread_of_the_seeded_conversions(mode, target_c):
     assert result[f"{mode}_c"] == pytest.approx(target_c, rel=0.1)
     assert result[f"ratio_{mode}"] == pytest.approx(MU, abs=3 * target_c / SENSITIVITY / math.sqrt(bench.CONVERSIONS))
     assert result[f"noise_estimate_{mode}_mu"] == params.noise_mu
+    assert result[f"noise_estimate_decimated_{mode}_c"] == pytest.approx(target_c, rel=1e-9)
     assert len(codes) == bench.CONVERSIONS >= resolution.MINIMUM_CONVERSIONS
 
 

@@ -54,6 +54,12 @@ def _numbers(name, values):
     return array
 
 
+def noise_gain(mode):
+    """rms of the decimated mu for white noise of unit rms a cycle at the loop's input."""
+    weights = decimator.weights(decimator.CYCLES[decimator.check_mode(mode)]).astype(float)
+    return math.sqrt(weights @ weights) / weights.sum()
+
+
 def ratios_from_codes(codes, mode):
     """mu of each conversion from its DOUT code, which holds mu times 2^18 in either mode."""
     decimator.check_mode(mode)
