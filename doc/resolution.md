@@ -1,0 +1,76 @@
+# Resolution and conversion time
+
+The resolution rows are judged on the model of the modulator, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The resolution bench (benches/resolution.py) runs the model's block runs at the corner, converts a fixed operating point 200 times in each mode with seeded noise, and turns the spread of the codes into C rms. The fast-mode conversion time comes from the RTL in Icarus.
+
+| Figure | Row | Limit |
+| --- | --- | --- |
+| resolution.hires_c | resolution_hires (stretch resolution_hires_stretch, 0.02 C) | 0.05 C rms |
+| resolution.fast_c | resolution_fast | 0.3 C rms |
+| resolution.fast_conversion_us | conversion_time_fast | 150 us |
+
+## Bench
+
+The bench runs these steps at its corner:
+
+- One ngspice deck of the front end with its bias and the first integrator, the same circuit as the temperature bench (phase 2 held, so the plates rest on their diodes). Two AC points read the drawn capacitor ratio α from the currents into the summing nodes. In each mode a DC point at the corner's temperature gives VBE2 and ΔVBE, and a DC sweep from -40 C to 125 C in 5 C steps gives μ(T), both at the corner's supply.
+- The model's block runs (tsensor.model.blocks.full) for each mode.
+- 200 conversions a mode through tsensor.model.loop.simulate, each with its own generator (seeds 1 to 200) and each from zero integrator states, as int_reset leaves them. The front end's DC values at the corner are the input of every cycle.
+- The estimator (tsensor.product.resolution) on the codes.
+- The Icarus testbench benches/logic/tsensor_logic_valid_tb.sv, which runs rtl/tsensor_logic.sv at 4 MHz with en high and mode low and prints the time of every rising edge of valid. The bench takes the longest interval between successive strobes. It fails when the testbench sees fewer than two.
+
+The codes of every conversion are written to codes_fast.txt and codes_hires.txt in the run folder, one line a conversion with its seed and its DOUT code, for the datasheet's resolution plot.
+
+## Estimator
+
+Each DOUT code is turned back into μ (code / 2^18 in both modes, fast codes being multiples of 16). The resolution is the sample standard deviation of μ over the conversions times the sensitivity dT/dμ:
+
+    resolution = (dT/dμ) · sqrt( Σ (μ_k - mean μ)^2 / (n - 1) )
+
+The estimator fails on an empty record, a value that is not a finite number, fewer conversions than it needs, a record in which every conversion gave the same code (it then holds no noise, and a zero must not pass), and a sensitivity that is not a positive finite number.
+
+Because every conversion starts from the same state with the same input, the spread is the noise's. The noise dithers the quantizer, so the spread also carries the part of the quantization error that the noise randomizes. An ideal second-order loop with white input noise of 4e-5 rms after the decimator gave a fast-mode spread of about 6e-5, and one of 2e-5 gave 2.1e-5 in high-resolution mode. The part of the quantization error that repeats at a fixed input is an error of the reading, not noise, and is not in the figure.
+
+## Number of conversions
+
+For normal noise, (n - 1) s^2 / σ^2 follows a chi-square law with n - 1 degrees of freedom. We require that the sample rms s lies within 10 % of the true rms σ with a probability of 95 %, that is between 0.9 σ and 1.1 σ at the 2.5 % and 97.5 % points of that law. The smallest n that meets it is 193 (tsensor.product.resolution.MINIMUM_CONVERSIONS, computed from scipy's chi-square quantiles), and the bench runs 200.
+
+## Sensitivity
+
+We take dT/dμ as the slope of the two-point trim line through 25 C and 105 C of the DC sweep at the corner, rather than the local slope at the corner's temperature. A reading is T = A μ + B with A from that trim, so a spread in μ reaches the reading through A. The local slope differs from A by the front end's curvature. The front-end deck of this bench, run alone with integrator1 extracted, gave a local slope at the corner's temperature 0.2 % above A at typ (853 against 851 C per unit of μ), 1.7 % above at slow_cold (880 against 865) and 0.3 % below at fast_hot (839 against 841). The sweep is taken at the corner's supply and process, and the fit is the project's own trim fit (tsensor.product.trim). A μ that falls with temperature gives a negative slope, which the estimator refuses.
+
+## Noise estimate
+
+ngspice makes no noise in a transient and has no periodic noise analysis, so the noise in the model is an estimate from .noise. The model (tsensor.model.loop, see the model notes) adds to the first integrator in each cycle:
+
+- kT/C of the first summing node's capacitance, sampled at both phase ends in both halves;
+- the opamp's noise at the summing node, from .noise of the differential summing node in the model's loops fixture at the corner, integrated from a tenth of the modulator clock to π/2 of the closed loop's bandwidth;
+- the diodes' noise on the sampling plates, from .noise of Q1's and Q2's nodes up to the front end's noise bandwidth.
+
+The second integrator's noise is added as well, but the first integrator's gain shapes it away. The bench prints the first integrator's noise a cycle referred to μ as noise_estimate_fast_mu and noise_estimate_hires_mu. The first integrator moves by a1 (μ - bs) a cycle, so its noise over a1 is the input's, weighted by the share of ones and zeros because the diodes' part differs between the two. noise_estimate_decimated_fast_c and noise_estimate_decimated_hires_c take that noise through the decimator's noise gain, sqrt(Σ w²) / Σ w (0.0722 fast, 0.0361 high resolution), times the sensitivity. They should agree with the measured figures to within the 10 % of the estimate, and a larger gap would point at the loop or the quantizer.
+
+## Results
+
+Runs of the resolution bench at each corner, with integrator1 as its extracted layout and the other blocks as schematics. Noise figures are estimates from .noise.
+
+| Figure | typ | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| hires_c (C rms, limit 0.05) | 0.0523 | 0.0297 | 0.0471 |
+| fast_c (C rms, limit 0.3) | 0.118 | 0.0615 | 0.109 |
+| fast_conversion_us (limit 150) | 144 | 144 | 144 |
+| spread of μ, high resolution | 6.15e-5 | 3.43e-5 | 5.60e-5 |
+| spread of μ, fast | 1.39e-4 | 7.11e-5 | 1.30e-4 |
+| noise a cycle in μ, high resolution (estimate) | 1.79e-3 | 1.02e-3 | 1.65e-3 |
+| noise a cycle in μ, fast (estimate) | 1.88e-3 | 8.81e-4 | 1.71e-3 |
+| noise estimate through the decimator, high resolution (C) | 0.0548 | 0.0318 | 0.0500 |
+| noise estimate through the decimator, fast (C) | 0.116 | 0.0550 | 0.104 |
+| sensitivity, fast (C per unit of μ) | 851.2 | 864.5 | 841.1 |
+| μ of the front end at the corner | 0.3626 | 0.2829 | 0.4808 |
+| mean ratio of the model, fast | 0.36264 | 0.28296 | 0.48069 |
+| α from AC | 6.8008 | 6.8005 | 6.8015 |
+| CPU (s) | 15.0 | 20.1 | 19.4 |
+
+The high-resolution row is missed at typ and holds at fast_hot by 6 %, which is inside the 10 % of the estimate. The first summing node's opamp noise carries almost all of it (design failure note on the high-resolution noise). The fast row holds with at least 2.5 times margin at every corner, and the conversion time is 32 reset and 256 counted cycles of 0.5 us.
+
+## Cost
+
+One run of the bench costs 15 s to 20 s of CPU at a corner (the runtime_s that it prints, its own process and its children). The front-end deck alone took 4.2 s to 5.1 s of it at the three corners.
