@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all gmid layout test crossings clean
+.PHONY: all gmid layout test crossings datasheet clean
 
 all: gmid cosim layout
 
@@ -32,6 +32,19 @@ crossings: all
 	mkdir -p build
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--out build/crossings -j $(JOBS) 2>&1 | tee build/crossings.txt
+
+# DATASHEET
+# Curves of doc/datasheet.md from signoff run folders; draws, never simulates. Each bench's
+# folder defaults to RUNS, e.g. make datasheet TEMPERATURE_RUNS=build/signoff/tsensor.sim.temperature
+RUNS ?= build/signoff/tsensor
+TEMPERATURE_RUNS ?= $(RUNS)
+LOOP_RUNS ?= $(RUNS)
+RESOLUTION_RUNS ?= $(RUNS)
+CONVERSION_RUNS ?= $(RUNS)
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --runs $(RUNS) --temperature $(TEMPERATURE_RUNS) --opamp-loop $(LOOP_RUNS) \
+		--resolution $(RESOLUTION_RUNS) --conversion $(CONVERSION_RUNS)
 
 # TESTS
 test:

@@ -1,0 +1,3 @@
+* The cells of bench opamp_loop
+.subckt integrator1 a b
+.ends
