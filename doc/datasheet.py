@@ -138,14 +138,17 @@ def find_samples(folder):
 
 
 def read_temperature(folder, plot):
+    """Every sample's curves, {corner: [curves, ...]}, and the netlist of integrator1 in them."""
     curves = {}
+    netlists = set()
     for corner, samples in find_samples(folder).items():
         curves[corner] = []
         for sample in samples:
             path = sample / "curves.txt"
             curves[corner].append(read_curves(path))
             report(plot, path)
-    return curves
+            netlists.add(netlist_of(sample))
+    return curves, " and ".join(sorted(netlists))
 
 
 def netlist_of(folder):
@@ -200,14 +203,32 @@ def read_codes(path):
     return np.array(seeds), np.array(codes)
 
 
-def sensitivity(curves, mode):
-    """Degrees C per unit of mu, the mean of every sample's own fitted slope."""
-    if not curves:
-        raise DatasheetError("no curves to take the sensitivity from")
-    slope = float(np.mean([np.polyfit(curve[f"mu_{mode}"], curve["temp_c"], 1)[0] for curve in curves]))
-    if not np.isfinite(slope) or slope <= 0:
-        raise DatasheetError(f"temperature does not rise with mu in {MODE_TITLES[mode]}")
-    return slope
+def read_figures(path):
+    """Figures that a bench printed as "name = number", one a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise DatasheetError(f"{path}:{number}: not a figure: {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError as exc:
+            raise DatasheetError(f"{path}:{number}: {exc}") from exc
+        if not np.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: {match.group(1)} is not finite")
+        figures[match.group(1)] = value
+    return figures
+
+
+def printed_figure(figures, name, path):
+    if name not in figures:
+        raise DatasheetError(f"{path}: the bench printed no {name}")
+    return figures[name]
 
 
 def code_spread(codes, slope):
@@ -215,6 +236,16 @@ def code_spread(codes, slope):
     codes = np.asarray(codes, float)
     spread = (codes - codes.mean()) * slope / decimator.FULL_SCALE
     return spread, float(np.std(spread, ddof=1))
+
+
+def code_bins(codes, slope, most=30):
+    """Histogram edges in C that hold whole code steps, so that no bin sits empty between codes."""
+    codes = np.asarray(codes, float)
+    levels = np.unique(codes)
+    step = float(np.min(np.diff(levels))) if len(levels) > 1 else 1.0
+    width = step * max(1, int(np.ceil((levels[-1] - levels[0]) / step / most)))
+    edges = np.arange(levels[0] - step / 2, levels[-1] + width, width)
+    return (edges - codes.mean()) * slope / decimator.FULL_SCALE
 
 
 def read_record(path, names):
@@ -236,50 +267,49 @@ def save(figure, name, out):
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
-    # A palette of 64 colours keeps every curve and cuts the file to about a third.
-    image = Image.open(buffer).convert("RGB").quantize(colors=64, dither=Image.Dither.NONE)
+    # A palette of 256 colours keeps every curve and cuts the file to about a third.
+    image = Image.open(buffer).convert("RGB").quantize(colors=256, dither=Image.Dither.NONE)
     image.save(path, optimize=True)
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
     return path
 
 
-def sample_lines(axes, curves, column):
-    for corner, samples in curves.items():
-        for k, curve in enumerate(samples):
-            axes.plot(curve["temp_c"], curve[column], color=corner_colour(corner), lw=0.7, alpha=0.8,
-                      label=f"{corner} ({len(samples)} samples)" if k == 0 else None)
+def sample_grid(curves, quantity, ylabel):
+    """One panel for each mode (rows) and corner (columns), one line for each sample."""
+    corners = list(curves)
+    figure, axes = plt.subplots(2, len(corners), figsize=(2.9 * len(corners) + 0.6, 5), sharex=True,
+                                sharey=True, squeeze=False)
+    for row, mode in enumerate(MODE_TITLES):
+        for column, corner in enumerate(corners):
+            panel = axes[row][column]
+            for curve in curves[corner]:
+                panel.plot(curve["temp_c"], curve[quantity.format(mode=mode)], color=corner_colour(corner), lw=0.7)
+            panel.set_title(f"{corner}, {MODE_TITLES[mode]} ({len(curves[corner])} samples)", fontsize=8)
+            panel.grid(alpha=0.3)
+        axes[row][0].set_ylabel(ylabel, fontsize=8)
+    for panel in axes[-1]:
+        panel.set_xlabel("temperature (C)", fontsize=8)
+    return figure, axes
 
 
 def plot_temperature_error(folder, out):
-    curves = read_temperature(folder, "temperature_error")
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
-    for panel, mode in zip(axes, MODE_TITLES):
-        sample_lines(panel, curves, f"error_{mode}_c")
+    curves, netlist = read_temperature(folder, "temperature_error")
+    figure, axes = sample_grid(curves, "error_{mode}_c", "error after trim (C)")
+    for panel in axes.flat:
         for level, style in ((limit("temp_error"), "--"), (limit("temp_error_stretch"), ":")):
             panel.axhline(level, color="k", ls=style, lw=0.8)
             panel.axhline(-level, color="k", ls=style, lw=0.8)
-        panel.set_title(MODE_TITLES[mode], fontsize=9)
-        panel.set_xlabel("temperature (C)")
-        panel.grid(alpha=0.3)
-    axes[0].set_ylabel("error after two-point trim (C)")
-    axes[0].legend(fontsize=7, loc="lower left")
-    footer(figure, f"temperature bench, schematic front end with mismatch; run {folder_label(folder)}; "
-                   "dashed: limit, dotted: stretch")
+    footer(figure, f"temperature bench, DC points of the front end with mismatch, integrator1 {netlist}; "
+                   f"run {folder_label(folder)}; dashed: limit, dotted: stretch")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     return save(figure, "temperature_error.png", out)
 
 
 def plot_mu(folder, out):
-    curves = read_temperature(folder, "mu")
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
-    for panel, mode in zip(axes, MODE_TITLES):
-        sample_lines(panel, curves, f"mu_{mode}")
-        panel.set_title(MODE_TITLES[mode], fontsize=9)
-        panel.set_xlabel("temperature (C)")
-        panel.grid(alpha=0.3)
-    axes[0].set_ylabel("mu")
-    axes[0].legend(fontsize=7, loc="upper left")
-    footer(figure, f"temperature bench, schematic front end with mismatch, corner supply; run {folder_label(folder)}")
+    curves, netlist = read_temperature(folder, "mu")
+    figure, _ = sample_grid(curves, "mu_{mode}", "mu")
+    footer(figure, f"temperature bench, DC points of the front end with mismatch at the corner's supply, "
+                   f"integrator1 {netlist}; run {folder_label(folder)}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     return save(figure, "mu_temperature.png", out)
 
@@ -325,31 +355,28 @@ def plot_opamp_loop(folder, out):
     return save(figure, "opamp_loop.png", out)
 
 
-def plot_resolution(folder, temperature_folder, out, corner="typ"):
+def plot_resolution(folder, out, corner="typ"):
     run = Path(folder) / corner
     if not run.is_dir():
         raise DatasheetError(f"{run}: no such folder; the resolution bench has not run at {corner}")
-    samples = find_samples(temperature_folder)
-    if corner not in samples:
-        raise DatasheetError(f"{temperature_folder}: no {corner} samples to take the sensitivity from")
-    curves = []
-    for sample in samples[corner]:
-        curves.append(read_curves(sample / "curves.txt"))
-        report("resolution", sample / "curves.txt")
+    log = run / "command.log"
+    printed = read_figures(log)
+    report("resolution", log)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for panel, mode in zip(axes, MODE_TITLES):
         path = run / f"codes_{mode}.txt"
         _, codes = read_codes(path)
         report("resolution", path)
-        spread, rms = code_spread(codes, sensitivity(curves, mode))
-        panel.hist(spread, bins=max(5, min(30, len(spread) // 4)), color="tab:gray")
-        panel.set_title(f"{MODE_TITLES[mode]}: {rms:.3f} C rms of {len(codes)} conversions "
-                        f"(limit {limit('resolution_' + mode):g} C)", fontsize=8)
+        slope = printed_figure(printed, f"sensitivity_{mode}_c", log)
+        spread, rms = code_spread(codes, slope)
+        panel.hist(spread, bins=code_bins(codes, slope), color="tab:gray")
+        panel.set_title(f"{MODE_TITLES[mode]}: {rms:.3f} C rms of {len(codes)} conversions\n"
+                        f"(limit {limit('resolution_' + mode):g} C rms)", fontsize=8)
         panel.set_xlabel("code about its mean (C)")
         panel.grid(alpha=0.3)
     axes[0].set_ylabel("conversions")
     footer(figure, f"resolution bench at {corner}, model; run {folder_label(run)}; "
-                   f"codes in dout units, mu x 2^18; C per unit of mu from {folder_label(temperature_folder)}")
+                    "C per unit of mu as the bench printed it")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     return save(figure, "resolution.png", out)
 
@@ -423,8 +450,7 @@ def draw(name, folders, out):
     if name == "opamp_loop":
         return plot_opamp_loop(bench_folder(folders["opamp_loop"], "opamp_loop"), out)
     if name == "resolution":
-        return plot_resolution(bench_folder(folders["resolution"], "resolution"),
-                               bench_folder(folders["temperature"], "temperature"), out)
+        return plot_resolution(bench_folder(folders["resolution"], "resolution"), out)
     return plot_conversion(bench_folder(folders["conversion"], "conversion"), out)
 
 

@@ -20,6 +20,7 @@ def write_curves(path, slope=900.0, offset=-300.0, error_scale=1.0):
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savetxt(path, np.column_stack([temps, mu, error, mu + 1e-4, -error]), fmt="%.9g",
                header=" ".join(datasheet.CURVE_COLUMNS))
+    shutil.copy(CASES / "cells_extracted.spice", path.parent / "cells.spice")
 
 
 def write_loop(folder, loop, freq, cells="cells_extracted.spice"):
@@ -77,6 +78,18 @@ def test_samples_grouped_by_corner_in_seed_order(tmp_path):
     assert [folder.name for folder in found["fast_hot"]] == ["fast_hot_sample_1", "fast_hot_sample_2"]
 
 
+def test_temperature_run_read_with_its_netlist(tmp_path):
+    for corner in ("fast_hot", "typ"):
+        for seed in (2, 1):
+            write_curves(tmp_path / f"{corner}_sample_{seed}" / "curves.txt", offset=-300.0 + seed)
+    curves, netlist = datasheet.read_temperature(tmp_path, "mu")
+    assert list(curves) == ["typ", "fast_hot"]
+    assert [len(samples) for samples in curves.values()] == [2, 2]
+    assert curves["typ"][1]["temp_c"][0] == pytest.approx(-40.0)
+    assert curves["typ"][1]["mu_fast"][0] == pytest.approx((-40.0 + 298.0) / 900.0, rel=1e-8)
+    assert netlist == "extracted"
+
+
 def test_run_without_samples_fails(tmp_path):
     (tmp_path / "typ").mkdir()
     with pytest.raises(datasheet.DatasheetError, match="no sample folders"):
@@ -115,19 +128,43 @@ def test_code_spread_in_degrees():
     assert rms == pytest.approx(np.sqrt(212 / 3) * 900 / 2 ** 18, rel=1e-12)
 
 
-def test_sensitivity_is_the_slope_of_temperature_on_mu(tmp_path):
-    write_curves(tmp_path / "a.txt", slope=900.0)
-    write_curves(tmp_path / "b.txt", slope=950.0, offset=-290.0)
-    curves = [datasheet.read_curves(tmp_path / name) for name in ("a.txt", "b.txt")]
-    assert datasheet.sensitivity(curves[:1], "fast") == pytest.approx(900.0, rel=1e-6)
-    assert datasheet.sensitivity(curves, "hires") == pytest.approx(925.0, rel=1e-3)
+def test_code_bins_hold_whole_code_steps():
+    # fast-mode codes move in steps of 16; with 2^18 C per unit of mu a code is 1 C
+    codes = [96000, 96016, 96032, 96016]
+    edges = datasheet.code_bins(codes, 2.0 ** 18)
+    assert edges == pytest.approx([-24, -8, 8, 24])
+    assert list(np.histogram(np.array(codes) - 96016, edges)[0]) == [1, 2, 1]
 
 
-def test_falling_sensitivity_fails(tmp_path):
-    write_curves(tmp_path / "a.txt", slope=-900.0, offset=0.0)
-    curves = [datasheet.read_curves(tmp_path / "a.txt")]
-    with pytest.raises(datasheet.DatasheetError, match="does not rise"):
-        datasheet.sensitivity(curves, "hires")
+def test_code_bins_widen_to_at_most_thirty():
+    codes = np.arange(0, 1000, 1.0)
+    edges = datasheet.code_bins(codes, 2.0 ** 18)
+    assert len(edges) - 1 <= 30
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 34.0))
+
+
+def test_printed_figures_read_by_name():
+    figures = datasheet.read_figures(CASES / "resolution_command.log")
+    assert figures["sensitivity_fast_c"] == 841.109
+    assert figures["sensitivity_hires_c"] == 925.5
+    assert figures["conversions"] == 200
+    assert datasheet.printed_figure(figures, "fast_c", "log") == 0.109452
+
+
+@pytest.mark.parametrize("name, message", [
+    ("curves_good.txt", "not a figure"),
+    ("figures_garbled.log", r"figures_garbled.log:2"),
+    ("no_such.log", "file not found"),
+])
+def test_bad_figures_fail(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_figures(CASES / name)
+
+
+def test_missing_figure_is_named():
+    figures = datasheet.read_figures(CASES / "resolution_command.log")
+    with pytest.raises(datasheet.DatasheetError, match="printed no sensitivity_slow_c"):
+        datasheet.printed_figure(figures, "sensitivity_slow_c", "command.log")
 
 
 # LOOP GAIN AND NETLIST
@@ -176,6 +213,7 @@ def test_plots_drawn_from_a_run_folder(tmp_path, capsys):
     resolution.mkdir(parents=True)
     for mode in ("fast", "hires"):
         shutil.copy(CASES / "codes_good.txt", resolution / f"codes_{mode}.txt")
+    shutil.copy(CASES / "resolution_command.log", resolution / "command.log")
     out = tmp_path / "png"
     assert datasheet.main(["--runs", str(runs), "--out", str(out),
                            "temperature_error", "mu", "opamp_loop", "resolution"]) == 0
@@ -185,6 +223,25 @@ def test_plots_drawn_from_a_run_folder(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert f"read {runs / 'spec' / 'temperature' / 'fast_hot_sample_2' / 'curves.txt'}" in printed
     assert f"read {resolution / 'codes_hires.txt'}" in printed
+    assert f"read {resolution / 'command.log'}" in printed
+
+
+def test_resolution_without_sensitivity_fails(tmp_path):
+    resolution = tmp_path / "resolution" / "typ"
+    resolution.mkdir(parents=True)
+    for mode in ("fast", "hires"):
+        shutil.copy(CASES / "codes_good.txt", resolution / f"codes_{mode}.txt")
+    (resolution / "command.log").write_text("fast_c = 0.1\nhires_c = 0.04\n")
+    with pytest.raises(datasheet.DatasheetError, match="printed no sensitivity_fast_c"):
+        datasheet.plot_resolution(tmp_path / "resolution", tmp_path / "png")
+
+
+def test_resolution_without_codes_fails(tmp_path):
+    resolution = tmp_path / "resolution" / "typ"
+    resolution.mkdir(parents=True)
+    shutil.copy(CASES / "resolution_command.log", resolution / "command.log")
+    with pytest.raises(datasheet.DatasheetError, match="codes_fast.txt: file not found"):
+        datasheet.plot_resolution(tmp_path / "resolution", tmp_path / "png")
 
 
 def test_missing_run_fails_and_names_it(tmp_path, capsys):
@@ -217,3 +274,49 @@ def test_limit_read_by_row_name():
 def test_missing_limit_fails(row, path, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.limit(row, path)
+
+
+# CONVERSION RECORD
+def write_conversion(folder, cycles=160, truncate=False):
+    """A wrdata record of the conversion bench: square phases, int_reset for 20 cycles, valid at the end."""
+    bench = datasheet.load_conversion_bench()
+    step, period = 25e-9, 500e-9
+    t = np.arange(0, cycles * period, step)
+    phase = (t % period) / period
+    vectors = {name: np.zeros_like(t) for name in bench.NAMES}
+    vectors["p1e"] = np.where((phase > 0.02) & (phase < 0.48), 1.2, 0.0)
+    vectors["p2e"] = np.where((phase > 0.52) & (phase < 0.98), 1.2, 0.0)
+    vectors["int_reset"] = np.where(t < 20 * period + 10e-9, 1.2, 0.0)
+    vectors["valid"] = np.where(t > (cycles - 5) * period, 1.0, 0.0)
+    vectors["bs"] = np.where((t // period) % 3 == 0, 1.2, 0.0)
+    for name, level in (("out1_p", 0.5), ("out1_n", 0.52), ("out2_p", 0.45), ("out2_n", 0.47)):
+        vectors[name] = level + 0.01 * np.sin(t / period)
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for k in range(len(t)):
+        rows.append(" ".join(f"{t[k]:.9e} {vectors[name][k]:.6e}" for name in bench.NAMES))
+    if truncate:
+        rows[-1] = rows[-1][: len(rows[-1]) // 2]
+    (folder / "conversion.txt").write_text("\n".join(rows) + "\n")
+    shutil.copy(CASES / "cells_extracted.spice", folder / "cells.spice")
+
+
+def test_conversion_drawn_from_its_record(tmp_path, capsys):
+    runs = tmp_path / "run"
+    write_conversion(runs / "spec" / "conversion" / "typ")
+    out = tmp_path / "png"
+    assert datasheet.main(["--runs", str(runs), "--out", str(out), "conversion"]) == 0
+    assert 5000 < (out / "conversion.png").stat().st_size < 100_000
+    assert "conversion.txt" in capsys.readouterr().out
+
+
+def test_truncated_conversion_record_fails(tmp_path):
+    write_conversion(tmp_path / "conversion" / "typ", truncate=True)
+    with pytest.raises(datasheet.DatasheetError, match="expected 82 fields"):
+        datasheet.plot_conversion(tmp_path / "conversion", tmp_path / "png")
+
+
+def test_short_conversion_fails(tmp_path):
+    write_conversion(tmp_path / "conversion" / "typ", cycles=100)
+    with pytest.raises(datasheet.DatasheetError, match="cycles after int_reset fell"):
+        datasheet.plot_conversion(tmp_path / "conversion", tmp_path / "png")
