@@ -1,0 +1,331 @@
+"""Block runs at a corner that give the modulator model its parameters."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from ..measure import spice, wrdata
+from . import decimator, loop
+
+ROOT = Path(__file__).resolve().parents[3]
+LOOPS = ROOT / "benches" / "model_loops.sp"
+CAPACITORS = ROOT / "benches" / "model_capacitors.sp"
+CELSIUS = 273.15
+
+# FREQUENCIES OF THE AC RUNS
+LOW_HZ = 1e3               # below the opamps' dominant poles
+UNITY_HZ = 2e6             # on the -20 dB/decade slope of both opamps, and near the front end's pole
+CAPACITANCE_HZ = 1e4          # the T switch in series with C2 reads 0.4 % low at 1 MHz
+NOISE_LOW_HZ = 1e3
+NOISE_HIGH_HZ = 1e9
+
+# Time that each phase leaves for linear settling: half a period less the non-overlap,
+# the delayed phases and the edges.
+PHASE_LOST_S = 10e-9
+
+# levels of the loop fixtures: reset levels below vdd, integrating levels as fractions of vdd
+RESET1_DROP = 0.3
+RESET2_DROP = 0.35
+LEVEL1 = 0.42
+LEVEL2 = 0.39
+
+# Pairs of ports driven together, one in each fixture; cap_f is the feedback capacitor alone.
+CAPACITANCE_RUNS = [
+    ("c_vbe_p", "d_in_p"), ("c_vbe_n", "d_in_n"), ("c_dvbe_p", "d_out_p"), ("c_dvbe_n", "d_out_n"),
+    ("c_out_p", "d_x_p"), ("c_out_n", "d_x_n"), ("c_x_p", "f_drive"), ("c_x_n",),
+]
+CAPACITANCE_COLUMNS = ["c_i_p", "c_i_n", "d_i_p", "d_i_n", "f_i", "f_v"]
+
+# Loop runs of each mode: name, frequency, sources driven, vectors written.
+# The current into Q1's node is small, so that it moves nothing that the other drive reads.
+LOOP_RUNS = [
+    ("reset_a", LOW_HZ, ["vr_i", "vs_in_p"],
+     ["v(r_opout_p)", "v(r_x_p)", "v(s_out_p)", "v(s_in_p)"]),
+    ("reset_b", LOW_HZ, ["vs_i", "vr_vbe_p", "ir_vbe1"],
+     ["v(s_opout_p)", "v(s_x_p)", "v(r_out_p)", "v(r_vbe_p)", "v(vbe1)"]),
+    ("unity", UNITY_HZ, ["vr_i", "vs_i"], ["v(r_opout_p)", "v(r_x_p)", "v(s_opout_p)", "v(s_x_p)"]),
+    ("frontend", UNITY_HZ, ["ir_vbe1"], ["v(vbe1)"]),
+]
+PROBE_A = 1e-9
+LOOP_COLUMNS = {
+    "reset_a": ["out1", "x1", "out2", "in2"],
+    "reset_b": ["out2", "x2", "out1", "plate", "vbe1"],
+    "unity": ["out1", "x1", "out2", "x2"],
+    "frontend": ["vbe1"],
+    "integrating": ["out1", "x1", "out2", "x2"],
+}
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def half_period(mode):
+    return decimator.CLOCKS_PER_CYCLE[decimator.check_mode(mode)] / decimator.CLOCK_HZ / 2
+
+
+# DECK
+def feedback_size(netlist):
+    """Width and length of the second integrator's feedback capacitor in the netlist."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+integrator2\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise BlockError(f"{netlist}: no integrator2 subcircuit")
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[1].lower() == "x_p" and fields[2].lower() == "fb_p" \
+                and fields[3].lower() == "cap_cmim":
+            size = dict(re.findall(r"(\w+)=(\S+)", line))
+            if "w" in size and "l" in size:
+                return size["w"], size["l"]
+    raise BlockError(f"{netlist}: integrator2 has no cap_cmim from x_p to fb_p")
+
+
+def temperature(header):
+    """Corner temperature in kelvin from the header's .temp line."""
+    match = re.search(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.M | re.I)
+    if not match:
+        raise BlockError(f"{header}: no .temp line")
+    return float(match.group(1)) + CELSIUS
+
+
+def _deck(path, header, netlist, vdd):
+    body = Path(path).read_text().splitlines()
+    lines = [body[0], f".include {header}", f".include {netlist}"]
+    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
+    lines += [f".param vdd={vdd}", f".param level1={LEVEL1} level2={LEVEL2}"]
+    return lines
+
+
+def _ac(frequency):
+    return f"ac lin 1 {frequency:g} {frequency:g}"
+
+
+def _levels(vdd, reset):
+    if reset:
+        return [f"alter vr_level dc = {vdd - RESET1_DROP:g}", f"alter vs_level dc = {vdd - RESET2_DROP:g}"]
+    return [f"alter vr_level dc = {LEVEL1 * vdd:g}", f"alter vs_level dc = {LEVEL2 * vdd:g}"]
+
+
+def loops_deck(header, netlist, vdd, modes):
+    lines = _deck(LOOPS, header, netlist, vdd) + [".control"]
+    for mode in modes:
+        tag = f"m{mode}"
+        lines += [f"alter vmode dc = {mode * vdd:g}"] + _levels(vdd, True)
+        lines += ["op", f"let plate_p_{tag} = i(br_plate_p)", f"let plate_n_{tag} = i(br_plate_n)",
+                  f"print plate_p_{tag} plate_n_{tag}"]
+        for name, frequency, sources, vectors in LOOP_RUNS:
+            lines += [f"alter {source} acmag = {PROBE_A if source.startswith('i') else 1:g}"
+                      for source in sources]
+            lines += [_ac(frequency), f"wrdata {tag}_{name}.txt " + " ".join(vectors)]
+            lines += [f"alter {source} acmag = 0" for source in sources]
+        lines += _levels(vdd, False)
+        lines += ["alter vr_i acmag = 1", "alter vs_i acmag = 1", _ac(LOW_HZ),
+                  f"wrdata {tag}_integrating.txt v(r_opout_p) v(r_x_p) v(s_opout_p) v(s_x_p)",
+                  "alter vr_i acmag = 0", "alter vs_i acmag = 0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitors_deck(header, netlist, vdd):
+    width, length = feedback_size(netlist)
+    lines = _deck(CAPACITORS, header, netlist, vdd) + [f".param feedback_w={width} feedback_l={length}",
+                                                      ".control"]
+    for number, sources in enumerate(CAPACITANCE_RUNS):
+        lines += [f"alter v{source} acmag = 1" for source in sources]
+        lines += [_ac(CAPACITANCE_HZ), f"wrdata cap_{number}.txt i(vc_x_p) i(vc_x_n) i(vd_x_p) i(vd_x_n)"
+                                       " i(vf_probe) v(f_drive)"]
+        lines += [f"alter v{source} acmag = 0" for source in sources]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(header, netlist, vdd, modes):
+    lines = _deck(LOOPS, header, netlist, vdd) + [".control"]
+    sweep = f"dec 10 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}"
+    outputs = {"x1": "v(r_x_p, r_x_n)", "x2": "v(s_x_p, s_x_n)", "vbe1": "v(vbe1)", "vbe2": "v(vbe2)"}
+    for mode in modes:
+        lines += [f"alter vmode dc = {mode * vdd:g}"] + _levels(vdd, False) + ["op"]
+        for name, output in outputs.items():
+            lines += [f"noise {output} vr_vbe_p {sweep}", f"let noise_{name}_m{mode} = onoise_total",
+                      f"print noise_{name}_m{mode}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# READING
+def printed(log):
+    """Values printed as 'name = number' in an ngspice log."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def _value(values, name):
+    if name not in values:
+        raise BlockError(f"the log does not print {name}")
+    value = values[name]
+    if not math.isfinite(value):
+        raise BlockError(f"{name} is {value}")
+    return value
+
+
+def _phasors(folder, name, columns, frequency):
+    data = wrdata.read(Path(folder) / name, columns, minimum_rows=1, complex_values=True)
+    if abs(data["scale"][0].real - frequency) > 1e-6 * frequency:
+        raise BlockError(f"{name}: run at {data['scale'][0].real:g} Hz, expected {frequency:g} Hz")
+    return {column: complex(data[column][0]) for column in columns}
+
+
+def _capacitance(current, frequency):
+    return current.imag / (2 * math.pi * frequency)
+
+
+def capacitances(folder):
+    """Capacitances of both integrators from the AC currents into their summing nodes."""
+    runs = [_phasors(folder, f"cap_{number}.txt", CAPACITANCE_COLUMNS, CAPACITANCE_HZ)
+            for number in range(len(CAPACITANCE_RUNS))]
+    seen = {}
+    for sources, data in zip(CAPACITANCE_RUNS, runs):
+        for source in sources:
+            fixture = source[0]
+            if fixture == "f":
+                seen["f"] = _capacitance(data["f_i"], CAPACITANCE_HZ) / abs(data["f_v"])
+                continue
+            seen[source] = {half: _capacitance(data[f"{fixture}_i_{half}"], CAPACITANCE_HZ) for half in "pn"}
+
+    def differential(drive_p, drive_n):
+        return ((seen[drive_p]["p"] - seen[drive_p]["n"]) + (seen[drive_n]["n"] - seen[drive_n]["p"])) / 2
+
+    # A plate's coupling into the other half's summing node takes its charge out of the
+    # differential state (5 fF of 1.77 pF on the extracted layout), so it is subtracted.
+    c = {
+        "vbe": differential("c_vbe_p", "c_vbe_n"),
+        "dvbe": differential("c_dvbe_p", "c_dvbe_n"),
+        # Each summing node sees both outputs through the common-mode capacitors, which
+        # cancel for a differential state; what is left is the integrating capacitor.
+        "int1": differential("c_out_p", "c_out_n"),
+        # The probe's own source drives the node, so its current is the negative of the load's.
+        "node1": -(seen["c_x_p"]["p"] + seen["c_x_n"]["n"]) / 2,
+        "in2": differential("d_in_p", "d_in_n"),
+        "int2": differential("d_out_p", "d_out_n"),
+        "node2": -(seen["d_x_p"]["p"] + seen["d_x_n"]["n"]) / 2,
+        "fb2": seen["f"],
+    }
+    for name, value in c.items():
+        if not (math.isfinite(value) and value > 0):
+            raise BlockError(f"capacitance {name} is {value:.4g}, not a positive number")
+    c["alpha"] = c["dvbe"] / c["vbe"]
+    c["x1"] = c["node1"] - c["int1"]
+    c["x2"] = c["node2"] - c["int2"]
+    for name in ("x1", "x2"):
+        if c[name] <= 0:
+            raise BlockError(f"summing node capacitance {name} is {c[name]:.4g} F")
+    return c
+
+
+def _gain(data, output, node):
+    return abs(data[output] / data[node])
+
+
+def mode_figures(folder, mode):
+    """Gains, unity-gain frequencies, reset-level transfers and the front end of one mode."""
+    tag = f"m{mode}"
+    runs = {name: _phasors(folder, f"{tag}_{name}.txt", columns, UNITY_HZ if name in ("unity", "frontend") else LOW_HZ)
+            for name, columns in LOOP_COLUMNS.items()}
+    figures = {
+        "gain1_reset": _gain(runs["reset_a"], "out1", "x1"),
+        "gain2_reset": _gain(runs["reset_b"], "out2", "x2"),
+        "gain1": _gain(runs["integrating"], "out1", "x1"),
+        "gain2": _gain(runs["integrating"], "out2", "x2"),
+        "unity1_hz": _gain(runs["unity"], "out1", "x1") * UNITY_HZ,
+        "unity2_hz": _gain(runs["unity"], "out2", "x2") * UNITY_HZ,
+        "level1": _gain(runs["reset_b"], "out1", "plate"),
+        "level2": _gain(runs["reset_a"], "out2", "in2"),
+    }
+
+    # Q1's node is one pole, Z = R / (1 + j w tau)
+    impedance = runs["frontend"]["vbe1"]
+    figures["frontend_tau_s"] = -impedance.imag / (impedance.real * 2 * math.pi * UNITY_HZ)
+    figures["frontend_r_ohm"] = runs["reset_b"]["vbe1"].real / PROBE_A
+    for name, value in figures.items():
+        if not (math.isfinite(value) and value > 0):
+            raise BlockError(f"{name} of mode {mode} is {value:.4g}, not a positive number")
+    return figures
+
+
+def parameters(c, figures, mode, vdd, kelvin, plates, noise=None):
+    """Model parameters of one mode from the capacitances, the mode's figures and the plate currents."""
+    half = half_period(mode)
+    settle_time = half - PHASE_LOST_S
+    beta1 = c["int1"] / (c["int1"] + c["x1"])
+    beta2 = c["int2"] / (c["int2"] + c["x2"])
+    tau1 = 1 / (2 * math.pi * figures["unity1_hz"] * beta1)
+    tau2 = 1 / (2 * math.pi * figures["unity2_hz"] * beta2)
+    node = figures["frontend_tau_s"] / figures["frontend_r_ohm"]
+    kick = min(1.0, c["dvbe"] / node)
+    noise = noise or {}
+    return loop.Parameters(
+        mode=mode, vdd=vdd, temperature=kelvin,
+        c_vbe=c["vbe"], alpha=c["alpha"], c_int1=c["int1"], c_x1=c["x1"],
+        c_level1=c["vbe"] / figures["level1"],
+        gain1=figures["gain1"], settle1=math.exp(-settle_time / tau1),
+        c_in2=c["in2"], c_int2=c["int2"], c_fb2=c["fb2"], c_x2=c["x2"],
+        c_level2=c["in2"] / figures["level2"],
+        gain2=figures["gain2"], settle2=math.exp(-settle_time / tau2),
+        frontend_left=kick * math.exp(-settle_time / figures["frontend_tau_s"]),
+        charge_p=plates[0] * half, charge_n=plates[1] * half,
+        noise_vbe1=noise.get("vbe1", 0.0), noise_vbe2=noise.get("vbe2", 0.0),
+        noise_x1=noise.get("x1", 0.0) / math.sqrt(2), noise_x2=noise.get("x2", 0.0) / math.sqrt(2),
+    )
+
+
+def _modes(mode):
+    if mode is None:
+        return list(decimator.CYCLES)
+    return [decimator.check_mode(mode)]
+
+
+def static(header, netlist, folder, vdd, mode=None):
+    """Operating-point and AC runs at the corner; Parameters of each mode, and the figures.
+
+    mode None runs both modes.
+    """
+    modes = _modes(mode)
+    folder = Path(folder)
+    spice.run(capacitors_deck(header, netlist, vdd), folder, name="model_capacitors", timeout=600)
+    c = capacitances(folder)
+    values = printed(spice.run(loops_deck(header, netlist, vdd, modes), folder, name="model_loops", timeout=600))
+    kelvin = temperature(header)
+    result, figures = {}, {"capacitance": c}
+    for m in modes:
+        mode_values = mode_figures(folder, m)
+        # The current of each plate's source is the negative of the charge leaving the plate.
+        plates = (-_value(values, f"plate_p_m{m}"), -_value(values, f"plate_n_m{m}"))
+        figures[m] = {**mode_values, "plate_p_a": plates[0], "plate_n_a": plates[1]}
+        result[m] = parameters(c, mode_values, m, vdd, kelvin, plates)
+    return result, figures
+
+
+def full(header, netlist, folder, vdd, mode=None):
+    """static, and .noise of the front end and of both opamps at the corner (estimates)."""
+    modes = _modes(mode)
+    result, figures = static(header, netlist, folder, vdd, mode)
+    log = spice.run(noise_deck(header, netlist, vdd, modes), Path(folder), name="model_noise", timeout=600)
+    values = printed(log)
+    kelvin = temperature(header)
+    for m in modes:
+        noise = {name: _value(values, f"noise_{name}_m{m}") for name in ("x1", "x2", "vbe1", "vbe2")}
+        plates = (figures[m]["plate_p_a"], figures[m]["plate_n_a"])
+        stage = dict(figures[m])
+        figures[m].update({f"noise_{name}_v": value for name, value in noise.items()})
+        result[m] = parameters(figures["capacitance"], stage, m, vdd, kelvin, plates, noise)
+    return result, figures
