@@ -18,8 +18,6 @@ CELSIUS = 273.15
 LOW_HZ = 1e3               # below the opamps' dominant poles
 UNITY_HZ = 2e6             # on the -20 dB/decade slope of both opamps, and near the front end's pole
 CAPACITANCE_HZ = 1e4          # the T switch in series with C2 reads 0.4 % low at 1 MHz
-NOISE_LOW_HZ = 1e3
-NOISE_HIGH_HZ = 1e9
 
 # Time that each phase leaves for linear settling: half a period less the non-overlap,
 # the delayed phases and the edges.
@@ -142,15 +140,35 @@ def capacitors_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(header, netlist, vdd, modes):
+NOISE_OUTPUTS = {"x1": "v(r_x_p, r_x_n)", "x2": "v(s_x_p, s_x_n)", "vbe1": "v(vbe1)", "vbe2": "v(vbe2)"}
+
+
+def noise_bands(c, figures, mode):
+    """Band of each sampled noise, from a tenth of the modulator clock to the block's noise bandwidth.
+
+    Each cycle takes the difference of two samples of a summing node, which removes
+    what is slower than the clock. Above, the spectra from .noise stay flat where the
+    switched networks' own bandwidths cut them off, so each is cut at its block's
+    noise bandwidth: pi/2 of the closed loop's bandwidth for the opamps, 1 / (4 tau)
+    for the diodes' nodes.
+    """
+    low = 1 / (2 * half_period(mode)) / 10
+    loop1 = figures["unity1_hz"] * c["int1"] / (c["int1"] + c["x1"])
+    loop2 = figures["unity2_hz"] * c["int2"] / (c["int2"] + c["x2"])
+    fe = 1 / (4 * figures["frontend_tau_s"])
+    return {"x1": (low, math.pi / 2 * loop1), "x2": (low, math.pi / 2 * loop2), "vbe1": (low, fe),
+            "vbe2": (low, fe)}
+
+
+def noise_deck(header, netlist, vdd, bands):
+    """.noise at the integrating levels; bands[mode][name] is each output's (low, high) in Hz."""
     lines = _deck(LOOPS, header, netlist, vdd) + [".control"]
-    sweep = f"dec 10 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}"
-    outputs = {"x1": "v(r_x_p, r_x_n)", "x2": "v(s_x_p, s_x_n)", "vbe1": "v(vbe1)", "vbe2": "v(vbe2)"}
-    for mode in modes:
+    for mode, limits in bands.items():
         lines += [f"alter vmode dc = {mode * vdd:g}"] + _levels(vdd, False) + ["op"]
-        for name, output in outputs.items():
-            lines += [f"noise {output} vr_vbe_p {sweep}", f"let noise_{name}_m{mode} = onoise_total",
-                      f"print noise_{name}_m{mode}"]
+        for name, output in NOISE_OUTPUTS.items():
+            low, high = limits[name]
+            lines += [f"noise {output} vr_vbe_p dec 20 {low:.6g} {high:.6g}",
+                      f"let noise_{name}_m{mode} = onoise_total", f"print noise_{name}_m{mode}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -319,7 +337,8 @@ def full(header, netlist, folder, vdd, mode=None):
     """static, and .noise of the front end and of both opamps at the corner (estimates)."""
     modes = _modes(mode)
     result, figures = static(header, netlist, folder, vdd, mode)
-    log = spice.run(noise_deck(header, netlist, vdd, modes), Path(folder), name="model_noise", timeout=600)
+    bands = {m: noise_bands(figures["capacitance"], figures[m], m) for m in modes}
+    log = spice.run(noise_deck(header, netlist, vdd, bands), Path(folder), name="model_noise", timeout=600)
     values = printed(log)
     kelvin = temperature(header)
     for m in modes:

@@ -1,0 +1,206 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tsensor.measure import wrdata
+from tsensor.model import blocks, decimator
+
+CASES = Path(__file__).parent / "cases" / "model"
+TWO_PI = 2 * math.pi
+
+
+def write(folder, name, values, frequency):
+    """One AC row as wrdata writes it: frequency, real and imaginary part for every vector."""
+    row = []
+    for value in values:
+        row += [frequency, complex(value).real, complex(value).imag]
+    Path(folder, name).write_text(" ".join(f"{x:.15e}" for x in row) + "\n")
+
+
+# CAPACITANCES
+# couplings into (x_p, x_n) of each driven port, in F
+FIRST = {
+    "c_vbe_p": (0.260e-12, 1e-15), "c_vbe_n": (0.5e-15, 0.262e-12),
+    "c_dvbe_p": (1.770e-12, 5e-15), "c_dvbe_n": (4e-15, 1.766e-12),
+    "c_out_p": (5.0e-12 + 0.5e-12, 0.5e-12), "c_out_n": (0.5e-12, 5.0e-12 + 0.5e-12),
+    "c_x_p": (-9.0e-12, 0.07e-12), "c_x_n": (0.07e-12, -9.2e-12),
+}
+SECOND = {
+    "d_in_p": (0.5e-12, 0.0), "d_in_n": (0.0, 0.5e-12),
+    "d_out_p": (1.0e-12 + 0.25e-12, 0.25e-12), "d_out_n": (0.25e-12, 1.0e-12 + 0.25e-12),
+    "d_x_p": (-2.2e-12, 0.0), "d_x_n": (0.0, -2.2e-12),
+}
+FEEDBACK = 30e-15
+
+
+def write_capacitances(folder, first=FIRST, feedback=FEEDBACK):
+    w = TWO_PI * blocks.CAPACITANCE_HZ
+    for number, sources in enumerate(blocks.CAPACITANCE_RUNS):
+        currents = [0j] * 4 + [0j, 1.0]
+        for source in sources:
+            if source.startswith("c_"):
+                currents[0], currents[1] = (1j * w * c for c in first[source])
+            elif source.startswith("d_"):
+                currents[2], currents[3] = (1j * w * c for c in SECOND[source])
+            else:
+                currents[4] = 1j * w * feedback
+        write(folder, f"cap_{number}.txt", currents, blocks.CAPACITANCE_HZ)
+
+
+def test_capacitances_known_answer(tmp_path):
+    write_capacitances(tmp_path)
+    c = blocks.capacitances(tmp_path)
+    # the other half's coupling is taken out of each plate's capacitance
+    assert c["vbe"] == pytest.approx((0.259e-12 + 0.2615e-12) / 2, rel=1e-9)
+    assert c["dvbe"] == pytest.approx((1.765e-12 + 1.762e-12) / 2, rel=1e-9)
+    assert c["alpha"] == pytest.approx(c["dvbe"] / c["vbe"], rel=1e-12)
+    assert c["alpha"] == pytest.approx(6.7769, abs=1e-3)
+    # the common-mode capacitors seen from both outputs cancel; C2 is left
+    assert c["int1"] == pytest.approx(5.0e-12, rel=1e-9)
+    assert c["x1"] == pytest.approx(9.1e-12 - 5.0e-12, rel=1e-9)
+    assert c["in2"] == pytest.approx(0.5e-12, rel=1e-9)
+    assert c["int2"] == pytest.approx(1.0e-12, rel=1e-9)
+    assert c["x2"] == pytest.approx(1.2e-12, rel=1e-9)
+    assert c["fb2"] == pytest.approx(FEEDBACK, rel=1e-9)
+
+
+def test_capacitances_refuse_garbled_runs(tmp_path):
+    with pytest.raises(wrdata.WrdataError, match="file not found"):
+        blocks.capacitances(tmp_path)
+    write_capacitances(tmp_path, feedback=-FEEDBACK)
+    with pytest.raises(blocks.BlockError, match="fb2"):
+        blocks.capacitances(tmp_path)
+    write_capacitances(tmp_path)
+    write(tmp_path, "cap_0.txt", [1j, 1j, 1j, 1j, 0j, 1.0], 2 * blocks.CAPACITANCE_HZ)
+    with pytest.raises(blocks.BlockError, match="expected"):
+        blocks.capacitances(tmp_path)
+    Path(tmp_path, "cap_0.txt").write_text("1e4 0 nan " * 6 + "\n")
+    with pytest.raises(wrdata.WrdataError, match="not finite"):
+        blocks.capacitances(tmp_path)
+
+
+# LOOPS
+GAIN = {"reset1": 990.0, "reset2": 1080.0, "integrating1": 940.0, "integrating2": 930.0}
+UNITY = (19e6, 20e6)
+LEVEL = (0.086, 0.143)
+TAU, RESISTANCE = 10e-9, 5200.0
+
+
+def write_loops(folder, mode, gain=GAIN, tau=TAU):
+    tag = f"m{mode}"
+    x = 1e-3
+    write(folder, f"{tag}_reset_a.txt", [-GAIN["reset1"] * x, x, -LEVEL[1] * 0.5, 0.5], blocks.LOW_HZ)
+    write(folder, f"{tag}_reset_b.txt",
+          [-gain["reset2"] * x, x, -LEVEL[0] * 0.9, 0.9, blocks.PROBE_A * RESISTANCE], blocks.LOW_HZ)
+    # a one-pole opamp on its -20 dB/decade slope
+    write(folder, f"{tag}_unity.txt", [-1j * UNITY[0] / blocks.UNITY_HZ * x, x, -1j * UNITY[1] / blocks.UNITY_HZ * x, x],
+          blocks.UNITY_HZ)
+    impedance = RESISTANCE / (1 + 1j * TWO_PI * blocks.UNITY_HZ * tau)
+    write(folder, f"{tag}_frontend.txt", [blocks.PROBE_A * impedance], blocks.UNITY_HZ)
+    write(folder, f"{tag}_integrating.txt", [-gain["integrating1"] * x, x, -gain["integrating2"] * x, x],
+          blocks.LOW_HZ)
+
+
+def test_mode_figures_known_answer(tmp_path):
+    write_loops(tmp_path, 1)
+    figures = blocks.mode_figures(tmp_path, 1)
+    assert figures["gain1_reset"] == pytest.approx(990.0, rel=1e-9)
+    assert figures["gain2_reset"] == pytest.approx(1080.0, rel=1e-9)
+    assert figures["gain1"] == pytest.approx(940.0, rel=1e-9)
+    assert figures["gain2"] == pytest.approx(930.0, rel=1e-9)
+    assert figures["unity1_hz"] == pytest.approx(19e6, rel=1e-9)
+    assert figures["unity2_hz"] == pytest.approx(20e6, rel=1e-9)
+    assert figures["level1"] == pytest.approx(0.086, rel=1e-9)
+    assert figures["level2"] == pytest.approx(0.143, rel=1e-9)
+    assert figures["frontend_tau_s"] == pytest.approx(TAU, rel=1e-9)
+    assert figures["frontend_r_ohm"] == pytest.approx(RESISTANCE, rel=1e-9)
+
+
+def test_mode_figures_refuse_garbled_runs(tmp_path):
+    with pytest.raises(wrdata.WrdataError, match="file not found"):
+        blocks.mode_figures(tmp_path, 0)
+    write_loops(tmp_path, 0, tau=-TAU)
+    with pytest.raises(blocks.BlockError, match="frontend_tau_s"):
+        blocks.mode_figures(tmp_path, 0)
+    write_loops(tmp_path, 0, gain={**GAIN, "reset2": 0.0})
+    with pytest.raises(blocks.BlockError, match="gain2_reset"):
+        blocks.mode_figures(tmp_path, 0)
+
+
+def test_parameters_from_the_figures(tmp_path):
+    write_capacitances(tmp_path)
+    write_loops(tmp_path, 0)
+    c = blocks.capacitances(tmp_path)
+    figures = blocks.mode_figures(tmp_path, 0)
+    params = blocks.parameters(c, figures, 0, 1.2, 300.0, (2e-11, 1e-11))
+    assert params.mode == decimator.FAST
+    assert params.gain1 == pytest.approx(940.0) and params.gain2 == pytest.approx(930.0)
+    assert params.c_level1 == pytest.approx(c["vbe"] / 0.086, rel=1e-9)
+    assert params.c_level2 == pytest.approx(c["in2"] / 0.143, rel=1e-9)
+    beta = c["int1"] / (c["int1"] + c["x1"])
+    assert params.settle1 == pytest.approx(math.exp(-(250e-9 - blocks.PHASE_LOST_S) * TWO_PI * 19e6 * beta), rel=1e-9)
+    # charge a cycle is the plate current over the reset phase, 250 ns in fast mode
+    assert params.charge_p == pytest.approx(5e-18) and params.charge_n == pytest.approx(2.5e-18)
+    slow = blocks.parameters(c, figures, 1, 1.2, 300.0, (2e-11, 1e-11))
+    assert slow.charge_p == pytest.approx(2e-17)
+    assert slow.settle1 < params.settle1
+    kick = min(1.0, c["dvbe"] / (TAU / RESISTANCE))
+    assert params.frontend_left == pytest.approx(kick * math.exp(-(250e-9 - blocks.PHASE_LOST_S) / TAU), rel=1e-9)
+
+
+def test_noise_bands():
+    c = {"int1": 5e-12, "x1": 5e-12, "int2": 1e-12, "x2": 3e-12}
+    figures = {"unity1_hz": 20e6, "unity2_hz": 16e6, "frontend_tau_s": 10e-9}
+    bands = blocks.noise_bands(c, figures, decimator.FAST)
+    assert bands["x1"] == pytest.approx((2e5, math.pi / 2 * 10e6))
+    assert bands["x2"] == pytest.approx((2e5, math.pi / 2 * 4e6))
+    assert bands["vbe1"] == pytest.approx((2e5, 25e6))
+    assert blocks.noise_bands(c, figures, decimator.HIGH_RESOLUTION)["x1"][0] == pytest.approx(5e4)
+
+
+# DECKS AND LOGS
+def test_feedback_size_from_the_second_integrator():
+    assert blocks.feedback_size(CASES / "integrator2_netlist.sp") == ("4.45u", "4.45u")
+
+
+def test_feedback_size_refuses_a_netlist_without_it(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt integrator1 x_p fb_p\nXCFP x_p fb_p cap_cmim w=9u l=9u\n.ends integrator1\n")
+    with pytest.raises(blocks.BlockError, match="no integrator2"):
+        blocks.feedback_size(path)
+    path.write_text(".subckt integrator2 x_p fb_p\nXCSP1 x_p in_p cap_cmim w=1u l=1u\n.ends integrator2\n")
+    with pytest.raises(blocks.BlockError, match="no cap_cmim from x_p to fb_p"):
+        blocks.feedback_size(path)
+
+
+def test_temperature_from_the_header(tmp_path):
+    assert blocks.temperature(CASES / "header.spice") == pytest.approx(300.15)
+    path = tmp_path / "header.spice"
+    path.write_text("* typ\n.param vdd=1.2\n")
+    with pytest.raises(blocks.BlockError, match="no .temp"):
+        blocks.temperature(path)
+
+
+def test_printed_values_from_a_log():
+    log = "Note: x\nplate_p_m0 = -1.29e-11\nplate_n_m0 = 2e-12\nv(x) = 1.0, 2.0\nnoise_x1_m1 = nan\n"
+    values = blocks.printed(log)
+    assert values["plate_p_m0"] == pytest.approx(-1.29e-11)
+    assert values["plate_n_m0"] == pytest.approx(2e-12)
+    with pytest.raises(blocks.BlockError, match="does not print plate_p_m1"):
+        blocks._value(values, "plate_p_m1")
+    with pytest.raises(blocks.BlockError, match="noise_x1_m1 is nan"):
+        blocks._value(values, "noise_x1_m1")
+
+
+def test_decks_carry_the_corner_and_both_modes():
+    header, netlist = CASES / "header.spice", CASES / "integrator2_netlist.sp"
+    deck = blocks.capacitors_deck(header, netlist, 1.08)
+    assert f".include {header}" in deck and f".include {netlist}" in deck
+    assert ".param vdd=1.08" in deck and "feedback_w=4.45u feedback_l=4.45u" in deck
+    assert deck.count("wrdata cap_") == len(blocks.CAPACITANCE_RUNS)
+    loops = blocks.loops_deck(header, netlist, 1.08, [0, 1])
+    assert "alter vmode dc = 0" in loops and "alter vmode dc = 1.08" in loops
+    assert loops.rstrip().endswith(".end")
+    np.testing.assert_equal(loops.count("print plate_p_m"), 2)
