@@ -139,3 +139,16 @@ def test_garbled_records_are_refused():
     rec = agreement.record(data, VDD)
     with pytest.raises(agreement.AgreementError, match="1024"):
         agreement.ratios(dataclasses.replace(params, mode=decimator.HIGH_RESOLUTION), rec)
+
+
+def test_command_fails_on_a_missing_run(tmp_path, capsys):
+    assert agreement.main([str(tmp_path / "nothing"), "1.2", str(tmp_path / "out")]) == 1
+    assert "file not found" in capsys.readouterr().err
+
+
+def test_evaluate_gathers_every_figure():
+    params = circuit()
+    data, _ = transient(params)
+    result = agreement.evaluate(params, data, VDD)
+    for name in ("ratio_difference", "ideal_difference", "y1_rms_model", "y2_worst_ideal", "y1_step_rms_model"):
+        assert name in result

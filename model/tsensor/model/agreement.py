@@ -1,11 +1,20 @@
 """The model against a transistor-level conversion, on the conversion's own record."""
 
+import argparse
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from ..measure import conversion, waveform
-from . import decimator, loop
+from ..measure import conversion, spice, waveform, wrdata
+from . import blocks, decimator, loop
+
+RECORD = "conversion.txt"
+# vectors of the conversion bench's record, in its order
+RECORD_NAMES = ["i_vdda", "p1e", "p2e", "bs", "vbe1", "vbe2", "out1_p", "out1_n", "out2_p", "out2_n",
+                "x1_p", "x1_n", "x2_p", "x2_n", "b1_p", "b1_n", "b2_p", "b2_n", "int_reset", "valid"]
+RECORD_NAMES += [f"dout{k}" for k in range(18, -1, -1)] + ["cmp_gate_p", "cmp_gate_n"]
 
 # Samples are taken this long before each phase ends, clear of the edge's own glitch.
 SAMPLE_BEFORE = 2e-9
@@ -180,3 +189,41 @@ def step_errors(params, rec):
             result[f"{state}_step_rms_{name}"] = float(np.sqrt(np.mean(error ** 2)))
             result[f"{state}_step_mean_{name}"] = float(np.mean(error))
     return result
+
+
+def evaluate(params, data, vdd, transistors=None):
+    """Every agreement figure of one fast-mode conversion, by name."""
+    rec = record(data, vdd, params.mode)
+    result = ratios(params, rec, transistors)
+    result.update(replay_errors(params, rec))
+    result.update(step_errors(params, rec))
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="The model against a finished conversion run: its record, header and netlist")
+    parser.add_argument("run", type=Path, help="run folder of the conversion bench")
+    parser.add_argument("vdd", type=float, help="supply of the run's corner, V")
+    parser.add_argument("out", type=Path, help="folder for the model's block runs")
+    args = parser.parse_args(argv)
+    try:
+        data = wrdata.read(args.run / RECORD, RECORD_NAMES)
+        params, figures = blocks.full(args.run / "header.spice", args.run / "cells.spice", args.out, args.vdd,
+                                      mode=decimator.FAST)
+        result = evaluate(params[decimator.FAST], data, args.vdd)
+    except (wrdata.WrdataError, spice.SimulationError, blocks.BlockError, loop.ModelError, AgreementError,
+            conversion.ConversionError, waveform.WaveformError, decimator.BitstreamError) as exc:
+        print(f"agreement: {exc}", file=sys.stderr)
+        return 1
+    for name, value in vars(params[decimator.FAST]).items():
+        print(f"{name} = {value:.6g}")
+    for name, value in figures[decimator.FAST].items():
+        print(f"{name} = {value:.6g}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

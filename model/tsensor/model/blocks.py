@@ -254,6 +254,10 @@ def _gain(data, output, node):
     return abs(data[output] / data[node])
 
 
+MODE_FIGURES = ["gain1_reset", "gain2_reset", "gain1", "gain2", "unity1_hz", "unity2_hz", "level1", "level2",
+                "frontend_tau_s", "frontend_r_ohm"]
+
+
 def mode_figures(folder, mode):
     """Gains, unity-gain frequencies, reset-level transfers and the front end of one mode."""
     tag = f"m{mode}"
@@ -278,6 +282,17 @@ def mode_figures(folder, mode):
         if not (math.isfinite(value) and value > 0):
             raise BlockError(f"{name} of mode {mode} is {value:.4g}, not a positive number")
     return figures
+
+
+HOLD_STATE_V = 0.165
+
+
+def hold_equivalent(params):
+    """Charge a cycle that the hold bench would report for the model's leak, in C.
+
+    The hold bench holds y1 = 0.165 V and reports C2 times half the drop of y1 a cycle.
+    """
+    return loop.coefficients(params)["eps1"] * params.c_int1 * HOLD_STATE_V / 2
 
 
 def parameters(c, figures, mode, vdd, kelvin, plates, noise=None):
@@ -328,8 +343,9 @@ def static(header, netlist, folder, vdd, mode=None):
         mode_values = mode_figures(folder, m)
         # The current of each plate's source is the negative of the charge leaving the plate.
         plates = (-_value(values, f"plate_p_m{m}"), -_value(values, f"plate_n_m{m}"))
-        figures[m] = {**mode_values, "plate_p_a": plates[0], "plate_n_a": plates[1]}
         result[m] = parameters(c, mode_values, m, vdd, kelvin, plates)
+        figures[m] = {**mode_values, "plate_p_a": plates[0], "plate_n_a": plates[1],
+                      "hold_equivalent_fc": hold_equivalent(result[m]) * 1e15}
     return result, figures
 
 
@@ -344,7 +360,7 @@ def full(header, netlist, folder, vdd, mode=None):
     for m in modes:
         noise = {name: _value(values, f"noise_{name}_m{m}") for name in ("x1", "x2", "vbe1", "vbe2")}
         plates = (figures[m]["plate_p_a"], figures[m]["plate_n_a"])
-        stage = dict(figures[m])
-        figures[m].update({f"noise_{name}_v": value for name, value in noise.items()})
+        stage = {name: value for name, value in figures[m].items() if name in MODE_FIGURES}
+        figures[m].update({f"noise_{name}_estimate_v": value for name, value in noise.items()})
         result[m] = parameters(figures["capacitance"], stage, m, vdd, kelvin, plates, noise)
     return result, figures

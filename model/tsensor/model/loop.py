@@ -25,14 +25,14 @@ class Parameters:
     c_int1: float              # F, first integrator's integrating capacitor as the differential state sees it
     c_x1: float                # F, first summing node in phase 1, C2 left out
     c_level1: float            # F, first integrator's level shift (CLS)
-    gain1: float               # V/V, first opamp between its reset and integrating levels
+    gain1: float               # V/V, first opamp at low frequency, output at its integrating level
     settle1: float             # share of a step left at the end of phase 1
     c_in2: float               # F, second integrator's input capacitor (C1')
     c_int2: float              # F, second integrator's integrating capacitor (C2')
     c_fb2: float               # F, second integrator's feedback capacitor (Cf)
     c_x2: float                # F, second summing node in phase 2, C2' left out
     c_level2: float            # F, second integrator's level shift in reset (CLS + CLB)
-    gain2: float               # V/V, second opamp between its reset and integrating levels
+    gain2: float               # V/V, second opamp at low frequency, output at its integrating level
     settle2: float             # share of a step left at the end of phase 2
     frontend_left: float = 0.0     # share of the delta-VBE kick left on the diodes at the end of phase 1
     charge_p: float = 0.0          # C, charge leaving the p half's floating plate a cycle
@@ -159,9 +159,9 @@ def input_step(params, vbe, dvbe, bit, rest1=0.0, rest2=0.0):
     """
     p = params
     dvbe_seen = dvbe * (1 - p.frontend_left)
-    charge = (p.alpha * dvbe_seen * (1 - bit) - vbe * bit) * 2 * p.c_vbe
-    charge -= bit * p.alpha * p.c_vbe * (rest2 - rest1) - (1 - bit) * p.c_vbe * rest2
-    return charge / p.c_int1
+    step = (p.alpha * dvbe_seen * (1 - bit) - vbe * bit) * 2 * p.c_vbe
+    step -= bit * p.alpha * p.c_vbe * (rest2 - rest1) - (1 - bit) * p.c_vbe * rest2
+    return step / p.c_int1
 
 
 # NOISE (ESTIMATES FROM .NOISE)
