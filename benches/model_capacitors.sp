@@ -44,6 +44,19 @@ Cc_hold_n c_hold_n 0 1
 Rc_hold_p c_hold_p vcmi 10Meg
 Rc_hold_n c_hold_n vcmi 10Meg
 
+* FIXTURE C3: FIRST INTEGRATOR IN RESET, FLOATING PLATES HELD
+* Phase 2 held, on the same plate and output drives as fixture C1. A plate's coupling into
+* the floating plate B goes back into the state when the plate returns in reset, so it
+* carries no charge over a cycle; the sources on B read it.
+Xint1_e c_vbe_p c_vbe_n c_dvbe_p c_dvbe_n e_opout_p e_opout_n c_out_p c_out_n e_x_p e_x_n
++ low high high low low low low vbp_op vcmi vrref vdda 0 integrator1
+Ce_hold_p e_x_p 0 1
+Ce_hold_n e_x_n 0 1
+Re_hold_p e_x_p vcmi 10Meg
+Re_hold_n e_x_n vcmi 10Meg
+Ve_b_p xint1_e.b_p 0 dc {vdd - 0.3 - level1*vdd + 0.2}
+Ve_b_n xint1_e.b_n 0 dc {vdd - 0.3 - level1*vdd + 0.2}
+
 * FIXTURE C2: SECOND INTEGRATOR INTEGRATING
 Vd_in_p d_in_p 0 dc {level1*vdd} ac 0
 Vd_in_n d_in_n 0 dc {level1*vdd} ac 0

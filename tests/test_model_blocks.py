@@ -33,15 +33,19 @@ SECOND = {
     "d_x_p": (-2.2e-12, 0.0), "d_x_n": (0.0, -2.2e-12),
 }
 FEEDBACK = 30e-15
+# couplings into the floating plates (B_p, B_n) with the first integrator in reset
+FLOATING = {"c_vbe_p": (0.7e-15, 0.6e-15), "c_vbe_n": (0.1e-15, 1.2e-15),
+            "c_dvbe_p": (3.5e-15, 4.1e-15), "c_dvbe_n": (4.0e-15, 2.1e-15)}
 
 
 def write_capacitances(folder, first=FIRST, feedback=FEEDBACK):
     w = TWO_PI * blocks.CAPACITANCE_HZ
     for number, sources in enumerate(blocks.CAPACITANCE_RUNS):
-        currents = [0j] * 4 + [0j, 1.0]
+        currents = [0j] * 4 + [0j, 1.0] + [0j] * 2
         for source in sources:
             if source.startswith("c_"):
                 currents[0], currents[1] = (1j * w * c for c in first[source])
+                currents[6], currents[7] = (1j * w * c for c in FLOATING.get(source, (0.0, 0.0)))
             elif source.startswith("d_"):
                 currents[2], currents[3] = (1j * w * c for c in SECOND[source])
             else:
@@ -52,11 +56,11 @@ def write_capacitances(folder, first=FIRST, feedback=FEEDBACK):
 def test_capacitances_known_answer(tmp_path):
     write_capacitances(tmp_path)
     c = blocks.capacitances(tmp_path)
-    # the other half's coupling is taken out of each plate's capacitance
-    assert c["vbe"] == pytest.approx((0.259e-12 + 0.2615e-12) / 2, rel=1e-9)
-    assert c["dvbe"] == pytest.approx((1.765e-12 + 1.762e-12) / 2, rel=1e-9)
+    # the other half's coupling and the couplings into the floating plates are taken out
+    assert c["vbe"] == pytest.approx((0.259e-12 + 0.2615e-12 - 0.1e-15 - 1.1e-15) / 2, rel=1e-9)
+    assert c["dvbe"] == pytest.approx((1.765e-12 + 1.762e-12 + 0.6e-15 + 1.9e-15) / 2, rel=1e-9)
     assert c["alpha"] == pytest.approx(c["dvbe"] / c["vbe"], rel=1e-12)
-    assert c["alpha"] == pytest.approx(6.7769, abs=1e-3)
+    assert c["alpha"] == pytest.approx(6.7967, abs=1e-3)
     # the common-mode capacitors seen from both outputs cancel; C2 is left
     assert c["int1"] == pytest.approx(5.0e-12, rel=1e-9)
     assert c["x1"] == pytest.approx(9.1e-12 - 5.0e-12, rel=1e-9)
@@ -73,10 +77,10 @@ def test_capacitances_refuse_garbled_runs(tmp_path):
     with pytest.raises(blocks.BlockError, match="fb2"):
         blocks.capacitances(tmp_path)
     write_capacitances(tmp_path)
-    write(tmp_path, "cap_0.txt", [1j, 1j, 1j, 1j, 0j, 1.0], 2 * blocks.CAPACITANCE_HZ)
+    write(tmp_path, "cap_0.txt", [1j, 1j, 1j, 1j, 0j, 1.0, 0j, 0j], 2 * blocks.CAPACITANCE_HZ)
     with pytest.raises(blocks.BlockError, match="expected"):
         blocks.capacitances(tmp_path)
-    Path(tmp_path, "cap_0.txt").write_text("1e4 0 nan " * 6 + "\n")
+    Path(tmp_path, "cap_0.txt").write_text("1e4 0 nan " * 8 + "\n")
     with pytest.raises(wrdata.WrdataError, match="not finite"):
         blocks.capacitances(tmp_path)
 

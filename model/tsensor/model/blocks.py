@@ -34,7 +34,7 @@ CAPACITANCE_RUNS = [
     ("c_vbe_p", "d_in_p"), ("c_vbe_n", "d_in_n"), ("c_dvbe_p", "d_out_p"), ("c_dvbe_n", "d_out_n"),
     ("c_out_p", "d_x_p"), ("c_out_n", "d_x_n"), ("c_x_p", "f_drive"), ("c_x_n",),
 ]
-CAPACITANCE_COLUMNS = ["c_i_p", "c_i_n", "d_i_p", "d_i_n", "f_i", "f_v"]
+CAPACITANCE_COLUMNS = ["c_i_p", "c_i_n", "d_i_p", "d_i_n", "f_i", "f_v", "e_i_p", "e_i_n"]
 
 # Loop runs of each mode: name, frequency, sources driven, vectors written.
 # The current into Q1's node is small, so that it moves nothing that the other drive reads.
@@ -134,7 +134,7 @@ def capacitors_deck(header, netlist, vdd):
     for number, sources in enumerate(CAPACITANCE_RUNS):
         lines += [f"alter v{source} acmag = 1" for source in sources]
         lines += [_ac(CAPACITANCE_HZ), f"wrdata cap_{number}.txt i(vc_x_p) i(vc_x_n) i(vd_x_p) i(vd_x_n)"
-                                       " i(vf_probe) v(f_drive)"]
+                                       " i(vf_probe) v(f_drive) i(ve_b_p) i(ve_b_n)"]
         lines += [f"alter v{source} acmag = 0" for source in sources]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -211,7 +211,7 @@ def capacitances(folder):
     """Capacitances of both integrators from the AC currents into their summing nodes."""
     runs = [_phasors(folder, f"cap_{number}.txt", CAPACITANCE_COLUMNS, CAPACITANCE_HZ)
             for number in range(len(CAPACITANCE_RUNS))]
-    seen = {}
+    seen, floating = {}, {}
     for sources, data in zip(CAPACITANCE_RUNS, runs):
         for source in sources:
             fixture = source[0]
@@ -219,15 +219,18 @@ def capacitances(folder):
                 seen["f"] = _capacitance(data["f_i"], CAPACITANCE_HZ) / abs(data["f_v"])
                 continue
             seen[source] = {half: _capacitance(data[f"{fixture}_i_{half}"], CAPACITANCE_HZ) for half in "pn"}
+            if fixture == "c":
+                floating[source] = {half: _capacitance(data[f"e_i_{half}"], CAPACITANCE_HZ) for half in "pn"}
 
-    def differential(drive_p, drive_n):
-        return ((seen[drive_p]["p"] - seen[drive_p]["n"]) + (seen[drive_n]["n"] - seen[drive_n]["p"])) / 2
+    def differential(drive_p, drive_n, into=seen):
+        return ((into[drive_p]["p"] - into[drive_p]["n"]) + (into[drive_n]["n"] - into[drive_n]["p"])) / 2
 
     # A plate's coupling into the other half's summing node takes its charge out of the
-    # differential state (5 fF of 1.77 pF on the extracted layout), so it is subtracted.
+    # differential state (5 fF of 1.77 pF on the extracted layout), and its coupling into
+    # the floating plates returns in reset, so both are taken out.
     c = {
-        "vbe": differential("c_vbe_p", "c_vbe_n"),
-        "dvbe": differential("c_dvbe_p", "c_dvbe_n"),
+        "vbe": differential("c_vbe_p", "c_vbe_n") - differential("c_vbe_p", "c_vbe_n", floating),
+        "dvbe": differential("c_dvbe_p", "c_dvbe_n") - differential("c_dvbe_p", "c_dvbe_n", floating),
         # Each summing node sees both outputs through the common-mode capacitors, which
         # cancel for a differential state; what is left is the integrating capacitor.
         "int1": differential("c_out_p", "c_out_n"),
