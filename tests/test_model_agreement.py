@@ -32,7 +32,7 @@ def transient(params, vbe1=0.67, vbe2=0.733, flip=None):
     if flip is not None:
         bits[flip] ^= 1
     k = loop.coefficients(params)
-    steps = np.array([loop.input_step(params, vbe2, dvbe, b) * k["g1"] for b in bits])
+    steps = np.array([loop.input_step(params, vbe2, dvbe, b) * k["g1"][b] for b in bits])
 
     # states by cycle: reset cycles hold the start, the conversion follows, two cycles after
     y1 = np.r_[np.full(RESET, start_y1), result.y1, result.y1[-1], result.y1[-1]]

@@ -41,12 +41,12 @@ def test_ideal_sets_every_error_term_aside():
     params = circuit(frontend_left=1e-3, charge_p=1e-15, charge_n=2e-16, noise_x1=1e-4, noise_vbe1=1e-5)
     clean = loop.ideal(params)
     assert math.isinf(clean.gain1) and math.isinf(clean.gain2)
-    assert clean.settle1 == clean.settle2 == clean.frontend_left == 0
+    assert clean.settle1 == clean.settle1_vbe == clean.settle2 == clean.frontend_left == 0
     assert clean.charge_p == clean.charge_n == 0
     assert clean.noise_x1 == clean.noise_vbe1 == 0
     assert clean.alpha == params.alpha and clean.c_int1 == params.c_int1
     k = loop.coefficients(clean)
-    assert k["eps1"] == k["eps2"] == 0 and k["g1"] == k["g2"] == 1
+    assert k["eps1"] == k["eps2"] == 0 and k["g1"] == (1, 1) and k["g2"] == 1
 
 
 def test_longer_run_has_no_code_but_its_bits():
@@ -60,7 +60,7 @@ def test_longer_run_has_no_code_but_its_bits():
 def test_leak_shift_follows_the_design_expression(mu):
     params = circuit(gain1=25.0, gain2=math.inf, settle1=0.0, settle2=0.0)
     k = loop.coefficients(params)
-    a1 = loop.a1(params, VBE, dvbe_for(mu)) * k["g1"]
+    a1 = loop.a1(params, VBE, dvbe_for(mu)) * k["g1"][0]
     expected = k["eps1"] * (k["b2"] / (a1 * k["a2"])) * (0.5 - mu)
     shift = density(params, mu) - density(loop.ideal(params), mu)
     assert expected > 5e-4
@@ -92,12 +92,13 @@ def test_plate_loss_moves_the_density_by_the_design_expression(charge_p, charge_
 TERMS = {
     "leak": dict(gain1=40.0),
     "plates": dict(charge_p=1.5e-15),
-    "settling": dict(settle1=0.05),
+    "settling": dict(settle1=0.05, settle1_vbe=0.05),
+    "unequal settling": dict(settle1=0.01, settle1_vbe=0.03),
     "frontend": dict(frontend_left=1e-2),
     "second integrator": dict(gain2=30.0, settle2=0.05),
-    "all": dict(gain1=40.0, charge_p=1.5e-15, settle1=0.05, frontend_left=1e-2, gain2=3000.0),
+    "all": dict(gain1=40.0, charge_p=1.5e-15, settle1=0.05, settle1_vbe=0.02, frontend_left=1e-2, gain2=3000.0),
 }
-SHIFTS = {"leak", "plates", "frontend", "all"}
+SHIFTS = {"leak", "plates", "frontend", "unequal settling", "all"}
 
 
 @pytest.mark.parametrize("term", TERMS)
@@ -114,6 +115,16 @@ def test_transfer_agrees_with_the_mean_density_of_a_long_run(term):
         assert abs(predicted - mu) > 20 * quantum
     else:
         assert abs(predicted - mu) < quantum
+
+
+def test_a_vbe_step_settling_short_raises_the_density():
+    # mu0 = alpha dVBE / (alpha dVBE + (1 - s) VBE) / ... with s the VBE step's share left
+    mu = 0.36
+    params = loop.ideal(circuit())
+    slow = dataclasses.replace(params, settle1_vbe=1e-2)
+    shift = loop.transfer(slow, VBE, dvbe_for(mu)) - mu
+    assert shift == pytest.approx(mu * (1 - mu) * 1e-2, rel=0.02)
+    assert loop.transfer(dataclasses.replace(params, settle1=1e-2), VBE, dvbe_for(mu)) - mu == pytest.approx(-shift, rel=0.02)
 
 
 def test_transfer_takes_arrays_over_temperature():
@@ -201,7 +212,8 @@ def test_input_step_signs():
     (dict(gain2=0.0), "gain2 must be positive"),
     (dict(alpha=float("nan")), "alpha is not a number"),
     (dict(c_int1=0.0), "c_int1 must be positive"),
-    (dict(settle1=1.0), "settle1 must be below one"),
+    (dict(settle1=1.0), "settle1 must be between -1 and 1"),
+    (dict(frontend_left=1.0), "frontend_left must be below one"),
     (dict(c_x1=-1e-12), "c_x1 must be finite and not negative"),
     (dict(charge_p=float("inf")), "charge_p must be finite"),
     (dict(vdd="1.2"), "vdd must be a number"),

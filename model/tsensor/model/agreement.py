@@ -179,7 +179,7 @@ def step_errors(params, rec):
         reset1 = rec.reset1_start
         y1, y2 = np.zeros(rec.bits.size), np.zeros(rec.bits.size)
         for n, bit in enumerate(rec.bits):
-            step1 = loop.input_step(used, rec.vbe[n], rec.dvbe[n], bit, rec.rest1[n], rec.rest2[n]) * k["g1"]
+            step1 = loop.input_step(used, rec.vbe[n], rec.dvbe[n], bit, rec.rest1[n], rec.rest2[n]) * k["g1"][bit]
             y1[n] = loop.integrate1(k, step1, y1_before[n], reset1)
             reset2 = loop.reset_level2(k, rec.y1[n], reset1, bits_before[n])
             reset1 = loop.reset_level1(k, step1)

@@ -1,17 +1,19 @@
 """Block runs at a corner that give the modulator model its parameters."""
 
+import dataclasses
 import math
 import re
 from pathlib import Path
 
 import numpy as np
 
-from ..measure import spice, wrdata
+from ..measure import spice, waveform, wrdata
 from . import decimator, loop
 
 ROOT = Path(__file__).resolve().parents[3]
 LOOPS = ROOT / "benches" / "model_loops.sp"
 CAPACITORS = ROOT / "benches" / "model_capacitors.sp"
+SETTLING = ROOT / "benches" / "model_settling.sp"
 CELSIUS = 273.15
 
 # FREQUENCIES OF THE AC RUNS
@@ -171,6 +173,86 @@ def noise_deck(header, netlist, vdd, bands):
                       f"let noise_{name}_m{mode} = onoise_total", f"print noise_{name}_m{mode}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# SETTLING TRANSIENT
+SETTLING_START_S = 2e-6
+SETTLING_RESET_CYCLES = 8
+SETTLING_ZERO_CYCLES = 2
+SETTLING_LONG_S = 1.5e-6
+PLATE_MOVE_S = 15e-9
+SAMPLE_BEFORE_S = 2e-9
+SETTLING_NAMES = ["p1e", "out_p", "out_n"]
+
+
+def settling_deck(header, netlist, vdd, mode):
+    """The first integrator clocked from int_reset, then two phases 1 held long after steps.
+
+    The clock's high half is phase 1. The first long phase follows a delta-VBE step, the
+    second a VBE step, with a phase 2 of normal length between them.
+    """
+    period = 2 * half_period(mode)
+    edge = 0.2e-9
+    clock = ["0 0"]
+    for k in range(SETTLING_RESET_CYCLES + SETTLING_ZERO_CYCLES):
+        rise = SETTLING_START_S + k * period
+        clock += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}", f"{rise + period / 2:.6g} {vdd:g}",
+                  f"{rise + period / 2 + edge:.6g} 0"]
+    first = SETTLING_START_S + (SETTLING_RESET_CYCLES + SETTLING_ZERO_CYCLES) * period
+    second = first + SETTLING_LONG_S + period / 2
+    for rise in (first, second):
+        clock += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}", f"{rise + SETTLING_LONG_S:.6g} {vdd:g}",
+                  f"{rise + SETTLING_LONG_S + edge:.6g} 0"]
+    release = SETTLING_START_S + SETTLING_RESET_CYCLES * period
+
+    def step(name, start, end, at):
+        return f"V{name} {name}_src 0 pwl(0 {start} {at:.6g} {start} {at + 1e-9:.6g} {end})"
+
+    lines = _deck(SETTLING, header, netlist, vdd)
+    lines += [f".param mode={mode}",
+              "Vclk clk_src 0 pwl(" + " ".join(clock) + ")",
+              f"Vrst rst_src 0 pwl(0 {vdd:g} {release:.6g} {vdd:g} {release + edge:.6g} 0)",
+              step("dp", "{vhigh}", "{vlow}", first + PLATE_MOVE_S),
+              step("dn", "{vlow}", "{vhigh}", first + PLATE_MOVE_S),
+              step("vp", "0", "{vbe}", second + PLATE_MOVE_S),
+              step("vn", "{vbe}", "0", second + PLATE_MOVE_S),
+              f".tran 1n {second + SETTLING_LONG_S + 20e-9:.6g} 0 5n uic",
+              ".control", "save v(p1e) v(out_p) v(out_n)", "run",
+              "wrdata settling.txt v(p1e) v(out_p) v(out_n)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling_share(data, vdd):
+    """Shares of the delta-VBE step and of the VBE step left at the normal end of phase 1.
+
+    The normal phase-1 length is that of the last cycle before the long phases. y1 is
+    read 2 ns before the normal end, at the end of each long phase (settled) and at the
+    end of the phase 1 before it.
+    """
+    t = data["scale"]
+    y = data["out_p"] - data["out_n"]
+    rises, falls = waveform.phases(t, data["p1e"], vdd / 2)
+    if len(rises) < 4 or len(falls) < 4:
+        raise BlockError("the settling run has too few phases")
+    before = falls[-3] - rises[-3]
+    if not before > 0:
+        raise BlockError("phase 1 before the steps has no length")
+    shares = []
+    for rise, fall in zip(rises[-2:], falls[-2:]):
+        previous = falls[falls < rise][-1]
+        start, normal, settled = waveform.sample(
+            t, y, [previous - SAMPLE_BEFORE_S, rise + before - SAMPLE_BEFORE_S, fall - SAMPLE_BEFORE_S])
+        if abs(settled - start) < 1e-3:
+            raise BlockError(f"a step moved y1 by only {1e3 * (settled - start):.3g} mV")
+        shares.append((settled - normal) / (settled - start))
+    return tuple(shares)
+
+
+def settling(header, netlist, folder, vdd, mode):
+    """Shares of a delta-VBE and of a VBE step left at the end of phase 1, from a transient."""
+    spice.run(settling_deck(header, netlist, vdd, mode), folder, name=f"model_settling_m{mode}", timeout=900)
+    data = wrdata.read(Path(folder) / "settling.txt", SETTLING_NAMES)
+    return settling_share(data, vdd)
 
 
 # READING
@@ -352,8 +434,13 @@ def static(header, netlist, folder, vdd, mode=None):
     return result, figures
 
 
-def full(header, netlist, folder, vdd, mode=None):
-    """static, and .noise of the front end and of both opamps at the corner (estimates)."""
+def full(header, netlist, folder, vdd, mode=None, transient_modes=(decimator.FAST,)):
+    """static, .noise of the front end and of both opamps (estimates), and the settling transient.
+
+    The first integrator's settling shares come from the transient in the modes of
+    transient_modes (about 35 s of CPU in fast mode) and from the single-pole estimate
+    of static in the others.
+    """
     modes = _modes(mode)
     result, figures = static(header, netlist, folder, vdd, mode)
     bands = {m: noise_bands(figures["capacitance"], figures[m], m) for m in modes}
@@ -366,4 +453,8 @@ def full(header, netlist, folder, vdd, mode=None):
         stage = {name: value for name, value in figures[m].items() if name in MODE_FIGURES}
         figures[m].update({f"noise_{name}_estimate_v": value for name, value in noise.items()})
         result[m] = parameters(figures["capacitance"], stage, m, vdd, kelvin, plates, noise)
+        if m in transient_modes:
+            shares = settling(header, netlist, folder, vdd, m)
+            figures[m].update({"settle1_delta_vbe": shares[0], "settle1_vbe": shares[1]})
+            result[m] = dataclasses.replace(result[m], settle1=shares[0], settle1_vbe=shares[1])
     return result, figures

@@ -26,7 +26,7 @@ class Parameters:
     c_x1: float                # F, first summing node in phase 1, C2 left out
     c_level1: float            # F, first integrator's level shift (CLS)
     gain1: float               # V/V, first opamp at low frequency, output at its integrating level
-    settle1: float             # share of a step left at the end of phase 1
+    settle1: float             # share of a delta-VBE step (bs = 0) left at the end of phase 1
     c_in2: float               # F, second integrator's input capacitor (C1')
     c_int2: float              # F, second integrator's integrating capacitor (C2')
     c_fb2: float               # F, second integrator's feedback capacitor (Cf)
@@ -34,6 +34,7 @@ class Parameters:
     c_level2: float            # F, second integrator's level shift in reset (CLS + CLB)
     gain2: float               # V/V, second opamp at low frequency, output at its integrating level
     settle2: float             # share of a step left at the end of phase 2
+    settle1_vbe: float = 0.0       # share of a VBE step (bs = 1) left at the end of phase 1
     frontend_left: float = 0.0     # share of the delta-VBE kick left on the diodes at the end of phase 1
     charge_p: float = 0.0          # C, charge leaving the p half's floating plate a cycle
     charge_n: float = 0.0          # C, charge leaving the n half's floating plate a cycle
@@ -55,6 +56,9 @@ class Parameters:
             if field.name.startswith("charge_"):
                 if not math.isfinite(value):
                     raise ModelError(f"{field.name} must be finite")
+            elif field.name.startswith("settle"):
+                if not math.isfinite(value) or abs(value) >= 1:
+                    raise ModelError(f"{field.name} must be between -1 and 1, got {value}")
             elif field.name.startswith("gain"):
                 if value <= 0:
                     raise ModelError(f"{field.name} must be positive, got {value}")
@@ -64,14 +68,14 @@ class Parameters:
                      "c_fb2", "c_level2"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive")
-        for name in ("settle1", "settle2", "frontend_left"):
+        for name in ("frontend_left",):
             if getattr(self, name) >= 1:
                 raise ModelError(f"{name} must be below one, got {getattr(self, name)}")
 
 
 def ideal(params):
     """The same circuit with infinite gain, full settling, no plate loss and no noise."""
-    return dataclasses.replace(params, gain1=math.inf, gain2=math.inf, settle1=0.0, settle2=0.0,
+    return dataclasses.replace(params, gain1=math.inf, gain2=math.inf, settle1=0.0, settle1_vbe=0.0, settle2=0.0,
                                frontend_left=0.0, charge_p=0.0, charge_n=0.0, noise_vbe1=0.0,
                                noise_vbe2=0.0, noise_x1=0.0, noise_x2=0.0)
 
@@ -94,7 +98,8 @@ def coefficients(params):
     return {
         "eps1": (p.c_x1 / p.c_int1) / p.gain1 / denominator1,
         "eps2": (p.c_x2 / p.c_int2) / p.gain2 / denominator2,
-        "g1": (1 - p.settle1) / denominator1,
+        # indexed by the bit: a delta-VBE step settles apart from a VBE step
+        "g1": ((1 - p.settle1) / denominator1, (1 - p.settle1_vbe) / denominator1),
         "g2": (1 - p.settle2) / denominator2,
         "r": p.c_int1 / p.c_level1,
         "a2": p.c_in2 / p.c_int2,
@@ -219,7 +224,7 @@ def integrate2(k, y1, reset1, y2, reset2, bit, noise=0.0):
 
 def _cycle(k, params, vbe, dvbe, rest1, rest2, bit, y1, y2, reset1, previous_bit, noise1, noise2):
     """Phase 1 and phase 2 of one cycle; returns the new states, reset level and decision level."""
-    step1 = input_step(params, vbe, dvbe, bit, rest1, rest2) * k["g1"]
+    step1 = input_step(params, vbe, dvbe, bit, rest1, rest2) * k["g1"][bit]
 
     # PHASE 1: first integrator integrates, second resets
     y1_new = integrate1(k, step1, y1, reset1, noise1)
@@ -322,14 +327,14 @@ def replay(params, bits, vbe, dvbe, y1, y2, previous_bit=0, reset1=0.0, rest1=0.
 def transfer(params, vbe, dvbe):
     """Mean density of the loop for front-end values, in closed form.
 
-    The ideal charge balance alpha dVBE' / (VBE + alpha dVBE'), with dVBE' the
-    delta-VBE that the front end has settled to, moves by the plate losses,
-    (q_p - q_n) / (2 C (VBE + alpha dVBE')) over the transfer's gain, and by the
-    leak of the first integrator. The second integrator holds the mean of y1 at
-    (b2 / a2) (mu - 1/2), and the leak takes eps1 of it a cycle, so
-    mu = mu0 + shift + lk (1/2 - mu) with lk = eps1 b2 / (a1 a2 g1). The second
-    integrator's own leak moves that mean of y1 by a share that the comparator
-    sets; it is left out (below 1e-6 with both leaks near 1e-3).
+    Each step reaches C2 short of its settling share, so the charge balance is
+    mu0 = A0 / (A0 + A1) with A0 = g1(bs = 0) alpha dVBE' and A1 = g1(bs = 1) VBE,
+    dVBE' being the delta-VBE that the front end has settled to. The plate losses
+    move it by (q_p - q_n) / (C2 D1) over S = 2 C (A0 + A1) / C2, and the leak of the
+    first integrator by lk (1/2 - mu): the second integrator holds the mean of y1 at
+    (b2 / a2) (mu - 1/2), and the leak takes eps1 of it a cycle, so lk = eps1 b2 / (a2 S).
+    The second integrator's own leak moves that mean of y1 by a share that the
+    comparator sets; it is left out (below 1e-6 with both leaks near 1e-3).
     """
     if not isinstance(params, Parameters):
         raise ModelError("params must be Parameters")
@@ -344,10 +349,9 @@ def transfer(params, vbe, dvbe):
     if np.any(vbe <= 0) or np.any(dvbe <= 0):
         raise ModelError("VBE and delta-VBE must be positive")
     k = coefficients(params)
-    dvbe_seen = dvbe * (1 - params.frontend_left)
-    reference = vbe + params.alpha * dvbe_seen
-    ideal_mu = params.alpha * dvbe_seen / reference
-    step = 2 * params.c_vbe * reference / params.c_int1 * k["g1"]
+    delta = k["g1"][0] * params.alpha * dvbe * (1 - params.frontend_left)
+    base = k["g1"][1] * vbe
+    step = 2 * params.c_vbe * (delta + base) / params.c_int1
     plates = k["loss"] / step
     leak = k["eps1"] * k["b2"] / (step * k["a2"])
-    return (ideal_mu + plates + leak / 2) / (1 + leak)
+    return (delta / (delta + base) + plates + leak / 2) / (1 + leak)
