@@ -150,6 +150,7 @@ def test_parameters_from_the_figures(tmp_path):
     slow = blocks.parameters(c, figures, 1, 1.2, 300.0, (2e-11, 1e-11))
     assert slow.charge_p == pytest.approx(2e-17)
     assert slow.settle1 < params.settle1
+    assert params.settle1_vbe == params.settle1
     kick = min(1.0, c["dvbe"] / (TAU / RESISTANCE))
     assert params.frontend_left == pytest.approx(kick * math.exp(-(250e-9 - blocks.PHASE_LOST_S) / TAU), rel=1e-9)
 

@@ -396,6 +396,7 @@ def parameters(c, figures, mode, vdd, kelvin, plates, noise=None):
         c_vbe=c["vbe"], alpha=c["alpha"], c_int1=c["int1"], c_x1=c["x1"],
         c_level1=c["vbe"] / figures["level1"],
         gain1=figures["gain1"], settle1=math.exp(-settle_time / tau1),
+        settle1_vbe=math.exp(-settle_time / tau1),
         c_in2=c["in2"], c_int2=c["int2"], c_fb2=c["fb2"], c_x2=c["x2"],
         c_level2=c["in2"] / figures["level2"],
         gain2=figures["gain2"], settle2=math.exp(-settle_time / tau2),
