@@ -177,33 +177,36 @@ def noise_deck(header, netlist, vdd, bands):
 
 # SETTLING TRANSIENT
 SETTLING_START_S = 2e-6
-SETTLING_RESET_CYCLES = 8
+# The common mode settles within 26 to 30 cycles in the conversion. After 8 cycles of
+# int_reset the outputs sat 0.1 V below their level and fast_hot's share changed sign.
+SETTLING_RESET_CYCLES = 28
 SETTLING_ZERO_CYCLES = 2
-SETTLING_LONG_S = 1.5e-6
+SETTLING_LONG_S = 0.6e-6
 PLATE_MOVE_S = 15e-9
 SAMPLE_BEFORE_S = 2e-9
 SETTLING_NAMES = ["p1e", "out_p", "out_n"]
 
 
-def settling_deck(header, netlist, vdd, mode):
+def settling_deck(header, netlist, vdd, mode, reset_cycles=None):
     """The first integrator clocked from int_reset, then two phases 1 held long after steps.
 
     The clock's high half is phase 1. The first long phase follows a delta-VBE step, the
     second a VBE step, with a phase 2 of normal length between them.
     """
     period = 2 * half_period(mode)
+    reset_cycles = SETTLING_RESET_CYCLES if reset_cycles is None else reset_cycles
     edge = 0.2e-9
     clock = ["0 0"]
-    for k in range(SETTLING_RESET_CYCLES + SETTLING_ZERO_CYCLES):
+    for k in range(reset_cycles + SETTLING_ZERO_CYCLES):
         rise = SETTLING_START_S + k * period
         clock += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}", f"{rise + period / 2:.6g} {vdd:g}",
                   f"{rise + period / 2 + edge:.6g} 0"]
-    first = SETTLING_START_S + (SETTLING_RESET_CYCLES + SETTLING_ZERO_CYCLES) * period
+    first = SETTLING_START_S + (reset_cycles + SETTLING_ZERO_CYCLES) * period
     second = first + SETTLING_LONG_S + period / 2
     for rise in (first, second):
         clock += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}", f"{rise + SETTLING_LONG_S:.6g} {vdd:g}",
                   f"{rise + SETTLING_LONG_S + edge:.6g} 0"]
-    release = SETTLING_START_S + SETTLING_RESET_CYCLES * period
+    release = SETTLING_START_S + reset_cycles * period
 
     def step(name, start, end, at):
         return f"V{name} {name}_src 0 pwl(0 {start} {at:.6g} {start} {at + 1e-9:.6g} {end})"
@@ -248,9 +251,9 @@ def settling_share(data, vdd):
     return tuple(shares)
 
 
-def settling(header, netlist, folder, vdd, mode):
+def settling(header, netlist, folder, vdd, mode, reset_cycles=None):
     """Shares of a delta-VBE and of a VBE step left at the end of phase 1, from a transient."""
-    spice.run(settling_deck(header, netlist, vdd, mode), folder, name=f"model_settling_m{mode}", timeout=900)
+    spice.run(settling_deck(header, netlist, vdd, mode, reset_cycles), folder, name=f"model_settling_m{mode}", timeout=900)
     data = wrdata.read(Path(folder) / "settling.txt", SETTLING_NAMES)
     return settling_share(data, vdd)
 

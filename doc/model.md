@@ -16,9 +16,9 @@ where dVBE' = dVBE (1 - f_fe). rest1 and rest2 are the moves of Q1's and Q2's no
 
 The integrators and the two reset levels are
 
-    y1[n] = (1 - eps1) y1[n-1] + eps1 R1[n-1] + g1 u[n] + (q_p - q_n) / (C2 D1)
+    y1[n] = (1 - eps1) y1[n-1] + eps1 R1[n-1] + g1(b) u[n] + (q_p - q_n) / (C2 D1)
     R2[n] = -q (y1[n] - R1[n-1]) + qf (bs[n-1] - 1/2)
-    R1[n] = -r g1 u[n]
+    R1[n] = -r g1(b) u[n]
     y2[n] = (1 - eps2) y2[n-1] + eps2 R2[n] + g2 (a2 (y1[n] - R1[n]) - b2 (b - 1/2))
     bs[n+1] = 1 when y2[n] - R2[n] > 0
 
@@ -28,11 +28,11 @@ R1 is the first integrator's differential reset level in phase 2, moved by the c
 | --- | --- |
 | D1, D2 | 1 + (1 + C_X / C2) / A of each integrator |
 | eps1, eps2 | (C_X / C2) / (A D), the share of the state lost a cycle |
-| g1, g2 | (1 - s) / D, the share of a step that reaches the integrating capacitor |
+| g1(b), g2 | (1 - s) / D, the share of a step that reaches the integrating capacitor; the first integrator has one share s for a ΔVBE step (b = 0) and one for a VBE step (b = 1) |
 | r | C2 / CLS of the first integrator |
 | a2, b2 | C1' / C2', 2 VDD Cf / C2' |
 | q, qf | C1' / (CLS + CLB), 2 VDD Cf / (CLS + CLB) of the second integrator |
-| s | exp(-t / tau) with tau = 1 / (2 pi f_u beta), beta = C2 / (C2 + C_X), t = T/2 - 10 ns |
+| s | from the settling transient (first integrator, fast mode, blocks.full), else exp(-t / tau) with tau = 1 / (2 pi f_u beta), beta = C2 / (C2 + C_X), t = T/2 - 10 ns |
 | f_fe | min(1, alpha C / C_node) exp(-t / tau_fe), with C_node = tau_fe / R_fe |
 
 C_X is the summing node's capacitance in the integrating phase without C2: the sampling and common-mode capacitors, the input gate and the wiring. The step of the summing node between the reset and the integrating phase, (y1 - R1) / A, moves C_X times that step out of C2 in every cycle, which is the leak of the design notes (Leak of the first integrator). Its reference is the reset level before the phase.
@@ -43,9 +43,9 @@ The ideal charge balance is the same loop with A = infinity, s = f_fe = 0, no pl
 
 loop.transfer gives the mean density in closed form for front-end values over temperature:
 
-    mu = (mu0 + (q_p - q_n) / (C2 D1 g1 a1) + lk / 2) / (1 + lk),    lk = eps1 b2 / (g1 a1 a2)
+    mu = (A0 / (A0 + A1) + (q_p - q_n) / (C2 D1 S) + lk / 2) / (1 + lk),    lk = eps1 b2 / (a2 S)
 
-with mu0 = alpha dVBE' / (VBE + alpha dVBE') and a1 = 2 C (VBE + alpha dVBE') / C2. This is the design notes' leak shift, eps (b2 / (a1 a2)) (1/2 - mu), and plate-loss shift, (q_p - q_n) / (2 C (VBE + alpha dVBE)), solved for mu. Over 100,000 cycles the loop's mean density agrees with it within 5e-5 with each term switched on alone and with all of them (tests/test_model_loop.py).
+with A0 = g1(0) alpha dVBE', A1 = g1(1) VBE and S = 2 C (A0 + A1) / C2. This is the design notes' leak shift, eps (b2 / (a1 a2)) (1/2 - mu), and plate-loss shift, (q_p - q_n) / (2 C (VBE + alpha dVBE)), solved for mu. A difference between the two settling shares moves mu by mu (1 - mu) (s(1) - s(0)). Over 100,000 cycles the loop's mean density agrees with it within 5e-5 with each term switched on alone and with all of them (tests/test_model_loop.py).
 
 ### Noise
 
@@ -57,11 +57,11 @@ Each half samples kT/C of its summing node and its opamp's noise sigma_x at both
 
 ## Block runs
 
-blocks.static runs two plain decks, benches/model_capacitors.sp and benches/model_loops.sp, with the header, netlist and supply of the corner. Each fixture holds its phases at static levels, as the loop-gain benches do. blocks.full adds the .noise runs on the loops deck.
+blocks.static runs two plain decks, benches/model_capacitors.sp and benches/model_loops.sp, with the header, netlist and supply of the corner. Each fixture holds its phases at static levels, as the loop-gain benches do. blocks.full adds the .noise runs on the loops deck and, in fast mode, the settling transient of benches/model_settling.sp.
 
 | Parameter | Fixture | Analysis |
 | --- | --- | --- |
-| C, alpha C (VBE and ΔVBE plates) | first integrator integrating, summing nodes on 1 F through probes | AC at 10 kHz, one plate driven, current into both summing nodes; a plate's coupling into the other half is subtracted |
+| C, alpha C (VBE and ΔVBE plates) | first integrator integrating, summing nodes on 1 F through probes; a second copy in reset with its floating plates held by sources, on the same drives | AC at 10 kHz, one plate driven, current into both summing nodes, less the couplings into the other half and into the floating plates |
 | C2, C_X1 | same | AC, outputs driven one at a time; the summing node driven through its own probe for C_X1 + C2 |
 | C1', C2', C_X2 | second integrator integrating | AC as above |
 | Cf | one cap_cmim at the size of the netlist's feedback capacitor | AC |
@@ -71,16 +71,20 @@ blocks.static runs two plain decks, benches/model_capacitors.sp and benches/mode
 | CLS + CLB | second integrator in reset | AC at 1 kHz, reset level's move for its input's move, C1' / (CLS + CLB) |
 | tau_fe, R_fe | front end at rest with the first integrator in reset | AC into Q1's node at 1 kHz (R) and 2 MHz (tau from the phase) |
 | q_p, q_n | first integrator in reset, floating plates held at their reset level | operating point: each plate's current times the reset phase |
+| s(0), s(1) of the first integrator | first integrator with its clock generator, 28 cycles of int_reset and 2 at rest, then two phases 1 held for 0.6 us, after a ΔVBE step and after a VBE step | transient: y1 at the normal phase end against y1 at the end of the long phase |
 | sigma_x1, sigma_x2, sigma_vbe1, sigma_vbe2 | loops deck at the integrating levels | .noise of the differential summing nodes and of each diode's node |
 
 The capacitors do not depend on the mode and are read once. The loops deck runs both modes. Every AC run repeats the operating point, so the deck starts each one with source stepping, which cut it from about 380 Newton iterations to about 120.
 
-Two readings needed care on the extracted layout:
+Three readings needed care on the extracted layout:
 
 - C2 is read through the T switch in series with it. At 1 MHz that read 0.1 % low, so the capacitors are read at 10 kHz.
-- Each plate couples into the other half's summing node (5 fF of 1.77 pF for a ΔVBE plate), which takes its charge out of the differential state and lowers α from 6.784 to 6.775 at typ.
+- Each plate couples into the other half's summing node (5 fF of 1.77 pF for a ΔVBE plate), which takes its charge out of the differential state.
+- Each plate also couples into both floating plates B (0.6 fF to 4 fF). In phase 1 B is joined to its summing node, so the AC reading counts that coupling with the sampling capacitor. In reset B floats, and the plate's return puts the same charge back into the state, so over a cycle the coupling carries nothing and is taken out. With both corrections α is 6.796 at every corner, against 6.784 read into the summing nodes alone.
 
-Cost, measured on one core of this machine with both modes: about 6 s of CPU for blocks.static and about 10 s for blocks.full.
+The settling shares are not the single pole's. A step starts with the outputs at their reset level, about 0.4 V above their integrating level, so the opamps slew and ring, and 1e-4 to 5e-4 of a step is left 240 ns later against 1e-7 from f_u and beta. The transient needs the common mode settled: after 8 cycles of int_reset the outputs sat 0.1 V below their level in the conversion and the share at fast_hot changed sign. High-resolution mode keeps the single-pole estimate, which its four times longer phases make less wrong.
+
+Cost, on one core of this machine: blocks.static 6.0 s of CPU for both modes (typ), blocks.full COST_FULL, almost all of it the settling transient. The transient takes blocks.full over the 60 s that was planned for it.
 
 ## Parameters at the corners
 
