@@ -84,17 +84,59 @@ Three readings needed care on the extracted layout:
 
 The settling shares are not the single pole's. A step starts with the outputs at their reset level, about 0.4 V above their integrating level, so the opamps slew and ring, and 1e-4 to 5e-4 of a step is left 240 ns later against 1e-7 from f_u and beta. The transient needs the common mode settled: after 8 cycles of int_reset the outputs sat 0.1 V below their level in the conversion and the share at fast_hot changed sign. High-resolution mode keeps the single-pole estimate, which its four times longer phases make less wrong.
 
-Cost, on one core of this machine: blocks.static 6.0 s of CPU for both modes (typ), blocks.full COST_FULL, almost all of it the settling transient. The transient takes blocks.full over the 60 s that was planned for it.
+Cost, on one core of this machine: blocks.static 6.0 s of CPU for both modes (typ), blocks.full 96 s to 113 s over the three corners, almost all of it the settling transient. The transient takes blocks.full over the 60 s that was planned for it.
 
 ## Parameters at the corners
 
-From blocks.full on the header and netlist of CI's conversion runs (integrator1 extracted by Magic in signoff's models configuration, the other blocks as schematics). Values in parentheses are high-resolution mode where they differ.
+From blocks.full (model_capacitors, model_loops, model_noise and model_settling) on the header and netlist that signoff gave the conversion bench in CI's run of the models configuration at each corner: integrator1 extracted by Magic, the other blocks as schematics. Values in parentheses are high-resolution mode where they differ. The settling shares in high-resolution mode are the single-pole estimate. Noise values are estimates from .noise, per half for sigma_x.
 
-PARAMETER_TABLE
+| Parameter | Unit | typ | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| C (VBE plate) | fF | 259.6 | 285.2 | 234.1 |
+| alpha |  | 6.7964 | 6.7965 | 6.7962 |
+| C2 | pF | 5.044 | 5.540 | 4.548 |
+| C_X1 | pF | 4.069 | 4.475 | 3.728 |
+| CLS (first) | pF | 3.015 | 3.313 | 2.721 |
+| A1 at the integrating level | dB | 59.5 (60.4) | 60.5 (61.5) | 55.8 (57.6) |
+| A1 at the reset level | dB | 59.9 (61.6) | 61.0 (62.6) | 55.7 (58.7) |
+| f_u1 | MHz | 18.8 (11.0) | 20.1 (12.2) | 16.5 (9.4) |
+| eps1 | 1e-4 | 8.52 (7.67) | 7.64 (6.76) | 13.27 (10.75) |
+| s1 after a delta-VBE step |  | 3.6e-04 (3.1e-17) | 7.0e-05 (6.5e-19) | 2.6e-05 (9.9e-15) |
+| s1 after a VBE step |  | 1.3e-04 (3.1e-17) | -4.9e-05 (6.5e-19) | 2.9e-04 (9.9e-15) |
+| C1' | pF | 0.502 | 0.551 | 0.452 |
+| C2' | pF | 1.004 | 1.103 | 0.904 |
+| Cf | fF | 30.4 | 33.4 | 27.5 |
+| C_X2 | pF | 1.206 | 1.318 | 1.118 |
+| CLS + CLB (second) | pF | 3.502 | 3.849 | 3.156 |
+| A2 at the integrating level | dB | 59.5 (60.4) | 60.4 (61.5) | 55.9 (57.6) |
+| f_u2 | MHz | 20.1 (12.4) | 21.4 (13.4) | 18.1 (11.0) |
+| s2 |  | 1.0e-06 (6.2e-16) | 4.1e-07 (3.1e-17) | 5.1e-06 (5.2e-14) |
+| tau_fe | ns | 10.11 | 8.69 | 12.08 |
+| R_fe | kohm | 5.20 | 4.07 | 6.88 |
+| f_fe |  | 4.4e-11 (1.8e-43) | 9.1e-13 (2.5e-50) | 2.1e-09 (1.5e-36) |
+| plate current, each half | pA | 12.9 (24.7) | 11.5 (22.3) | 98.1 (98.3) |
+| charge lost a cycle, each half | aC | 3.2 (24.7) | 2.9 (22.3) | 24.5 (98.3) |
+| sigma_x1 (estimate) | uV | 134 (126) | 57 (68) | 118 (114) |
+| sigma_x2 (estimate) | uV | 191 (143) | 164 (184) | 129 (119) |
+| sigma_vbe1 (estimate) | uV | 54 (50) | 36 | 67 (61) |
+| sigma_vbe2 (estimate) | uV | 16 | 13 (14) | 20 |
+| hold bench equivalent of eps1 | fC | 0.35 (0.32) | 0.35 (0.31) | 0.50 (0.40) |
+
+With long phases of 1.5 us instead of 0.6 us the settling shares moved by up to 1.3e-4 (fast_hot), which is as far as we trust them.
 
 ## Cross-checks against the block benches
 
-CROSS_CHECKS
+The same fixtures as the block benches give nearly the same figures. The rest shows where the model's parameters come from a different reading than the benches' own.
+
+| Figure | Block bench (CI, same corner) | Model's block runs |
+| --- | --- | --- |
+| First opamp's gain in reset, dB, fast (high-resolution) | opamp_loop, extracted: 59.92 (61.56) typ, 60.99 (62.58) slow_cold, 55.72 (58.66) fast_hot | 59.9 (61.6), 61.0 (62.6), 55.7 (58.7) |
+| Second opamp's gain in reset, dB | opamp_loop2 at 0.375 V below vdd, schematic: 60.80 (62.13), 61.65 (62.99), 57.20 (59.44) | at 0.35 V below vdd: 60.7 (62.1), 61.6 (63.0), 57.0 (59.4) |
+| Front-end time constant, ns | frontend, schematic, tail of the transient: 10.65 (10.74), 9.17 (9.34), 13.04 (13.10) | small-signal pole of Q1's node: 10.11, 8.69, 12.08, 5 % to 8 % shorter |
+| Charge lost a cycle over a hold of 0.165 V, fC | hold, extracted: 0.60 (0.45), 0.51 (0.40), 0.34 (0.66) | eps1 C2 0.165 V / 2: 0.35 (0.32), 0.35 (0.31), 0.50 (0.40) |
+| Leakage of a floating plate | hold, fitted over the second half of each reset: -0.32 fC to 2.32 fC a reset | operating point at the reset level: 0.003 fC to 0.1 fC a reset |
+
+The model's leak accounts for 0.6 to 1.5 times the hold bench's loss, and its plate leakage is one to two orders below the hold bench's fit, whose halves differ by up to 2.2 fC at fast_hot. Both point at losses that an operating point and a small-signal gain do not see.
 
 ## Agreement with the transistors
 
@@ -104,12 +146,38 @@ agreement.record reads a conversion's record as benches/conversion.py does: the 
 - replay_errors: the transistors' bitstream and front end replayed through the integrators from the starting states, with the rms and worst differences of y1 at each phase-1 end and of y2 at each phase-2 end;
 - step_errors: each cycle predicted from the simulated states of the cycle before, so that nothing accumulates and each equation is judged alone.
 
-AGREEMENT
+We ran agreement.main on the records of CI's fast-mode conversion at each corner (conversion bench, integrator1 extracted), with blocks.full on the same header and netlist. Differences are the model's less the transistors'.
+
+| Corner | Transistors' ratio | Model | Ideal charge balance |
+| --- | --- | --- | --- |
+| typ | 0.363159 | -2.44e-4 | -3.66e-4 |
+| slow_cold | 0.283569 | -3.05e-4 | -5.49e-4 |
+| fast_hot | 0.480286 | +7.32e-4 | +6.71e-4 |
+
+The specification's 0.002 holds at every corner. The 6e-4 of the design review (R8) holds at typ and slow_cold and is missed at fast_hot. The model does not yet halve the ideal balance's difference at any corner (G5): it removes a third at typ, 44 % at slow_cold, and at fast_hot it is 9 % further off.
+
+Replaying the transistors' bits and front end, model and ideal balance:
+
+| Corner | y1 rms, worst (mV) | y2 rms, worst (mV) | y1 one step, rms (uV) | y2 one step, rms (uV) |
+| --- | --- | --- | --- | --- |
+| typ | 4.76, 7.99 against 6.83, 11.70 | 224, 485 against 349, 772 | 82 against 177 | 149 against 157 |
+| slow_cold | 5.30, 9.06 against 8.59, 15.05 | 256, 551 against 446, 985 | 79 against 151 | 113 against 262 |
+| fast_hot | 12.82, 21.31 against 12.89, 22.38 | 624, 1296 against 706, 1535 | 220 against 219 | 900 against 1285 |
+
+The free-running replay drifts, because both integrators only leak about 1e-3 of their state a cycle and y2 integrates half of y1's error. The one-step errors judge each equation alone. Split by the bit, the simulated y1 less the model's is +117 uV after a VBE step and -12 uV after a ΔVBE step at typ, -4 uV and +56 uV at slow_cold, and +44 uV and -228 uV at fast_hot, against steps of about 75 mV and 43 mV.
+
+What the replay showed, in the order it was found:
+
+- Read into the summing nodes alone, the capacitors gave α = 6.775 and ratio differences of -8.5e-4, -9.2e-4 and -1.2e-4, and the replayed y1 drifted from the transistors' by about 90 uV a cycle at typ. The charge that a plate couples into a floating plate and takes back in reset (Block runs) brought α to 6.796 and the differences to -1.8e-4, -4.3e-4 and +7.3e-4 with the single-pole settling.
+- At the end of phase 1 the transistors' summing node still follows the step, not only the output. The settling transient gives shares of 1e-4 to 4e-4 where the single pole gave 1e-7, and the differences above.
+- At fast_hot the conversion's y1 still moves by 0.6 % of its step in the last 10 ns of phase 1 and by 2.4 % in the last 40 ns, back towards a smaller step, while the settling transient, which loads the first integrator with a fixed 0.5 pF instead of the second integrator, settles to 3e-4. The ΔVBE step there is 0.4 % smaller than the model's. The second integrator's input, resetting in the same phase, is the first suspect; it is not in the model.
+- At typ the VBE step is 0.15 % smaller than the model's, which no block run accounts for.
+- The model's one-step y2 lies 366 uV above the simulated one on average at fast_hot (44 uV below at typ), so the second integrator's reset level or leak is off there as well.
 
 ## What the model leaves out
 
 - The comparator's offset, noise, hysteresis and metastability, and its kickback. A decision is exact at zero.
-- Slewing and any settling that is not a single pole. The settling terms are below 6e-6 at every corner, so a slow tail would not show in them.
+- Settling beyond a single pole for the second integrator, and for the first one in high-resolution mode and in blocks.static, which the temperature bench uses. blocks.full's transient loads the first integrator with a fixed 0.5 pF, not with the second integrator.
 - The gain's dependence on the output level across the swing. One small-signal gain at the integrating level is used.
 - The common-mode loops and any constant charge that a mismatch or a layout asymmetry puts into one half each cycle, other than the plate leakage at the reset level.
 - Charge injection and clock feedthrough of the switches.
