@@ -170,7 +170,7 @@ What the replay showed, in the order it was found:
 
 - Read into the summing nodes alone, the capacitors gave α = 6.775 and ratio differences of -8.5e-4, -9.2e-4 and -1.2e-4, and the replayed y1 drifted from the transistors' by about 90 uV a cycle at typ. The charge that a plate couples into a floating plate and takes back in reset (Block runs) brought α to 6.796 and the differences to -1.8e-4, -4.3e-4 and +7.3e-4 with the single-pole settling.
 - At the end of phase 1 the transistors' summing node still follows the step, not only the output. The settling transient gives shares of 1e-4 to 4e-4 where the single pole gave 1e-7, and the differences above.
-- At fast_hot the conversion's y1 still moves by 0.6 % of its step in the last 10 ns of phase 1 and by 2.4 % in the last 40 ns, back towards a smaller step, while the settling transient, which loads the first integrator with a fixed 0.5 pF instead of the second integrator, settles to 3e-4. The ΔVBE step there is 0.4 % smaller than the model's. The second integrator's input, resetting in the same phase, is the first suspect; it is not in the model.
+- At fast_hot the conversion's y1 still moves by 0.6 % of its step in the last 10 ns of phase 1 and by 2.4 % in the last 40 ns, back towards a smaller step, while the settling transient, which loads the first integrator with a fixed 0.5 pF instead of the second integrator, settles to 3e-4. The ΔVBE step there is 0.4 % smaller than the model's. With the second integrator and the comparator in place of the fixed load, the transient gave shares of -1.2e-3 and +1.6e-3 at fast_hot (122 s of CPU), which moved the ratio difference to +1.4e-3, so the load alone does not explain it either. The cause is open.
 - At typ the VBE step is 0.15 % smaller than the model's, which no block run accounts for.
 - The model's one-step y2 lies 366 uV above the simulated one on average at fast_hot (44 uV below at typ), so the second integrator's reset level or leak is off there as well.
 
