@@ -1,0 +1,187 @@
+# Modulator model
+
+The model is the loop of the design notes (Loop) written cycle by cycle in volts of the differential outputs y1 = out1_p - out1_n and y2 = out2_p - out2_n, with the circuit's errors added: finite gain and settling of both integrators, the part of the ΔVBE kick left on the diodes, the charge lost from the floating plates and sampled noise. Its parameters are capacitances, gains and currents read from short block runs at the corner, through the header and netlist that signoff gives a command bench. The bits go through the decimator's own arithmetic (tsensor.model.decimator, the same as the RTL), so the model gives a code and a ratio like the logic does.
+
+The code is in model/tsensor/model: loop.py (the equations), blocks.py (the block runs) and agreement.py (the model against a transistor conversion's record).
+
+## Equations
+
+Cycle n uses the bit b = bs[n] in both of its phases. Phase 1 ends with y1[n], phase 2 with y2[n], and the comparator decides bs[n + 1] at the end of phase 2.
+
+The front-end plates bring the first integrator a step, in volts of y1,
+
+    u[n] = (2 C / C2) (alpha dVBE' (1 - b) - VBE b) + (C / C2) ((1 - b) rest2 - alpha b (rest2 - rest1))
+
+where dVBE' = dVBE (1 - f_fe). rest1 and rest2 are the moves of Q1's and Q2's nodes between the end of phase 2 and the end of phase 1, which the plates resting on a diode carry in. They are zero for DC front-end values and are taken from the record when a transistor conversion is replayed.
+
+The integrators and the two reset levels are
+
+    y1[n] = (1 - eps1) y1[n-1] + eps1 R1[n-1] + g1(b) u[n] + (q_p - q_n) / (C2 D1)
+    R2[n] = -q (y1[n] - R1[n-1]) + qf (bs[n-1] - 1/2)
+    R1[n] = -r g1(b) u[n]
+    y2[n] = (1 - eps2) y2[n-1] + eps2 R2[n] + g2 (a2 (y1[n] - R1[n]) - b2 (b - 1/2))
+    bs[n+1] = 1 when y2[n] - R2[n] > 0
+
+R1 is the first integrator's differential reset level in phase 2, moved by the charge that the plates return through its level shift. R2 is the second integrator's reset level in phase 1, which the comparator's level shift takes as its zero. The coefficients are
+
+| Coefficient | Expression |
+| --- | --- |
+| D1, D2 | 1 + (1 + C_X / C2) / A of each integrator |
+| eps1, eps2 | (C_X / C2) / (A D), the share of the state lost a cycle |
+| g1(b), g2 | (1 - s) / D, the share of a step that reaches the integrating capacitor; the first integrator has one share s for a ΔVBE step (b = 0) and one for a VBE step (b = 1) |
+| r | C2 / CLS of the first integrator |
+| a2, b2 | C1' / C2', 2 VDD Cf / C2' |
+| q, qf | C1' / (CLS + CLB), 2 VDD Cf / (CLS + CLB) of the second integrator |
+| s | from the settling transient (first integrator, fast mode, blocks.full), else exp(-t / tau) with tau = 1 / (2 pi f_u beta), beta = C2 / (C2 + C_X), t = T/2 - 10 ns |
+| f_fe | min(1, alpha C / C_node) exp(-t / tau_fe), with C_node = tau_fe / R_fe |
+
+C_X is the summing node's capacitance in the integrating phase without C2: the sampling and common-mode capacitors, the input gate and the wiring. The step of the summing node between the reset and the integrating phase, (y1 - R1) / A, moves C_X times that step out of C2 in every cycle, which is the leak of the design notes (Leak of the first integrator). Its reference is the reset level before the phase.
+
+The ideal charge balance is the same loop with A = infinity, s = f_fe = 0, no plate loss and no noise (loop.ideal).
+
+### Static density
+
+loop.transfer gives the mean density in closed form for front-end values over temperature:
+
+    mu = (A0 / (A0 + A1) + (q_p - q_n) / (C2 D1 S) + lk / 2) / (1 + lk),    lk = eps1 b2 / (a2 S)
+
+with A0 = g1(0) alpha dVBE', A1 = g1(1) VBE and S = 2 C (A0 + A1) / C2. This is the design notes' leak shift, eps (b2 / (a1 a2)) (1/2 - mu), and plate-loss shift, (q_p - q_n) / (2 C (VBE + alpha dVBE)), solved for mu. A difference between the two settling shares moves mu by mu (1 - mu) (s(1) - s(0)). Over 100,000 cycles the loop's mean density agrees with it within 5e-5 with each term switched on alone and with all of them (tests/test_model_loop.py).
+
+### Noise
+
+With a seeded generator the model adds normal samples to y1 and y2 in each cycle:
+
+    sigma_y1 = sqrt(4 k T C_X1 + 4 (C_X1 sigma_x1)^2 + F) / C2,    sigma_y2 = sqrt(4 k T C_X2 + 4 (C_X2 sigma_x2)^2) / C2'
+
+Each half samples kT/C of its summing node and its opamp's noise sigma_x at both phase ends. F is 2 (C sigma_vbe2)^2 in a bs = 1 cycle and 2 (alpha C)^2 (sigma_vbe1^2 + sigma_vbe2^2) in a bs = 0 cycle. sigma_x, sigma_vbe1 and sigma_vbe2 come from .noise, integrated from a tenth of the modulator clock, below which the two samples of a cycle cancel, to each block's noise bandwidth (pi/2 of the closed loop's bandwidth for an opamp, 1 / (4 tau_fe) for a diode's node). ngspice does not simulate clocked noise, so every noise figure of the model is an estimate from .noise.
+
+## Block runs
+
+blocks.static runs two plain decks, benches/model_capacitors.sp and benches/model_loops.sp, with the header, netlist and supply of the corner. Each fixture holds its phases at static levels, as the loop-gain benches do. blocks.full adds the .noise runs on the loops deck and, in fast mode, the settling transient of benches/model_settling.sp.
+
+| Parameter | Fixture | Analysis |
+| --- | --- | --- |
+| C, alpha C (VBE and ΔVBE plates) | first integrator integrating, summing nodes on 1 F through probes; a second copy in reset with its floating plates held by sources, on the same drives | AC at 10 kHz, one plate driven, current into both summing nodes, less the couplings into the other half and into the floating plates |
+| C2, C_X1 | same | AC, outputs driven one at a time; the summing node driven through its own probe for C_X1 + C2 |
+| C1', C2', C_X2 | second integrator integrating | AC as above |
+| Cf | one cap_cmim at the size of the netlist's feedback capacitor | AC |
+| A1, A2 | each integrator in unity-gain reset, outputs held at the integrating level (0.42 and 0.39 of vdd) | AC at 1 kHz, -v(opout) / v(x) |
+| f_u1, f_u2 | same, at the reset levels (vdd - 0.3 V, vdd - 0.35 V) | AC at 2 MHz, f times the gain |
+| CLS | first integrator in reset | AC at 1 kHz, reset level's move for a VBE plate's move, C / CLS |
+| CLS + CLB | second integrator in reset | AC at 1 kHz, reset level's move for its input's move, C1' / (CLS + CLB) |
+| tau_fe, R_fe | front end at rest with the first integrator in reset | AC into Q1's node at 1 kHz (R) and 2 MHz (tau from the phase) |
+| q_p, q_n | first integrator in reset, floating plates held at their reset level | operating point: each plate's current times the reset phase |
+| s(0), s(1) of the first integrator | first integrator with its clock generator, 28 cycles of int_reset and 2 at rest, then two phases 1 held for 0.6 us, after a ΔVBE step and after a VBE step | transient: y1 at the normal phase end against y1 at the end of the long phase |
+| sigma_x1, sigma_x2, sigma_vbe1, sigma_vbe2 | loops deck at the integrating levels | .noise of the differential summing nodes and of each diode's node |
+
+The capacitors do not depend on the mode and are read once. The loops deck runs both modes. Every AC run repeats the operating point, so the deck starts each one with source stepping, which cut it from about 380 Newton iterations to about 120.
+
+Three readings needed care on the extracted layout:
+
+- C2 is read through the T switch in series with it. At 1 MHz that read 0.1 % low, so the capacitors are read at 10 kHz.
+- Each plate couples into the other half's summing node (5 fF of 1.77 pF for a ΔVBE plate), which takes its charge out of the differential state.
+- Each plate also couples into both floating plates B (0.6 fF to 4 fF). In phase 1 B is joined to its summing node, so the AC reading counts that coupling with the sampling capacitor. In reset B floats, and the plate's return puts the same charge back into the state, so over a cycle the coupling carries nothing and is taken out. With both corrections α is 6.796 at every corner, against 6.784 read into the summing nodes alone.
+
+The settling shares are not the single pole's. A step starts with the outputs at their reset level, about 0.4 V above their integrating level, so the opamps slew and ring, and 1e-4 to 5e-4 of a step is left 240 ns later against 1e-7 from f_u and beta. The transient needs the common mode settled: after 8 cycles of int_reset the outputs sat 0.1 V below their level in the conversion and the share at fast_hot changed sign. High-resolution mode keeps the single-pole estimate, which its four times longer phases make less wrong.
+
+Cost, on one core of this machine: blocks.static 6.0 s of CPU for both modes (typ), blocks.full 96 s to 113 s over the three corners, almost all of it the settling transient. The transient takes blocks.full over the 60 s that was planned for it.
+
+## Parameters at the corners
+
+From blocks.full (model_capacitors, model_loops, model_noise and model_settling) on the header and netlist that signoff gave the conversion bench in CI's run of the models configuration at each corner: integrator1 extracted by Magic, the other blocks as schematics. Values in parentheses are high-resolution mode where they differ. The settling shares in high-resolution mode are the single-pole estimate. Noise values are estimates from .noise, per half for sigma_x.
+
+| Parameter | Unit | typ | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| C (VBE plate) | fF | 259.6 | 285.2 | 234.1 |
+| alpha |  | 6.7964 | 6.7965 | 6.7962 |
+| C2 | pF | 5.044 | 5.540 | 4.548 |
+| C_X1 | pF | 4.069 | 4.475 | 3.728 |
+| CLS (first) | pF | 3.015 | 3.313 | 2.721 |
+| A1 at the integrating level | dB | 59.5 (60.4) | 60.5 (61.5) | 55.8 (57.6) |
+| A1 at the reset level | dB | 59.9 (61.6) | 61.0 (62.6) | 55.7 (58.7) |
+| f_u1 | MHz | 18.8 (11.0) | 20.1 (12.2) | 16.5 (9.4) |
+| eps1 | 1e-4 | 8.52 (7.67) | 7.64 (6.76) | 13.27 (10.75) |
+| s1 after a delta-VBE step |  | 3.6e-04 (3.1e-17) | 7.0e-05 (6.5e-19) | 2.6e-05 (9.9e-15) |
+| s1 after a VBE step |  | 1.3e-04 (3.1e-17) | -4.9e-05 (6.5e-19) | 2.9e-04 (9.9e-15) |
+| C1' | pF | 0.502 | 0.551 | 0.452 |
+| C2' | pF | 1.004 | 1.103 | 0.904 |
+| Cf | fF | 30.4 | 33.4 | 27.5 |
+| C_X2 | pF | 1.206 | 1.318 | 1.118 |
+| CLS + CLB (second) | pF | 3.502 | 3.849 | 3.156 |
+| A2 at the integrating level | dB | 59.5 (60.4) | 60.4 (61.5) | 55.9 (57.6) |
+| f_u2 | MHz | 20.1 (12.4) | 21.4 (13.4) | 18.1 (11.0) |
+| s2 |  | 1.0e-06 (6.2e-16) | 4.1e-07 (3.1e-17) | 5.1e-06 (5.2e-14) |
+| tau_fe | ns | 10.11 | 8.69 | 12.08 |
+| R_fe | kohm | 5.20 | 4.07 | 6.88 |
+| f_fe |  | 4.4e-11 (1.8e-43) | 9.1e-13 (2.5e-50) | 2.1e-09 (1.5e-36) |
+| plate current, each half | pA | 12.9 (24.7) | 11.5 (22.3) | 98.1 (98.3) |
+| charge lost a cycle, each half | aC | 3.2 (24.7) | 2.9 (22.3) | 24.5 (98.3) |
+| sigma_x1 (estimate) | uV | 134 (126) | 57 (68) | 118 (114) |
+| sigma_x2 (estimate) | uV | 191 (143) | 164 (184) | 129 (119) |
+| sigma_vbe1 (estimate) | uV | 54 (50) | 36 | 67 (61) |
+| sigma_vbe2 (estimate) | uV | 16 | 13 (14) | 20 |
+| hold bench equivalent of eps1 | fC | 0.35 (0.32) | 0.35 (0.31) | 0.50 (0.40) |
+
+With long phases of 1.5 us instead of 0.6 us the settling shares moved by up to 1.3e-4 (fast_hot), which is as far as we trust them.
+
+## Cross-checks against the block benches
+
+The same fixtures as the block benches give nearly the same figures. The rest shows where the model's parameters come from a different reading than the benches' own.
+
+| Figure | Block bench (CI, same corner) | Model's block runs |
+| --- | --- | --- |
+| First opamp's gain in reset, dB, fast (high-resolution) | opamp_loop, extracted: 59.92 (61.56) typ, 60.99 (62.58) slow_cold, 55.72 (58.66) fast_hot | 59.9 (61.6), 61.0 (62.6), 55.7 (58.7) |
+| Second opamp's gain in reset, dB | opamp_loop2 at 0.375 V below vdd, schematic: 60.80 (62.13), 61.65 (62.99), 57.20 (59.44) | at 0.35 V below vdd: 60.7 (62.1), 61.6 (63.0), 57.0 (59.4) |
+| Front-end time constant, ns | frontend, schematic, tail of the transient: 10.65 (10.74), 9.17 (9.34), 13.04 (13.10) | small-signal pole of Q1's node: 10.11, 8.69, 12.08, 5 % to 8 % shorter |
+| Charge lost a cycle over a hold of 0.165 V, fC | hold, extracted: 0.60 (0.45), 0.51 (0.40), 0.34 (0.66) | eps1 C2 0.165 V / 2: 0.35 (0.32), 0.35 (0.31), 0.50 (0.40) |
+| Leakage of a floating plate | hold, fitted over the second half of each reset: -0.32 fC to 2.32 fC a reset | operating point at the reset level: 0.003 fC to 0.1 fC a reset |
+
+The model's leak accounts for 0.6 to 1.5 times the hold bench's loss, and its plate leakage is one to two orders below the hold bench's fit, whose halves differ by up to 2.2 fC at fast_hot. Both point at losses that an operating point and a small-signal gain do not see.
+
+## Agreement with the transistors
+
+agreement.record reads a conversion's record as benches/conversion.py does: the phase ends, the bits, Q1's and Q2's nodes 2 ns before the end of each phase, and the integrators' differential outputs. Three comparisons follow:
+
+- ratios: the model's decimated ratio fed with the record's per-cycle front end, the same starting states and the same first bit, against the transistors' ratio, for the model and for the ideal charge balance;
+- replay_errors: the transistors' bitstream and front end replayed through the integrators from the starting states, with the rms and worst differences of y1 at each phase-1 end and of y2 at each phase-2 end;
+- step_errors: each cycle predicted from the simulated states of the cycle before, so that nothing accumulates and each equation is judged alone.
+
+We ran agreement.main on the records of CI's fast-mode conversion at each corner (conversion bench, integrator1 extracted), with blocks.full on the same header and netlist. Differences are the model's less the transistors'.
+
+| Corner | Transistors' ratio | Model | Ideal charge balance |
+| --- | --- | --- | --- |
+| typ | 0.363159 | -2.44e-4 | -3.66e-4 |
+| slow_cold | 0.283569 | -3.05e-4 | -5.49e-4 |
+| fast_hot | 0.480286 | +7.32e-4 | +6.71e-4 |
+
+The specification's 0.002 holds at every corner. The 6e-4 of the design review (R8) holds at typ and slow_cold and is missed at fast_hot. The model does not yet halve the ideal balance's difference at any corner (G5): it removes a third at typ, 44 % at slow_cold, and at fast_hot it is 9 % further off.
+
+Replaying the transistors' bits and front end, model and ideal balance:
+
+| Corner | y1 rms, worst (mV) | y2 rms, worst (mV) | y1 one step, rms (uV) | y2 one step, rms (uV) |
+| --- | --- | --- | --- | --- |
+| typ | 4.76, 7.99 against 6.83, 11.70 | 224, 485 against 349, 772 | 82 against 177 | 149 against 157 |
+| slow_cold | 5.30, 9.06 against 8.59, 15.05 | 256, 551 against 446, 985 | 79 against 151 | 113 against 262 |
+| fast_hot | 12.82, 21.31 against 12.89, 22.38 | 624, 1296 against 706, 1535 | 220 against 219 | 900 against 1285 |
+
+The free-running replay drifts, because both integrators only leak about 1e-3 of their state a cycle and y2 integrates half of y1's error. The one-step errors judge each equation alone. Split by the bit, the simulated y1 less the model's is +117 uV after a VBE step and -12 uV after a ΔVBE step at typ, -4 uV and +56 uV at slow_cold, and +44 uV and -228 uV at fast_hot, against steps of about 75 mV and 43 mV.
+
+What the replay showed, in the order it was found:
+
+- Read into the summing nodes alone, the capacitors gave α = 6.775 and ratio differences of -8.5e-4, -9.2e-4 and -1.2e-4, and the replayed y1 drifted from the transistors' by about 90 uV a cycle at typ. The charge that a plate couples into a floating plate and takes back in reset (Block runs) brought α to 6.796 and the differences to -1.8e-4, -4.3e-4 and +7.3e-4 with the single-pole settling.
+- At the end of phase 1 the transistors' summing node still follows the step, not only the output. The settling transient gives shares of 1e-4 to 4e-4 where the single pole gave 1e-7, and the differences above.
+- At fast_hot the conversion's y1 still moves by 0.6 % of its step in the last 10 ns of phase 1 and by 2.4 % in the last 40 ns, back towards a smaller step, while the settling transient, which loads the first integrator with a fixed 0.5 pF instead of the second integrator, settles to 3e-4. The ΔVBE step there is 0.4 % smaller than the model's. With the second integrator and the comparator in place of the fixed load, the transient gave shares of -1.2e-3 and +1.6e-3 at fast_hot (122 s of CPU), which moved the ratio difference to +1.4e-3, so the load alone does not explain it either. The cause is open.
+- At typ the VBE step is 0.15 % smaller than the model's, which no block run accounts for.
+- The model's one-step y2 lies 366 uV above the simulated one on average at fast_hot (44 uV below at typ), so the second integrator's reset level or leak is off there as well.
+
+## What the model leaves out
+
+- The comparator's offset, noise, hysteresis and metastability, and its kickback. A decision is exact at zero.
+- Settling beyond a single pole for the second integrator, and for the first one in high-resolution mode and in blocks.static, which the temperature bench uses. blocks.full's transient loads the first integrator with a fixed 0.5 pF, not with the second integrator.
+- The gain's dependence on the output level across the swing. One small-signal gain at the integrating level is used.
+- The common-mode loops and any constant charge that a mismatch or a layout asymmetry puts into one half each cycle, other than the plate leakage at the reset level.
+- Charge injection and clock feedthrough of the switches.
+- The settling of the first integrator's reset level and of the second integrator's input.
+- Mismatch: the block runs are nominal unless signoff runs them with samples.
+- In transfer, the second integrator's leak acting on the mean of y1 (below 1e-6 with both leaks near 1e-3).
+- The noise estimate's shape: brick-wall bands, both samples of a cycle taken as independent, and no noise folded from above the bands.
