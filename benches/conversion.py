@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from tsensor.measure import conversion, spice, waveform, wrdata  # noqa: E402
-from tsensor.model import decimator  # noqa: E402
+from tsensor.model import agreement, blocks, decimator, loop  # noqa: E402
 
 DECK = ROOT / "benches" / "conversion.sp"
 MODULATOR = ROOT / "circuits" / "modulator.sp"
@@ -129,6 +129,31 @@ def figures(data, vdd):
     }
 
 
+def model_figures(header, netlist, folder, vdd, data, ratio):
+    """The model against this conversion: block runs at the corner, then its ratio and replay.
+
+    The specification's agreement rows bound the distance between the two ratios, so
+    ratio_difference is printed as its magnitude and the signed values beside it.
+    """
+    params, _ = blocks.full(header, netlist, folder / "model", vdd, mode=decimator.FAST)
+    agree = agreement.evaluate(params[decimator.FAST], data, vdd, transistors=ratio)
+    model, ideal = agree["ratio_difference"], agree["ideal_difference"]
+    result = {
+        "ratio_model": agree["ratio_model"],
+        "ratio_ideal": agree["ratio_ideal"],
+        "ratio_difference": abs(model),
+        "model_less_transistors": model,
+        "ideal_less_transistors": ideal,
+        # An ideal balance that lands on the transistors' ratio leaves the model nothing to
+        # show, so the share is then as large as the model's own difference makes it.
+        "model_share": abs(model) / max(abs(ideal), 1e-9),
+    }
+    for name in ("y1_rms", "y1_worst", "y2_rms", "y2_worst", "y1_step_rms", "y2_step_rms"):
+        for used in ("model", "ideal"):
+            result[f"replay_{name}_{used}_v"] = agree[f"{name}_{used}"]
+    return result
+
+
 def main():
     try:
         header, netlist, folder, vdd = spice.signoff_run()
@@ -150,8 +175,10 @@ def main():
                 raise spice.SimulationError(f"co-simulation: {line.strip()}")
         data = wrdata.read(folder / "conversion.txt", NAMES)
         result = figures(data, vdd)
+        result.update(model_figures(header, netlist, Path(folder), vdd, data, result["ratio"]))
     except (spice.SimulationError, wrdata.WrdataError, waveform.WaveformError,
-            conversion.ConversionError, decimator.BitstreamError) as exc:
+            conversion.ConversionError, decimator.BitstreamError, blocks.BlockError, loop.ModelError,
+            agreement.AgreementError) as exc:
         print(f"conversion: {exc}", file=sys.stderr)
         return 1
     children = os.times()

@@ -157,3 +157,30 @@ def test_missing_node_fails(name):
     del data[name]
     with pytest.raises(bench.conversion.ConversionError, match=name):
         bench.figures(data, VDD)
+
+
+def agreement_stub(monkeypatch, model, ideal):
+    figures = {"ratio_model": 0.3 + model, "ratio_ideal": 0.3 + ideal, "ratio_difference": model,
+               "ideal_difference": ideal}
+    for name in ("y1_rms", "y1_worst", "y2_rms", "y2_worst", "y1_step_rms", "y2_step_rms"):
+        figures[f"{name}_model"] = 1e-3
+        figures[f"{name}_ideal"] = 2e-3
+    monkeypatch.setattr(bench.blocks, "full", lambda *args, **kwargs: ({decimator.FAST: None}, {}))
+    monkeypatch.setattr(bench.agreement, "evaluate", lambda *args, **kwargs: figures)
+
+
+@pytest.mark.parametrize("model, ideal, share", [(-2e-4, -4e-4, 0.5), (4e-4, -2e-4, 2.0), (1e-4, 3e-4, 1 / 3)])
+def test_ratio_difference_is_a_magnitude_and_the_share_compares_it(monkeypatch, tmp_path, model, ideal, share):
+    agreement_stub(monkeypatch, model, ideal)
+    result = bench.model_figures("header", "netlist", tmp_path, VDD, {}, 0.3)
+    assert result["ratio_difference"] == pytest.approx(abs(model))
+    assert result["model_less_transistors"] == pytest.approx(model)
+    assert result["ideal_less_transistors"] == pytest.approx(ideal)
+    assert result["model_share"] == pytest.approx(share)
+    assert result["replay_y1_rms_ideal_v"] == pytest.approx(2e-3)
+
+
+def test_an_ideal_balance_on_the_transistors_ratio_gives_a_large_share(monkeypatch, tmp_path):
+    agreement_stub(monkeypatch, 1e-4, 0.0)
+    result = bench.model_figures("header", "netlist", tmp_path, VDD, {}, 0.3)
+    assert result["model_share"] > 1e4
