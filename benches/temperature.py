@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -8,13 +9,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from tsensor.measure import accuracy, spice, wrdata  # noqa: E402
+from tsensor.model import blocks, decimator, loop  # noqa: E402
 from tsensor.product import trim  # noqa: E402
 
 DECK = ROOT / "benches" / "temperature.sp"
 TRIM_VDD = 1.2
 FREQUENCY = 1e6
 TEMPS = np.arange(-40.0, 125.1, 5.0)
-MODES = {"fast": 0, "hires": 1}
+MODES = {"fast": decimator.FAST, "hires": decimator.HIGH_RESOLUTION}
 PLATES = ["vbe_p", "vbe_n", "dvbe_p", "dvbe_n"]
 AC_NAMES = ["v_x_p", "v_x_n", "i_x_p", "i_x_n", "v_plate_p", "v_plate_n"]
 DC_NAMES = ["vdda", "mode_q", "vbe1", "vbe2", "i_plate_p", "i_plate_n"]
@@ -87,15 +89,25 @@ def read_sweep(folder, mode, supply, volts):
             "leak_p": -data["i_plate_p"], "leak_n": -data["i_plate_n"]}
 
 
-def density(sweep, alpha, mode):
-    ideal = accuracy.ratio(alpha, sweep["vbe"], sweep["dvbe"])
-    shift = accuracy.leakage_shift(sweep["leak_p"], sweep["leak_n"], accuracy.RESET_S[mode],
-                                   sweep["vbe"], sweep["dvbe"], alpha)
-    return ideal, shift
+def density(sweep, alpha, mode, params):
+    """mu of the model's transfer over a sweep, and the ideal charge balance's.
+
+    The block runs give the corner's gain, settling and capacitors. The sample's own
+    capacitor ratio replaces the nominal one, and each temperature's plate currents
+    give that point's charge lost in a reset phase.
+    """
+    sample = dataclasses.replace(params, alpha=alpha)
+    ideal = loop.transfer(loop.ideal(sample), sweep["vbe"], sweep["dvbe"])
+    reset = accuracy.RESET_S[mode]
+    mu = np.empty_like(ideal)
+    for k in range(mu.size):
+        point = dataclasses.replace(sample, charge_p=sweep["leak_p"][k] * reset, charge_n=sweep["leak_n"][k] * reset)
+        mu[k] = loop.transfer(point, sweep["vbe"][k:k + 1], sweep["dvbe"][k:k + 1])[0]
+    return ideal, mu - ideal
 
 
-def figures(capacitors, sweeps, curves=None):
-    """Figures of one sample from its capacitors and its sweeps[(mode, supply)].
+def figures(capacitors, sweeps, params, curves=None):
+    """Figures of one sample from its capacitors, its sweeps[(mode, supply)] and the model's params[mode].
 
     When curves is a dict, it receives each mode's temperatures, mu and error at the corner's supply.
     """
@@ -106,15 +118,15 @@ def figures(capacitors, sweeps, curves=None):
     for mode in MODES:
         trimmed = sweeps[(mode, "trim")]
         judged = sweeps[(mode, "corner")]
-        ideal_trim, shift_trim = density(trimmed, alpha, mode)
-        ideal, shift = density(judged, alpha, mode)
+        ideal_trim, shift_trim = density(trimmed, alpha, mode, params[mode])
+        ideal, shift = density(judged, alpha, mode, params[mode])
         error = accuracy.mode_errors(trimmed["temps"], ideal_trim + shift_trim, judged["temps"], ideal + shift)
         worst[mode] = float(np.max(np.abs(error)))
         if curves is not None:
             curves[mode] = (judged["temps"], ideal + shift, error)
         result[f"error_{mode}_c"] = worst[mode]
         hot = np.argmax(judged["temps"])
-        result[f"leak_shift_hot_{mode}"] = float(shift[hot])
+        result[f"model_shift_hot_{mode}"] = float(shift[hot])
         if mode == "fast":
             # curvature of the sample's own front end, trimmed and judged at 1.2 V without leakage
             result["curvature_c"] = float(np.max(np.abs(
@@ -148,15 +160,17 @@ def main():
     try:
         spice.run(build_deck(header, netlist, vdd), folder, name="temperature", timeout=600)
         capacitors = read_ac(folder)
+        models, _ = blocks.static(header, netlist, Path(folder) / "model", vdd)
+        params = {mode: models[index] for mode, index in MODES.items()}
         sweeps = {}
         for mode in MODES:
             for supply, volts in (("trim", TRIM_VDD), ("corner", vdd)):
                 sweeps[(mode, supply)] = read_sweep(folder, mode, supply, volts)
         curves = {}
-        result = figures(capacitors, sweeps, curves)
+        result = figures(capacitors, sweeps, params, curves)
         write_curves(folder / CURVES, curves)
     except (spice.SimulationError, wrdata.WrdataError, accuracy.AccuracyError, trim.TrimError,
-            BenchError) as exc:
+            BenchError, blocks.BlockError, loop.ModelError) as exc:
         print(f"temperature: {exc}", file=sys.stderr)
         return 1
     children = os.times()

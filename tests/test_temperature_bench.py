@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from tsensor.measure import wrdata
+from tsensor.model import loop
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("temperature_bench", ROOT / "benches" / "temperature.py")
@@ -54,12 +55,21 @@ def write_all(folder, corner_vdd=1.08, extra_mu=0.0, leak=(0.0, 0.0)):
         write_sweep(folder, mode, "corner", corner_vdd, vbe, dvbe, *leak)
 
 
-def run_figures(folder, corner_vdd=1.08):
+def parameters(mode, gain=1000.0):
+    return loop.Parameters(mode=mode, vdd=1.2, temperature=300.0, c_vbe=0.25e-12, alpha=7.0, c_int1=5e-12,
+                           c_x1=4e-12, c_level1=3e-12, gain1=gain, settle1=0.0, c_in2=0.5e-12, c_int2=1e-12,
+                           c_fb2=30e-15, c_x2=1e-12, c_level2=3.5e-12, gain2=gain, settle2=0.0)
+
+
+IDEAL = {mode: loop.ideal(parameters(index)) for mode, index in bench.MODES.items()}
+
+
+def run_figures(folder, corner_vdd=1.08, params=IDEAL):
     capacitors = bench.read_ac(folder)
     sweeps = {(mode, supply): bench.read_sweep(folder, mode, supply, volts)
               for mode in bench.MODES
               for supply, volts in (("trim", bench.TRIM_VDD), ("corner", corner_vdd))}
-    return bench.figures(capacitors, sweeps)
+    return bench.figures(capacitors, sweeps, params)
 
 
 def test_linear_front_end_gives_no_error(tmp_path):
@@ -86,8 +96,8 @@ def test_leakage_shift_sign_and_mode(tmp_path):
     # 1 pA more off the p plate: 1e-12 * t_reset / (2 * 0.25 pF * 1.2 V)
     write_all(tmp_path, leak=(11e-12, 10e-12))
     result = run_figures(tmp_path)
-    assert result["leak_shift_hot_fast"] == pytest.approx(1e-12 * 250e-9 / 0.6e-12, rel=1e-6)
-    assert result["leak_shift_hot_hires"] == pytest.approx(1e-12 * 1e-6 / 0.6e-12, rel=1e-6)
+    assert result["model_shift_hot_fast"] == pytest.approx(1e-12 * 250e-9 / 0.6e-12, rel=1e-6)
+    assert result["model_shift_hot_hires"] == pytest.approx(1e-12 * 1e-6 / 0.6e-12, rel=1e-6)
     assert result["leak_p_hot_pa"] == pytest.approx(11.0, rel=1e-9)
     assert result["leak_n_hot_pa"] == pytest.approx(10.0, rel=1e-9)
     slope = REFERENCE / (7 * 2e-4)
@@ -180,7 +190,7 @@ def test_curves_hold_each_mode_and_its_worst_error(tmp_path):
               for mode in bench.MODES
               for supply, volts in (("trim", bench.TRIM_VDD), ("corner", 1.08))}
     curves = {}
-    result = bench.figures(capacitors, sweeps, curves)
+    result = bench.figures(capacitors, sweeps, IDEAL, curves)
     bench.write_curves(tmp_path / bench.CURVES, curves)
     table = np.loadtxt(tmp_path / bench.CURVES)
     assert table.shape == (TEMPS.size, 5)
@@ -188,3 +198,24 @@ def test_curves_hold_each_mode_and_its_worst_error(tmp_path):
     assert np.max(np.abs(table[:, 2])) == pytest.approx(result["error_fast_c"], rel=1e-6)
     assert np.max(np.abs(table[:, 4])) == pytest.approx(result["error_hires_c"], rel=1e-6)
     assert result["error_fast_c"] > 0.1
+
+
+def test_finite_gain_moves_mu_by_the_leak_of_the_first_integrator(tmp_path):
+    # eps1 b2 / (a2 S) (1/2 - mu) / (1 + lk), with the test's capacitors and a gain of 100
+    write_all(tmp_path)
+    params = {mode: parameters(index, gain=100.0) for mode, index in bench.MODES.items()}
+    result = run_figures(tmp_path, params=params)
+    k = loop.coefficients(params["fast"])
+    mu = 7 * (0.04 + 2e-4 * 165) / REFERENCE
+    step = 2 * 0.25e-12 * REFERENCE * k["g1"][0] / 5e-12
+    leak = k["eps1"] * k["b2"] / (k["a2"] * step)
+    assert result["model_shift_hot_fast"] == pytest.approx(leak * (0.5 - mu) / (1 + leak), rel=1e-6)
+    assert result["model_shift_hot_fast"] > 0
+
+
+def test_each_mode_takes_its_own_parameters(tmp_path):
+    write_all(tmp_path)
+    params = {"fast": IDEAL["fast"], "hires": parameters(bench.MODES["hires"], gain=100.0)}
+    result = run_figures(tmp_path, params=params)
+    assert result["model_shift_hot_fast"] == pytest.approx(0.0, abs=1e-12)
+    assert result["model_shift_hot_hires"] > 1e-5
