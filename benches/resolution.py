@@ -210,7 +210,9 @@ def main():
         check_dc_log(log)
         front_end = read_front_end(folder, vdd, temp)
         result = {"alpha_eff": front_end["alpha"]}
-        parameters, _ = blocks.full(header, netlist, folder / "blocks", vdd)
+        # The settling transient is left out to keep the bench under 90 s of CPU. Settling
+        # moves the mean ratio, and the spread by far less than the estimate's 10 %.
+        parameters, _ = blocks.full(header, netlist, folder / "blocks", vdd, transient_modes=())
         for mode, level in MODES.items():
             params = parameters[level]
             point = front_end[mode]

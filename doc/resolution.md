@@ -13,7 +13,7 @@ The resolution rows are judged on the model of the modulator, because ngspice ha
 The bench runs these steps at its corner:
 
 - One ngspice deck of the front end with its bias and the first integrator, the same circuit as the temperature bench (phase 2 held, so the plates rest on their diodes). Two AC points read the drawn capacitor ratio α from the currents into the summing nodes. In each mode a DC point at the corner's temperature gives VBE2 and ΔVBE, and a DC sweep from -40 C to 125 C in 5 C steps gives μ(T), both at the corner's supply.
-- The model's block runs (tsensor.model.blocks.full) for each mode.
+- The model's block runs (tsensor.model.blocks.full) for both modes at once, with the single-pole estimate of the first integrator's settling in both modes (transient_modes empty). The settling transient took about 88 s at typ (the bench printed runtime_s = 104 s with it), which would take the bench past 90 s, and settling moves the mean ratio rather than the spread. With the transient in fast mode, the typ run gave fast_c = 0.1151 C and a mean fast ratio of 0.36259, against 0.1180 C and 0.36264 without it, and hires_c was unchanged at 0.0523 C. The 2.5 % in fast_c comes from a different sequence of decisions, well inside the 10 % of the estimate.
 - 200 conversions a mode through tsensor.model.loop.simulate, each with its own generator (seeds 1 to 200) and each from zero integrator states, as int_reset leaves them. The front end's DC values at the corner are the input of every cycle.
 - The estimator (tsensor.product.resolution) on the codes.
 - The Icarus testbench benches/logic/tsensor_logic_valid_tb.sv, which runs rtl/tsensor_logic.sv at 4 MHz with en high and mode low and prints the time of every rising edge of valid. The bench takes the longest interval between successive strobes. It fails when the testbench sees fewer than two.
@@ -67,10 +67,10 @@ Runs of the resolution bench at each corner, with integrator1 as its extracted l
 | μ of the front end at the corner | 0.3626 | 0.2829 | 0.4808 |
 | mean ratio of the model, fast | 0.36264 | 0.28296 | 0.48069 |
 | α from AC | 6.8008 | 6.8005 | 6.8015 |
-| CPU (s) | 15.0 | 20.1 | 19.4 |
+| CPU (s) | 16.3 | 22.7 | 22.2 |
 
 The high-resolution row is missed at typ and holds at fast_hot by 6 %, which is inside the 10 % of the estimate. The first summing node's opamp noise carries almost all of it (design failure note on the high-resolution noise). The fast row holds with at least 2.5 times margin at every corner, and the conversion time is 32 reset and 256 counted cycles of 0.5 us.
 
 ## Cost
 
-One run of the bench costs 15 s to 20 s of CPU at a corner (the runtime_s that it prints, its own process and its children). The front-end deck alone took 4.2 s to 5.1 s of it at the three corners.
+One run of the bench costs 16 s to 23 s of CPU at a corner (the runtime_s that it prints, its own process and its children). The front-end deck alone took 4.2 s to 5.1 s of it at the three corners.
