@@ -67,10 +67,10 @@ Runs of the resolution bench at each corner, with integrator1 as its extracted l
 | μ of the front end at the corner | 0.3626 | 0.2829 | 0.4808 |
 | mean ratio of the model, fast | 0.36264 | 0.28296 | 0.48069 |
 | α from AC | 6.8008 | 6.8005 | 6.8015 |
-| CPU (s) | 16.3 | 22.7 | 22.2 |
+| CPU (s) | 15.8 | 24.4 | 21.9 |
 
 The high-resolution row is missed at typ and holds at fast_hot by 6 %, which is inside the 10 % of the estimate. The first summing node's opamp noise carries almost all of it (design failure note on the high-resolution noise). The fast row holds with at least 2.5 times margin at every corner, and the conversion time is 32 reset and 256 counted cycles of 0.5 us.
 
 ## Cost
 
-One run of the bench costs 16 s to 23 s of CPU at a corner (the runtime_s that it prints, its own process and its children). The front-end deck alone took 4.2 s to 5.1 s of it at the three corners.
+One run of the bench costs 16 s to 24 s of CPU at a corner (the runtime_s that it prints, its own process and its children). The front-end deck alone took 4.2 s to 5.1 s of it at the three corners.
