@@ -28,7 +28,7 @@ Each DOUT code is turned back into μ (code / 2^18 in both modes, fast codes bei
 
 The estimator fails on an empty record, a value that is not a finite number, fewer conversions than it needs, a record in which every conversion gave the same code (it then holds no noise, and a zero must not pass), and a sensitivity that is not a positive finite number.
 
-Because every conversion starts from the same state with the same input, the spread is the noise's. The noise dithers the quantizer, so the spread also carries the part of the quantization error that the noise randomizes. An ideal second-order loop with white input noise of 4e-5 rms after the decimator gave a fast-mode spread of about 6e-5, and one of 2e-5 gave 2.1e-5 in high-resolution mode. The part of the quantization error that repeats at a fixed input is an error of the reading, not noise, and is not in the figure.
+Because every conversion starts from the same state with the same input, the spread is the noise's. The noise dithers the quantizer, so the spread also carries the part of the quantization error that the noise randomizes. This shows where the noise is lowest: at slow_cold the fast-mode spread is 12 % above what the noise estimate alone gives through the decimator (0.0615 C against 0.0550 C, Results). The part of the quantization error that repeats at a fixed input is an error of the reading, not noise, and is not in the figure.
 
 ## Number of conversions
 
@@ -69,7 +69,7 @@ Runs of the resolution bench at each corner, with integrator1 as its extracted l
 | α from AC | 6.8008 | 6.8005 | 6.8015 |
 | CPU (s) | 15.8 | 24.4 | 21.9 |
 
-The high-resolution row is missed at typ and holds at fast_hot by 6 %, which is inside the 10 % of the estimate. The first summing node's opamp noise carries almost all of it (design failure note on the high-resolution noise). The fast row holds with at least 2.5 times margin at every corner, and the conversion time is 32 reset and 256 counted cycles of 0.5 us.
+The high-resolution row is missed at typ and holds at fast_hot by 6 %, which is inside the 10 % of the estimate. The stretch row (0.02 C) is missed at every corner. The first summing node's opamp noise carries almost all of it (design failure note on the high-resolution noise). The fast row holds with at least 2.5 times margin at every corner, and the conversion time is 32 reset and 256 counted cycles of 0.5 us.
 
 ## Cost
 
