@@ -2,7 +2,7 @@
 
 ## What the run showed
 
-The resolution bench at typ (integrator1 extracted, other blocks as schematics) gave hires_c = 0.0523 C against the specification's 0.05 C. The clocked noise alone, taken through the decimator's noise gain, predicts 0.0548 C, so the miss is not a draw of the 200 seeds. At fast_hot the same bench gave 0.0471 C (0.0500 C predicted) and at slow_cold 0.0297 C. The architecture's budget expected about 2.1e-5 of μ (0.019 C) in high-resolution mode, and the model gives 6.1e-5.
+The resolution bench at typ (integrator1 extracted, other blocks as schematics) gave hires_c = 0.0523 C against the specification's 0.05 C. The clocked noise alone, taken through the decimator's noise gain, predicts 0.0548 C, so the miss is not a draw of the 200 seeds. At fast_hot the same bench gave 0.0471 C (0.0500 C predicted) and at slow_cold 0.0297 C. The resolution budget of the architecture (Die temperature sensor: architecture, section Budgets) expected about 2.1e-5 of μ (0.019 C) in high-resolution mode, and the model gives a spread of 6.1e-5.
 
 ## Cause
 
