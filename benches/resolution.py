@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import sys
@@ -192,6 +193,20 @@ def clocked_noise_mu(loop, params, vbe, dvbe, mu):
     return value
 
 
+def settling_shift_mu(loop, params, vbe, dvbe):
+    """Shift of the model's mean density by incomplete settling, at the front end's values.
+
+    The first and second integrators' settling shares and the part of the delta-VBE kick
+    left on the diodes are switched off for the reference; gain and plate loss stay in both.
+    """
+    settled = dataclasses.replace(params, settle1=0.0, settle1_vbe=0.0, settle2=0.0, frontend_left=0.0)
+    shift = loop.transfer(params, [vbe], [dvbe])[0] - loop.transfer(settled, [vbe], [dvbe])[0]
+    value = float(abs(shift))
+    if not np.isfinite(value):
+        raise BenchError(f"the model's settling shift is {value}, not a finite number")
+    return value
+
+
 def main():
     try:
         header, netlist, folder, vdd = spice.signoff_run()
@@ -221,6 +236,8 @@ def main():
             noise = clocked_noise_mu(loop, params, point["vbe"], point["dvbe"], point["mu"])
             result[f"mu_{mode}"] = point["mu"]
             result.update(mode_figures(mode, codes, point["sensitivity"], noise))
+            result[f"settling_shift_{mode}_mu"] = settling_shift_mu(loop, params, point["vbe"], point["dvbe"])
+        result["settling_shift_mu"] = max(result[f"settling_shift_{mode}_mu"] for mode in MODES)
         result["conversions"] = CONVERSIONS
         result["fast_conversion_us"] = conversion_time_us(folder / "logic")
     except (spice.SimulationError, wrdata.WrdataError, accuracy.AccuracyError, trim.TrimError,

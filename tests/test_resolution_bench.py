@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 from dataclasses import dataclass
@@ -268,3 +269,30 @@ def test_failed_dc_point_fails():
     bench.check_dc_log("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\n")
     with pytest.raises(bench.BenchError, match="gmin stepping failed"):
         bench.check_dc_log("Warning: gmin stepping failed\nsource stepping failed\n")
+
+
+def loop_parameters(**changes):
+    from tsensor.model import loop
+    base = loop.Parameters(mode=FAST, vdd=1.2, temperature=300.0, c_vbe=0.25e-12, alpha=7.0, c_int1=5e-12,
+                           c_x1=4e-12, c_level1=3e-12, gain1=1000.0, settle1=0.0, c_in2=0.5e-12, c_int2=1e-12,
+                           c_fb2=30e-15, c_x2=1e-12, c_level2=3.5e-12, gain2=1000.0, settle2=0.0)
+    return dataclasses.replace(base, **changes)
+
+
+def test_settling_shift_is_the_delta_vbe_share_left_on_the_diodes():
+    # mu = a d (1 - f) / (v + a d (1 - f)) moves by about mu (1 - mu) f
+    from tsensor.model import loop
+    vbe, dvbe = 0.66, 0.055
+    mu = 7 * dvbe / (vbe + 7 * dvbe)
+    shift = bench.settling_shift_mu(loop, loop_parameters(frontend_left=1e-3), vbe, dvbe)
+    assert shift == pytest.approx(mu * (1 - mu) * 1e-3, rel=2e-3)
+    assert bench.settling_shift_mu(loop, loop_parameters(), vbe, dvbe) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settling_shift_counts_either_integrator_step():
+    from tsensor.model import loop
+    vbe, dvbe = 0.66, 0.055
+    first = bench.settling_shift_mu(loop, loop_parameters(settle1=2e-4), vbe, dvbe)
+    second = bench.settling_shift_mu(loop, loop_parameters(settle1_vbe=2e-4), vbe, dvbe)
+    assert first > 1e-5
+    assert second == pytest.approx(first, rel=1e-2)
