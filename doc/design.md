@@ -123,6 +123,12 @@ y1 stays bounded, so the mean of its increments is zero, and with a1 = 2 (VBE + 
 
 with C = 0.25 pF. The density rises when the p half loses more. A loss common to both halves cancels to first order. A loss that grows with the half's own output acts as a leak on the integrator instead, which this expression leaves out. The temperature bench takes q as the current leaving each plate at its reset level, times the reset phase (250 ns in fast mode, 1 us in high-resolution mode).
 
+### Settling
+
+A step that is left short by a share s at the end of its phase reaches the integrating capacitor as (1 - s) of its charge. Equal shares on the VBE and the delta-VBE steps cancel in the balance. The front end's share f, the part of the delta-VBE kick still on Q1's node at the end of phase 1, shortens only the delta-VBE charge and moves mu by about mu (1 - mu) f, and unequal shares of the first integrator by mu (1 - mu) (s_VBE - s_dVBE).
+
+The accuracy budget allows 0.2 C for finite gain, settling and charge injection, 2.2e-4 in mu at 925 C per unit of mu. We give settling half of it, so the row model_settling holds the model's shift of mu by settling at or below 1.1e-4 in either mode at every corner. The resolution bench prints it as settling_shift_mu, from the model's transfer at the corner's operating point with the settling terms on and off. Its front-end share comes from the time constant of Q1's node in an AC run, and its integrator shares from the single-pole estimate, because the settling transient would take the bench past its CPU budget. That transient, run by the conversion bench's block runs, leaves 1e-4 to 4e-4 of a step, which moves mu by about 5e-5 at typ (model notes, Block runs). The row is therefore mostly a bound on the front end, whose time constant of 9 ns to 13 ns leaves about 1e-9 of the kick.
+
 ## Cells
 
 | Cell | Ports |
