@@ -41,18 +41,7 @@ def point_file(mode):
 
 # FRONT END AT THE CORNER
 def build_deck(header, netlist, vdd, temp):
-    body = temperature.DECK.read_text().splitlines()
-    lines = [body[0], f".include {header}", f".include {netlist}"]
-    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
-    lines += [f".param vdd={vdd}", ".control"]
-
-    # CAPACITOR RATIO
-    for pair in ("vbe", "dvbe"):
-        other = "dvbe" if pair == "vbe" else "vbe"
-        lines += [f"alter v{pair}_p acmag = 1", f"alter v{pair}_n acmag = 1",
-                  f"alter v{other}_p acmag = 0", f"alter v{other}_n acmag = 0",
-                  f"ac lin 1 {temperature.FREQUENCY:g} {temperature.FREQUENCY:g}",
-                  f"wrdata ac_{pair}.txt v(xs_p) v(xs_n) i(vx_p) i(vx_n) v(pl_{pair}_p) v(pl_{pair}_n)"]
+    lines = temperature.capacitor_runs(header, netlist, vdd)
 
     # OPERATING POINT AND TEMPERATURE SWEEP OF EACH MODE
     temps = temperature.TEMPS

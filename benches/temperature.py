@@ -31,13 +31,13 @@ def sweep_file(mode, supply):
     return f"{mode}_{supply}.txt"
 
 
-def build_deck(header, netlist, vdd):
+def capacitor_runs(header, netlist, vdd):
+    """The deck up to its control block's AC runs, which read the capacitor ratio at the corner."""
     body = DECK.read_text().splitlines()
     lines = [body[0], f".include {header}", f".include {netlist}"]
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
     lines += [f".param vdd={vdd}", ".control"]
 
-    # CAPACITOR RATIO AT THE CORNER
     # One pair of plates driven at a time; the current into each summing node is read.
     for pair in ("vbe", "dvbe"):
         other = "dvbe" if pair == "vbe" else "vbe"
@@ -45,6 +45,11 @@ def build_deck(header, netlist, vdd):
                   f"alter v{other}_p acmag = 0", f"alter v{other}_n acmag = 0",
                   f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                   f"wrdata ac_{pair}.txt v(xs_p) v(xs_n) i(vx_p) i(vx_n) v(pl_{pair}_p) v(pl_{pair}_n)"]
+    return lines
+
+
+def build_deck(header, netlist, vdd):
+    lines = capacitor_runs(header, netlist, vdd)
 
     # TEMPERATURE SWEEPS
     # One run for every sweep, so every sweep sees the sample's own mismatch draw.
