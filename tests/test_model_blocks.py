@@ -159,10 +159,86 @@ def test_noise_bands():
     c = {"int1": 5e-12, "x1": 5e-12, "int2": 1e-12, "x2": 3e-12}
     figures = {"unity1_hz": 20e6, "unity2_hz": 16e6, "frontend_tau_s": 10e-9}
     bands = blocks.noise_bands(c, figures, decimator.FAST)
-    assert bands["x1"] == pytest.approx((2e5, math.pi / 2 * 10e6))
+    assert bands["x1"] == pytest.approx((blocks.SPECTRUM_START_HZ, math.pi / 2 * 10e6))
+    assert bands["x1_reset"] == pytest.approx((blocks.SPECTRUM_START_HZ, math.pi / 2 * 20e6))
     assert bands["x2"] == pytest.approx((2e5, math.pi / 2 * 4e6))
     assert bands["vbe1"] == pytest.approx((2e5, 25e6))
-    assert blocks.noise_bands(c, figures, decimator.HIGH_RESOLUTION)["x1"][0] == pytest.approx(5e4)
+    assert blocks.noise_bands(c, figures, decimator.HIGH_RESOLUTION)["x2"][0] == pytest.approx(5e4)
+
+
+# SAMPLED DIFFERENCE
+HALF = 1e-6
+
+
+def test_white_noise_difference_is_twice_one_sample():
+    frequency = np.linspace(0, 50e6, 11)
+    variance = blocks.sampled_difference(frequency, np.full(11, 4e-16), HALF, 50e6)
+    # integral of 4 sin^2(pi f h) from 0 to F is 2 F - sin(2 pi F h) / (pi h), and 2 pi F h is whole here
+    assert variance == pytest.approx(2 * 4e-16 * 50e6, rel=1e-12)
+
+
+def test_slow_noise_cancels_and_a_tone_at_half_the_rate_doubles():
+    frequency = np.linspace(0, 1e3, 5)
+    assert blocks.sampled_difference(frequency, np.full(5, 1e-12), HALF, 1e3) < 1e-4 * 1e-12 * 1e3
+    # a narrow band at 1 / (2 h), where the two samples are in opposite phase
+    peak = np.array([0.499e6, 0.5e6, 0.501e6])
+    narrow = blocks.sampled_difference(peak, np.array([0.0, 1e-14, 0.0]), HALF, 0.501e6)
+    assert narrow == pytest.approx(4 * 1e-14 * 1e3, rel=1e-4)
+    # at 1 / h the two samples are equal
+    null = blocks.sampled_difference(peak * 2, np.array([0.0, 1e-14, 0.0]), HALF, 1.002e6)
+    assert null < 1e-3 * narrow
+
+
+def test_band_stops_at_its_top():
+    frequency = np.linspace(0, 100e6, 101)
+    density = np.where(frequency > 20e6, 1e-14, 1e-16)
+    low = blocks.sampled_difference(frequency, density, HALF, 20e6)
+    assert low == pytest.approx(2 * 1e-16 * 20e6, rel=1e-3)
+    assert blocks.sampled_difference(frequency, density[::-1], HALF, 20e6) > 50 * low
+
+
+@pytest.mark.parametrize("frequency, density, high, message", [
+    ([1e3], [1e-16], 1e3, "two or more"),
+    ([1e3, 2e3], [1e-16], 2e3, "two or more"),
+    ([2e3, 1e3], [1e-16, 1e-16], 1.5e3, "must rise"),
+    ([1e3, 2e3], [1e-16, math.nan], 2e3, "not finite"),
+    ([1e3, 2e3], [1e-16, -1e-16], 2e3, "negative"),
+    ([1e3, 2e3], [1e-16, 1e-16], 3e3, "outside the spectrum"),
+    ([1e3, 2e3], [1e-16, 1e-16], 5e2, "outside the spectrum"),
+])
+def test_sampled_difference_refuses_bad_spectra(frequency, density, high, message):
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.sampled_difference(frequency, density, HALF, high)
+
+
+def test_x1_noise_from_both_phases(tmp_path):
+    bands = {"x1_reset": (1e3, 40e6), "x1": (1e3, 20e6)}
+    frequency = np.linspace(1e3, 50e6, 201)
+    half = blocks.half_period(decimator.FAST)
+    for phase, level in (("reset", 40e-9), ("integrating", 20e-9)):
+        rows = [f"{f:.10e} {level:.10e}" for f in frequency]
+        Path(tmp_path, blocks._spectrum_file(phase, decimator.FAST)).write_text("\n".join(rows) + "\n")
+    expected = sum(blocks.sampled_difference(frequency, np.full(frequency.size, level ** 2), half, bands[name][1])
+                   for name, level in (("x1_reset", 40e-9), ("x1", 20e-9))) / 2
+    one_sample = blocks.x1_noise(tmp_path, decimator.FAST, bands)
+    assert one_sample ** 2 == pytest.approx(expected / 2, rel=1e-12)
+    # white noise far above the clock: the change holds the mean of both phases' variances
+    assert one_sample ** 2 == pytest.approx((40e-9 ** 2 * 40e6 + 20e-9 ** 2 * 20e6) / 2, rel=0.02)
+    swapped = {"x1_reset": (1e3, 20e6), "x1": (1e3, 40e6)}
+    assert blocks.x1_noise(tmp_path, decimator.FAST, swapped) == pytest.approx(math.sqrt(48 / 72) * one_sample, rel=0.02)
+
+
+def test_x1_noise_fails_without_its_spectra(tmp_path):
+    bands = {"x1_reset": (1e3, 40e6), "x1": (1e3, 20e6)}
+    with pytest.raises(wrdata.WrdataError, match="not found"):
+        blocks.x1_noise(tmp_path, decimator.FAST, bands)
+    Path(tmp_path, blocks._spectrum_file("reset", decimator.FAST)).write_text("1e3 1e-8\n2e3 garbled\n3e3 1e-8\n")
+    Path(tmp_path, blocks._spectrum_file("integrating", decimator.FAST)).write_text("1e3 1e-8\n2e3 1e-8\n3e3 1e-8\n")
+    with pytest.raises(wrdata.WrdataError):
+        blocks.x1_noise(tmp_path, decimator.FAST, bands)
+    Path(tmp_path, blocks._spectrum_file("reset", decimator.FAST)).write_text("2e3 1e-8\n3e3 1e-8\n4e3 1e-8\n")
+    with pytest.raises(blocks.BlockError, match="starts at 2000 Hz"):
+        blocks.x1_noise(tmp_path, decimator.FAST, bands)
 
 
 # DECKS AND LOGS

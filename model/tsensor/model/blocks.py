@@ -142,37 +142,124 @@ def capacitors_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-NOISE_OUTPUTS = {"x1": "v(r_x_p, r_x_n)", "x2": "v(s_x_p, s_x_n)", "vbe1": "v(vbe1)", "vbe2": "v(vbe2)"}
+NOISE_OUTPUTS = {"x2": "v(s_x_p, s_x_n)", "vbe1": "v(vbe1)", "vbe2": "v(vbe2)"}
+
+# The first summing node in each phase's own loop: fixture R1 at its reset levels, and the
+# first integrator of fixture R2, which integrates at its own output level. The reset loop
+# held at the integrating levels peaks near 6 MHz, because its PMOS reset switch then
+# sits at 0.5 V and barely conducts; the circuit never runs it there.
+X1_SPECTRA = {"reset": "v(r_x_p, r_x_n)", "integrating": "v(s1_x_p, s1_x_n)"}
+SPECTRUM_START_HZ = 1e3
+SPECTRUM_POINTS = 100          # a decade; the weight 2 sin^2 is integrated exactly between points
+X1_SPECTRUM_NAMES = ["density"]
+SPECTRUM_MARGIN = 1.05         # the last point of a decade sweep falls short of its stop
 
 
 def noise_bands(c, figures, mode):
-    """Band of each sampled noise, from a tenth of the modulator clock to the block's noise bandwidth.
+    """Band of each noise that the model samples, in Hz.
 
-    Each cycle takes the difference of two samples of a summing node, which removes
-    what is slower than the clock. Above, the spectra from .noise stay flat where the
-    switched networks' own bandwidths cut them off, so each is cut at its block's
-    noise bandwidth: pi/2 of the closed loop's bandwidth for the opamps, 1 / (4 tau)
-    for the diodes' nodes.
+    x1_reset and x1 are the first summing node's spectra in the reset loop (feedback factor
+    1) and in the integrating loop (C2 / (C2 + C_X1)). Both are taken from SPECTRUM_START_HZ
+    and weighted by the difference of the two samples (sampled_difference). The others keep
+    a brick-wall lower limit at a tenth of the modulator clock. Every band stops at the
+    block's noise bandwidth: pi/2 of the closed loop's bandwidth for the opamps, 1 / (4 tau)
+    for the diodes' nodes. Above it the summing node's .noise is the switches' noise across
+    the sampling capacitors, which moves both plates together, so it is left to kT/C.
     """
     low = 1 / (2 * half_period(mode)) / 10
     loop1 = figures["unity1_hz"] * c["int1"] / (c["int1"] + c["x1"])
     loop2 = figures["unity2_hz"] * c["int2"] / (c["int2"] + c["x2"])
     fe = 1 / (4 * figures["frontend_tau_s"])
-    return {"x1": (low, math.pi / 2 * loop1), "x2": (low, math.pi / 2 * loop2), "vbe1": (low, fe),
-            "vbe2": (low, fe)}
+    return {"x1_reset": (SPECTRUM_START_HZ, math.pi / 2 * figures["unity1_hz"]),
+            "x1": (SPECTRUM_START_HZ, math.pi / 2 * loop1),
+            "x2": (low, math.pi / 2 * loop2), "vbe1": (low, fe), "vbe2": (low, fe)}
+
+
+def sampled_difference(frequency, density, half, high):
+    """Variance of the difference of two samples half apart, in V^2.
+
+    density is a one-sided power spectral density in V^2/Hz at increasing frequencies,
+    taken as linear between them. The difference of two samples weights it by
+    2 - 2 cos(2 pi f half) = 4 sin^2(pi f half), integrated exactly up to high.
+    """
+    f = np.asarray(frequency, float)
+    s = np.asarray(density, float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 2:
+        raise BlockError(f"a spectrum needs two or more frequencies with one density each, got shapes "
+                         f"{f.shape} and {s.shape}")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+        raise BlockError("a spectrum holds a value that is not finite")
+    if np.any(np.diff(f) <= 0) or f[0] < 0:
+        raise BlockError("a spectrum's frequencies must rise from zero or above")
+    if np.any(s < 0):
+        raise BlockError("a spectrum holds a negative density")
+    if not (math.isfinite(half) and half > 0):
+        raise BlockError(f"the time between samples must be positive, got {half}")
+    if not f[0] < high <= f[-1] * (1 + 1e-9):
+        raise BlockError(f"the band's top {high:.4g} Hz is outside the spectrum's "
+                         f"{f[0]:.4g} to {f[-1]:.4g} Hz")
+    top = np.interp(high, f, s)
+    keep = f < high
+    f = np.r_[f[keep], high]
+    s = np.r_[s[keep], top]
+
+    # each segment s = s0 + k (f - a), times 2 (1 - cos(w f))
+    w = 2 * math.pi * half
+    a, b, sa, sb = f[:-1], f[1:], s[:-1], s[1:]
+    slope = (sb - sa) / (b - a)
+    plain = (sa + sb) / 2 * (b - a)
+    cosine = (sb * np.sin(w * b) - sa * np.sin(w * a)) / w + slope * (np.cos(w * b) - np.cos(w * a)) / w ** 2
+    return float(2 * np.sum(plain - cosine))
+
+
+def _spectrum_file(name, mode):
+    return f"spectrum_{name}_m{mode}.txt"
 
 
 def noise_deck(header, netlist, vdd, bands):
-    """.noise at the integrating levels; bands[mode][name] is each output's (low, high) in Hz."""
+    """.noise of each mode; bands[mode][name] is each output's (low, high) in Hz.
+
+    The first summing node's spectra are written to files, the other outputs printed as totals.
+    """
     lines = _deck(LOOPS, header, netlist, vdd) + [".control"]
+    plots = 0
     for mode, limits in bands.items():
-        lines += [f"alter vmode dc = {mode * vdd:g}"] + _levels(vdd, False) + ["op"]
+        lines += [f"alter vmode dc = {mode * vdd:g}"]
+        for phase, output in X1_SPECTRA.items():
+            name = "x1_reset" if phase == "reset" else "x1"
+            low, high = limits[name]
+            lines += _levels(vdd, phase == "reset") + ["op",
+                      f"noise {output} vr_vbe_p dec {SPECTRUM_POINTS} {low:.6g} {high * SPECTRUM_MARGIN:.6g}"]
+            plots += 2
+            lines += [f"setplot noise{plots - 1}", f"wrdata {_spectrum_file(phase, mode)} onoise_spectrum",
+                      f"setplot noise{plots}"]
+        lines += _levels(vdd, False) + ["op"]
         for name, output in NOISE_OUTPUTS.items():
             low, high = limits[name]
             lines += [f"noise {output} vr_vbe_p dec 20 {low:.6g} {high:.6g}",
                       f"let noise_{name}_m{mode} = onoise_total", f"print noise_{name}_m{mode}"]
+            plots += 2
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def x1_noise(folder, mode, bands):
+    """Differential rms of the first summing node for one sample, from both phases' spectra.
+
+    Each half's charge error in a cycle is C_X1 times the node's change between the end of
+    the reset phase and the end of the integrating phase. Each instant belongs to its own
+    loop, so the variance of the change is the weighted integral of the mean of both
+    spectra. The model samples twice a cycle, so the variance of one sample is half of it.
+    """
+    total = 0.0
+    for phase, name in (("reset", "x1_reset"), ("integrating", "x1")):
+        path = Path(folder) / _spectrum_file(phase, mode)
+        data = wrdata.read(path, X1_SPECTRUM_NAMES)
+        low, high = bands[name]
+        if abs(data["scale"][0] - low) > 1e-6 * low:
+            raise BlockError(f"{path.name}: starts at {data['scale'][0]:g} Hz, expected {low:g} Hz")
+        total += sampled_difference(data["scale"], data["density"] ** 2, half_period(mode), high) / 2
+    return math.sqrt(total / 2)
 
 
 # SETTLING TRANSIENT
@@ -452,7 +539,8 @@ def full(header, netlist, folder, vdd, mode=None, transient_modes=(decimator.FAS
     values = printed(log)
     kelvin = temperature(header)
     for m in modes:
-        noise = {name: _value(values, f"noise_{name}_m{m}") for name in ("x1", "x2", "vbe1", "vbe2")}
+        noise = {name: _value(values, f"noise_{name}_m{m}") for name in NOISE_OUTPUTS}
+        noise["x1"] = x1_noise(folder, m, bands[m])
         plates = (figures[m]["plate_p_a"], figures[m]["plate_n_a"])
         stage = {name: value for name, value in figures[m].items() if name in MODE_FIGURES}
         figures[m].update({f"noise_{name}_estimate_v": value for name, value in noise.items()})
