@@ -53,7 +53,9 @@ With a seeded generator the model adds normal samples to y1 and y2 in each cycle
 
     sigma_y1 = sqrt(4 k T C_X1 + 4 (C_X1 sigma_x1)^2 + F) / C2,    sigma_y2 = sqrt(4 k T C_X2 + 4 (C_X2 sigma_x2)^2) / C2'
 
-Each half samples kT/C of its summing node and its opamp's noise sigma_x at both phase ends. F is 2 (C sigma_vbe2)^2 in a bs = 1 cycle and 2 (alpha C)^2 (sigma_vbe1^2 + sigma_vbe2^2) in a bs = 0 cycle. sigma_x, sigma_vbe1 and sigma_vbe2 come from .noise, integrated from a tenth of the modulator clock, below which the two samples of a cycle cancel, to each block's noise bandwidth (pi/2 of the closed loop's bandwidth for an opamp, 1 / (4 tau_fe) for a diode's node). ngspice does not simulate clocked noise, so every noise figure of the model is an estimate from .noise.
+Each half samples kT/C of its summing node and its opamp's noise sigma_x at both phase ends. F is 2 (C sigma_vbe2)^2 in a bs = 1 cycle and 2 (alpha C)^2 (sigma_vbe1^2 + sigma_vbe2^2) in a bs = 0 cycle. ngspice does not simulate clocked noise, so every noise figure of the model is an estimate from .noise.
+
+The charge error of the first integrator's half in a cycle is C_X1 times the change of its summing node between the end of the reset phase and the end of the integrating phase. Each instant belongs to its own loop: the reset loop with feedback factor 1, and the integrating loop with C2 / (C2 + C_X1). blocks.x1_noise takes a .noise spectrum of the differential summing node in each loop, at that loop's own levels and up to pi/2 of its closed-loop bandwidth, and weights their mean by 4 sin^2(pi f T/2), the weight of the difference of two samples T/2 apart. sigma_x1 is that change over sqrt(2) for each half, so that the two samples of the formula add up to it. Above the loops' bandwidths the node's .noise is the switches' noise across the sampling capacitors, which carries no charge on C_X1, and its charge is the kT/C term, so the two are not counted twice. sigma_x2, sigma_vbe1 and sigma_vbe2 are integrated from a tenth of the modulator clock, below which the two samples of a cycle cancel, to each block's noise bandwidth (pi/2 of the closed loop's bandwidth for an opamp, 1 / (4 tau_fe) for a diode's node).
 
 ## Block runs
 
@@ -72,7 +74,8 @@ blocks.static runs two plain decks, benches/model_capacitors.sp and benches/mode
 | tau_fe, R_fe | front end at rest with the first integrator in reset | AC into Q1's node at 1 kHz (R) and 2 MHz (tau from the phase) |
 | q_p, q_n | first integrator in reset, floating plates held at their reset level | operating point: each plate's current times the reset phase |
 | s(0), s(1) of the first integrator | first integrator with its clock generator, 28 cycles of int_reset and 2 at rest, then two phases 1 held for 0.6 us, after a ΔVBE step and after a VBE step | transient: y1 at the normal phase end against y1 at the end of the long phase |
-| sigma_x1, sigma_x2, sigma_vbe1, sigma_vbe2 | loops deck at the integrating levels | .noise of the differential summing nodes and of each diode's node |
+| sigma_x1 | loops deck, first integrator in reset at the reset levels and first integrator integrating | .noise spectra of the differential summing node in both loops |
+| sigma_x2, sigma_vbe1, sigma_vbe2 | loops deck at the integrating levels | .noise of the differential summing node and of each diode's node |
 
 The capacitors do not depend on the mode and are read once. The loops deck runs both modes. Every AC run repeats the operating point, so the deck starts each one with source stepping, which cut it from about 380 Newton iterations to about 120.
 
@@ -88,7 +91,7 @@ Cost, on one core of this machine: blocks.static 6.0 s of CPU for both modes (ty
 
 ## Parameters at the corners
 
-From blocks.full (model_capacitors, model_loops, model_noise and model_settling) on the header and netlist that signoff gave the conversion bench in CI's run of the models configuration at each corner: integrator1 extracted by Magic, the other blocks as schematics. Values in parentheses are high-resolution mode where they differ. The settling shares in high-resolution mode are the single-pole estimate. Noise values are estimates from .noise, per half for sigma_x.
+From blocks.full (model_capacitors, model_loops, model_noise and model_settling) on the header and netlist that signoff gave the conversion bench in CI's run of the models configuration at each corner: integrator1 extracted by Magic, the other blocks as schematics. Values in parentheses are high-resolution mode where they differ. The settling shares in high-resolution mode are the single-pole estimate. Noise values are estimates from .noise, per half for sigma_x. The sigma_x1 row is from blocks.full on the header and netlist that signoff gave the resolution bench at each corner (signoff sim, integrator1 extracted), with the estimate of both loops.
 
 | Parameter | Unit | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
@@ -116,7 +119,7 @@ From blocks.full (model_capacitors, model_loops, model_noise and model_settling)
 | f_fe |  | 4.4e-11 (1.8e-43) | 9.1e-13 (2.5e-50) | 2.1e-09 (1.5e-36) |
 | plate current, each half | pA | 12.9 (24.7) | 11.5 (22.3) | 98.1 (98.3) |
 | charge lost a cycle, each half | aC | 3.2 (24.7) | 2.9 (22.3) | 24.5 (98.3) |
-| sigma_x1 (estimate) | uV | 134 (126) | 57 (68) | 118 (114) |
+| sigma_x1 (estimate) | uV | 89.6 (88.7) | 77.6 (76.4) | 109.5 (107.4) |
 | sigma_x2 (estimate) | uV | 191 (143) | 164 (184) | 129 (119) |
 | sigma_vbe1 (estimate) | uV | 54 (50) | 36 | 67 (61) |
 | sigma_vbe2 (estimate) | uV | 16 | 13 (14) | 20 |
@@ -184,4 +187,4 @@ What the replay showed, in the order it was found:
 - The settling of the first integrator's reset level and of the second integrator's input.
 - Mismatch: the block runs are nominal unless signoff runs them with samples.
 - In transfer, the second integrator's leak acting on the mean of y1 (below 1e-6 with both leaks near 1e-3).
-- The noise estimate's shape: brick-wall bands, both samples of a cycle taken as independent, and no noise folded from above the bands.
+- The noise estimate's shape: brick-wall bands for the second integrator and the diodes, the whole C_X1 at the reset sample and in the kT/C term although the common-mode feedback capacitors join the summing node only in phase 1, and no noise folded from above the bands.
