@@ -166,6 +166,21 @@ def test_noise_bands():
     assert blocks.noise_bands(c, figures, decimator.HIGH_RESOLUTION)["x2"][0] == pytest.approx(5e4)
 
 
+
+def test_noise_deck_takes_each_loop_at_its_own_levels():
+    bands = {decimator.FAST: {"x1_reset": (1e3, 30e6), "x1": (1e3, 16e6), "x2": (2e5, 14e6),
+                              "vbe1": (2e5, 25e6), "vbe2": (2e5, 25e6)}}
+    lines = blocks.noise_deck(CASES / "header.spice", CASES / "integrator2_netlist.sp", 1.2, bands).splitlines()
+    reset = lines.index(next(line for line in lines if line.startswith("noise v(r_x_p, r_x_n)")))
+    integrating = lines.index(next(line for line in lines if line.startswith("noise v(s1_x_p, s1_x_n)")))
+    assert "alter vr_level dc = 0.9" in lines[reset - 4:reset]
+    assert "alter vr_level dc = 0.504" in lines[integrating - 4:integrating]
+    assert lines[reset].endswith(f"dec {blocks.SPECTRUM_POINTS} 1000 3.15e+07")
+    assert lines[reset + 1:reset + 3] == ["setplot noise1", "wrdata spectrum_reset_m0.txt onoise_spectrum"]
+    assert lines[integrating + 1:integrating + 3] == ["setplot noise3",
+                                                      "wrdata spectrum_integrating_m0.txt onoise_spectrum"]
+
+
 # SAMPLED DIFFERENCE
 HALF = 1e-6
 

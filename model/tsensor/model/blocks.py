@@ -145,12 +145,12 @@ def capacitors_deck(header, netlist, vdd):
 NOISE_OUTPUTS = {"x2": "v(s_x_p, s_x_n)", "vbe1": "v(vbe1)", "vbe2": "v(vbe2)"}
 
 # The first summing node in each phase's own loop: fixture R1 at its reset levels, and the
-# first integrator of fixture R2, which integrates at its own output level. The reset loop
-# held at the integrating levels peaks near 6 MHz, because its PMOS reset switch then
-# sits at 0.5 V and barely conducts; the circuit never runs it there.
+# first integrator of fixture R2, which integrates at its own output level. Held at the
+# integrating levels, the reset loop's PMOS switch has only about 0.5 V of gate drive and
+# the loop peaks near 6 MHz (0.5 MHz at slow_cold), a state that the circuit never reaches.
 X1_SPECTRA = {"reset": "v(r_x_p, r_x_n)", "integrating": "v(s1_x_p, s1_x_n)"}
 SPECTRUM_START_HZ = 1e3
-SPECTRUM_POINTS = 100          # a decade; the weight 2 sin^2 is integrated exactly between points
+SPECTRUM_POINTS = 100          # a decade; the weight 4 sin^2 is integrated exactly between points
 X1_SPECTRUM_NAMES = ["density"]
 SPECTRUM_MARGIN = 1.05         # the last point of a decade sweep falls short of its stop
 
