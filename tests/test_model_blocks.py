@@ -90,6 +90,7 @@ GAIN = {"reset1": 990.0, "reset2": 1080.0, "integrating1": 940.0, "integrating2"
 UNITY = (19e6, 20e6)
 LEVEL = (0.086, 0.143)
 TAU, RESISTANCE = 10e-9, 5200.0
+BETA_RESET = 0.57
 
 
 def write_loops(folder, mode, gain=GAIN, tau=TAU):
@@ -98,8 +99,10 @@ def write_loops(folder, mode, gain=GAIN, tau=TAU):
     write(folder, f"{tag}_reset_a.txt", [-GAIN["reset1"] * x, x, -LEVEL[1] * 0.5, 0.5], blocks.LOW_HZ)
     write(folder, f"{tag}_reset_b.txt",
           [-gain["reset2"] * x, x, -LEVEL[0] * 0.9, 0.9, blocks.PROBE_A * RESISTANCE], blocks.LOW_HZ)
-    # a one-pole opamp on its -20 dB/decade slope
-    write(folder, f"{tag}_unity.txt", [-1j * UNITY[0] / blocks.UNITY_HZ * x, x, -1j * UNITY[1] / blocks.UNITY_HZ * x, x],
+    # a one-pole opamp on its -20 dB/decade slope, the first one in its reset loop
+    opamp = -1j * UNITY[0] / blocks.UNITY_HZ
+    x1 = -BETA_RESET / (1 + opamp * BETA_RESET)
+    write(folder, f"{tag}_unity.txt", [-opamp * x1, x1, -1j * UNITY[1] / blocks.UNITY_HZ * x, x],
           blocks.UNITY_HZ)
     impedance = RESISTANCE / (1 + 1j * TWO_PI * blocks.UNITY_HZ * tau)
     write(folder, f"{tag}_frontend.txt", [blocks.PROBE_A * impedance], blocks.UNITY_HZ)
@@ -116,6 +119,7 @@ def test_mode_figures_known_answer(tmp_path):
     assert figures["gain2"] == pytest.approx(930.0, rel=1e-9)
     assert figures["unity1_hz"] == pytest.approx(19e6, rel=1e-9)
     assert figures["unity2_hz"] == pytest.approx(20e6, rel=1e-9)
+    assert figures["beta1_reset"] == pytest.approx(BETA_RESET, rel=1e-9)
     assert figures["level1"] == pytest.approx(0.086, rel=1e-9)
     assert figures["level2"] == pytest.approx(0.143, rel=1e-9)
     assert figures["frontend_tau_s"] == pytest.approx(TAU, rel=1e-9)
@@ -157,10 +161,10 @@ def test_parameters_from_the_figures(tmp_path):
 
 def test_noise_bands():
     c = {"int1": 5e-12, "x1": 5e-12, "int2": 1e-12, "x2": 3e-12}
-    figures = {"unity1_hz": 20e6, "unity2_hz": 16e6, "frontend_tau_s": 10e-9}
+    figures = {"unity1_hz": 20e6, "unity2_hz": 16e6, "beta1_reset": 0.6, "frontend_tau_s": 10e-9}
     bands = blocks.noise_bands(c, figures, decimator.FAST)
     assert bands["x1"] == pytest.approx((blocks.SPECTRUM_START_HZ, math.pi / 2 * 10e6))
-    assert bands["x1_reset"] == pytest.approx((blocks.SPECTRUM_START_HZ, math.pi / 2 * 20e6))
+    assert bands["x1_reset"] == pytest.approx((blocks.SPECTRUM_START_HZ, math.pi / 2 * 12e6))
     assert bands["x2"] == pytest.approx((2e5, math.pi / 2 * 4e6))
     assert bands["vbe1"] == pytest.approx((2e5, 25e6))
     assert blocks.noise_bands(c, figures, decimator.HIGH_RESOLUTION)["x2"][0] == pytest.approx(5e4)

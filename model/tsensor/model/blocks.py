@@ -158,8 +158,9 @@ SPECTRUM_MARGIN = 1.05         # the last point of a decade sweep falls short of
 def noise_bands(c, figures, mode):
     """Band of each noise that the model samples, in Hz.
 
-    x1_reset and x1 are the first summing node's spectra in the reset loop (feedback factor
-    1) and in the integrating loop (C2 / (C2 + C_X1)). Both are taken from SPECTRUM_START_HZ
+    x1_reset and x1 are the first summing node's spectra in the reset loop, which feeds back
+    through the level-shift capacitor (beta1_reset, near 0.57 at 2 MHz), and in the
+    integrating loop (C2 / (C2 + C_X1)). Both are taken from SPECTRUM_START_HZ
     and weighted by the difference of the two samples (sampled_difference). The others keep
     a brick-wall lower limit at a tenth of the modulator clock. Every band stops at the
     block's noise bandwidth: pi/2 of the closed loop's bandwidth for the opamps, 1 / (4 tau)
@@ -170,7 +171,7 @@ def noise_bands(c, figures, mode):
     loop1 = figures["unity1_hz"] * c["int1"] / (c["int1"] + c["x1"])
     loop2 = figures["unity2_hz"] * c["int2"] / (c["int2"] + c["x2"])
     fe = 1 / (4 * figures["frontend_tau_s"])
-    return {"x1_reset": (SPECTRUM_START_HZ, math.pi / 2 * figures["unity1_hz"]),
+    return {"x1_reset": (SPECTRUM_START_HZ, math.pi / 2 * figures["unity1_hz"] * figures["beta1_reset"]),
             "x1": (SPECTRUM_START_HZ, math.pi / 2 * loop1),
             "x2": (low, math.pi / 2 * loop2), "vbe1": (low, fe), "vbe2": (low, fe)}
 
@@ -429,8 +430,8 @@ def _gain(data, output, node):
     return abs(data[output] / data[node])
 
 
-MODE_FIGURES = ["gain1_reset", "gain2_reset", "gain1", "gain2", "unity1_hz", "unity2_hz", "level1", "level2",
-                "frontend_tau_s", "frontend_r_ohm"]
+MODE_FIGURES = ["gain1_reset", "gain2_reset", "gain1", "gain2", "unity1_hz", "unity2_hz", "beta1_reset", "level1",
+                "level2", "frontend_tau_s", "frontend_r_ohm"]
 
 
 def mode_figures(folder, mode):
@@ -445,6 +446,9 @@ def mode_figures(folder, mode):
         "gain2": _gain(runs["integrating"], "out2", "x2"),
         "unity1_hz": _gain(runs["unity"], "out1", "x1") * UNITY_HZ,
         "unity2_hz": _gain(runs["unity"], "out2", "x2") * UNITY_HZ,
+        # The probe's 1 V sits between opout and out, so out = opout - 1 and the reset
+        # loop feeds back x / out through the level-shift capacitor.
+        "beta1_reset": abs(runs["unity"]["x1"] / (runs["unity"]["out1"] - 1)),
         "level1": _gain(runs["reset_b"], "out1", "plate"),
         "level2": _gain(runs["reset_a"], "out2", "in2"),
     }

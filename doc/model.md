@@ -55,7 +55,7 @@ With a seeded generator the model adds normal samples to y1 and y2 in each cycle
 
 Each half samples kT/C of its summing node and its opamp's noise sigma_x at both phase ends. F is 2 (C sigma_vbe2)^2 in a bs = 1 cycle and 2 (alpha C)^2 (sigma_vbe1^2 + sigma_vbe2^2) in a bs = 0 cycle. ngspice does not simulate clocked noise, so every noise figure of the model is an estimate from .noise.
 
-The charge error of the first integrator's half in a cycle is C_X1 times the change of its summing node between the end of the reset phase and the end of the integrating phase. Each instant belongs to its own loop: the reset loop with feedback factor 1, and the integrating loop with C2 / (C2 + C_X1). blocks.x1_noise takes a .noise spectrum of the differential summing node in each loop, at that loop's own levels and up to pi/2 of its closed-loop bandwidth, and weights their mean by 4 sin^2(pi f T/2), the weight of the difference of two samples T/2 apart. sigma_x1 is that change over sqrt(2) for each half, so that the two samples of the formula add up to it. Above the loops' bandwidths the node's .noise is the switches' noise across the sampling capacitors, which carries no charge on C_X1, and its charge is the kT/C term, so the two are not counted twice. sigma_x2, sigma_vbe1 and sigma_vbe2 are integrated from a tenth of the modulator clock, below which the two samples of a cycle cancel, to each block's noise bandwidth (pi/2 of the closed loop's bandwidth for an opamp, 1 / (4 tau_fe) for a diode's node).
+The charge error of the first integrator's half in a cycle is C_X1 times the change of its summing node between the end of the reset phase and the end of the integrating phase. Each instant belongs to its own loop: the reset loop, which feeds back through the level-shift capacitor (beta1_reset, read at 2 MHz), and the integrating loop with C2 / (C2 + C_X1). blocks.x1_noise takes a .noise spectrum of the differential summing node in each loop, at that loop's own levels and up to pi/2 of its closed-loop bandwidth, and weights their mean by 4 sin^2(pi f T/2), the weight of the difference of two samples T/2 apart. sigma_x1 is that change over sqrt(2) for each half, so that the two samples of the formula add up to it. Above the loops' bandwidths the node's .noise is the switches' noise across the sampling capacitors, which carries no charge on C_X1, and its charge is the kT/C term, so the two are not counted twice. sigma_x2, sigma_vbe1 and sigma_vbe2 are integrated from a tenth of the modulator clock, below which the two samples of a cycle cancel, to each block's noise bandwidth (pi/2 of the closed loop's bandwidth for an opamp, 1 / (4 tau_fe) for a diode's node).
 
 ## Block runs
 
@@ -69,6 +69,7 @@ blocks.static runs two plain decks, benches/model_capacitors.sp and benches/mode
 | Cf | one cap_cmim at the size of the netlist's feedback capacitor | AC |
 | A1, A2 | each integrator in unity-gain reset, outputs held at the integrating level (0.42 and 0.39 of vdd) | AC at 1 kHz, -v(opout) / v(x) |
 | f_u1, f_u2 | same, at the reset levels (vdd - 0.3 V, vdd - 0.35 V) | AC at 2 MHz, f times the gain |
+| beta1_reset | first integrator in reset, at the reset levels | AC at 2 MHz, summing node over output |
 | CLS | first integrator in reset | AC at 1 kHz, reset level's move for a VBE plate's move, C / CLS |
 | CLS + CLB | second integrator in reset | AC at 1 kHz, reset level's move for its input's move, C1' / (CLS + CLB) |
 | tau_fe, R_fe | front end at rest with the first integrator in reset | AC into Q1's node at 1 kHz (R) and 2 MHz (tau from the phase) |
@@ -119,7 +120,7 @@ From blocks.full (model_capacitors, model_loops, model_noise and model_settling)
 | f_fe |  | 4.4e-11 (1.8e-43) | 9.1e-13 (2.5e-50) | 2.1e-09 (1.5e-36) |
 | plate current, each half | pA | 12.9 (24.7) | 11.5 (22.3) | 98.1 (98.3) |
 | charge lost a cycle, each half | aC | 3.2 (24.7) | 2.9 (22.3) | 24.5 (98.3) |
-| sigma_x1 (estimate) | uV | 89.6 (88.7) | 77.6 (76.4) | 109.5 (107.4) |
+| sigma_x1 (estimate) | uV | 86.8 (86.2) | 75.0 (74.0) | 107.1 (104.2) |
 | sigma_x2 (estimate) | uV | 191 (143) | 164 (184) | 129 (119) |
 | sigma_vbe1 (estimate) | uV | 54 (50) | 36 | 67 (61) |
 | sigma_vbe2 (estimate) | uV | 16 | 13 (14) | 20 |
