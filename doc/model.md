@@ -188,4 +188,4 @@ What the replay showed, in the order it was found:
 - The settling of the first integrator's reset level and of the second integrator's input.
 - Mismatch: the block runs are nominal unless signoff runs them with samples.
 - In transfer, the second integrator's leak acting on the mean of y1 (below 1e-6 with both leaks near 1e-3).
-- The noise estimate's shape: brick-wall bands for the second integrator and the diodes, the whole C_X1 at the reset sample and in the kT/C term although the common-mode feedback capacitors join the summing node only in phase 1, and no noise folded from above the bands.
+- The noise estimate's shape: brick-wall bands for the second integrator and the diodes, the whole C_X1 at the reset sample although the common-mode feedback capacitors join the summing node only in phase 1 (which overstates the opamp's share), the same C_X1 in the kT/C term in place of the node's reset capacitance and those capacitors' own kT/C (which nearly balance), and no noise folded from above the bands.
