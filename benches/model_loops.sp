@@ -6,9 +6,11 @@ Block runs for the modulator model: both integrators in reset, and the front end
 .param reset2_drop=0.35
 .param level2=0.39
 .option rshunt=1e12
-* Source stepping from the start: the default Newton and gmin stepping took about 380
-* iterations for each operating point, and every AC run repeats it.
-.option noopiter gminsteps=0 srcsteps=1
+* Gmin stepping from the start, as the default Newton iterations took about 380 for each
+* operating point and every AC run repeats it. Source stepping alone was tried and failed on
+* some mismatch samples at slow_cold, where ngspice then fell back to a transient operating
+* point that did not end in 600 s.
+.option noopiter
 
 * SUPPLY AND BIAS CURRENT
 Vdda vdda 0 {vdd}

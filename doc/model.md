@@ -78,7 +78,7 @@ blocks.static runs two plain decks, benches/model_capacitors.sp and benches/mode
 | sigma_x1 | loops deck, first integrator in reset at the reset levels and first integrator integrating | .noise spectra of the differential summing node in both loops |
 | sigma_x2, sigma_vbe1, sigma_vbe2 | loops deck at the integrating levels | .noise of the differential summing node and of each diode's node |
 
-The capacitors do not depend on the mode and are read once. The loops deck runs both modes. Every AC run repeats the operating point, so the deck starts each one with source stepping, which cut it from about 380 Newton iterations to about 120.
+The capacitors do not depend on the mode and are read once. The loops deck runs both modes. Every AC run repeats the operating point, so the deck starts each one with gmin stepping rather than about 380 Newton iterations. Source stepping, tried first, was faster at the nominal corners but failed on mismatch samples at slow_cold (failure note on the loops deck's operating point).
 
 Three readings needed care on the extracted layout:
 
