@@ -97,6 +97,23 @@ def test_the_model_agrees_with_its_own_record():
     assert steps["y1_step_rms_model"] < 1e-12 and steps["y2_step_rms_model"] < 1e-12
 
 
+def test_step_errors_hold_the_missing_share_of_the_move():
+    overshooting = dataclasses.replace(circuit(), settle1_move=-2e-3)
+    data, _ = transient(overshooting)
+    rec = agreement.record(data, VDD)
+    assert agreement.step_errors(overshooting, rec)["y1_step_rms_model"] < 1e-12
+    # without the term each cycle is off by m (Y - R1[n-1]), the move from the reset level
+    k = loop.coefficients(circuit())
+    reset1 = np.r_[rec.reset1_start, -k["r"] * np.array(
+        [loop.input_step(circuit(), rec.vbe[n], rec.dvbe[n], b) * k["g1"][b] for n, b in enumerate(rec.bits[:-1])])]
+    # y1 = (1 - m) Y + m R1 with m = -2e-3
+    settled = (rec.y1 + 2e-3 * reset1) / (1 + 2e-3)
+    expected = -2e-3 * (settled - reset1)
+    error = agreement.step_errors(circuit(), rec)
+    assert error["y1_step_mean_model"] == pytest.approx(np.mean(expected), rel=1e-6)
+    assert error["y1_step_rms_model"] == pytest.approx(np.sqrt(np.mean(expected ** 2)), rel=1e-6)
+
+
 def test_a_flipped_bit_shows_in_the_replay_from_its_cycle_on():
     params = circuit()
     data, _ = transient(params, flip=100)

@@ -155,6 +155,7 @@ def test_parameters_from_the_figures(tmp_path):
     assert slow.charge_p == pytest.approx(2e-17)
     assert slow.settle1 < params.settle1
     assert params.settle1_vbe == params.settle1
+    assert params.settle1_move == 0
     kick = min(1.0, c["dvbe"] / (TAU / RESISTANCE))
     assert params.frontend_left == pytest.approx(kick * math.exp(-(250e-9 - blocks.PHASE_LOST_S) / TAU), rel=1e-9)
 

@@ -38,10 +38,11 @@ def test_ideal_loop_gives_mu_within_the_sinc2_quantization(mode, bound, mu):
 
 
 def test_ideal_sets_every_error_term_aside():
-    params = circuit(frontend_left=1e-3, charge_p=1e-15, charge_n=2e-16, noise_x1=1e-4, noise_vbe1=1e-5)
+    params = circuit(frontend_left=1e-3, charge_p=1e-15, charge_n=2e-16, noise_x1=1e-4, noise_vbe1=1e-5,
+                     settle1_move=-1e-3)
     clean = loop.ideal(params)
     assert math.isinf(clean.gain1) and math.isinf(clean.gain2)
-    assert clean.settle1 == clean.settle1_vbe == clean.settle2 == clean.frontend_left == 0
+    assert clean.settle1 == clean.settle1_vbe == clean.settle2 == clean.frontend_left == clean.settle1_move == 0
     assert clean.charge_p == clean.charge_n == 0
     assert clean.noise_x1 == clean.noise_vbe1 == 0
     assert clean.alpha == params.alpha and clean.c_int1 == params.c_int1
@@ -96,9 +97,11 @@ TERMS = {
     "unequal settling": dict(settle1=0.01, settle1_vbe=0.03),
     "frontend": dict(frontend_left=1e-2),
     "second integrator": dict(gain2=30.0, settle2=0.05),
+    "unsettled move": dict(settle1_move=0.02),
+    "overshooting move": dict(settle1_move=-0.02),
     "all": dict(gain1=40.0, charge_p=1.5e-15, settle1=0.05, settle1_vbe=0.02, frontend_left=1e-2, gain2=3000.0),
 }
-SHIFTS = {"leak", "plates", "frontend", "unequal settling", "all"}
+SHIFTS = {"leak", "plates", "frontend", "unequal settling", "unsettled move", "overshooting move", "all"}
 
 
 @pytest.mark.parametrize("term", TERMS)
@@ -115,6 +118,33 @@ def test_transfer_agrees_with_the_mean_density_of_a_long_run(term):
         assert abs(predicted - mu) > 20 * quantum
     else:
         assert abs(predicted - mu) < quantum
+
+
+# SETTLING OF THE WHOLE PHASE-1 MOVE
+def test_move_share_is_taken_from_the_move_since_the_reset_level():
+    k = loop.coefficients(loop.ideal(circuit()))
+    k["move1"] = 0.01
+    # settled at 0.1 + 0.02 = 0.12 V, 0.17 V above the reset level of -0.05 V
+    assert loop.integrate1(k, 0.02, 0.1, -0.05) == pytest.approx(0.12 - 0.01 * 0.17, abs=1e-12)
+    # from a reset level above the state the output falls, and an unsettled share leaves it higher
+    assert loop.integrate1(k, 0.02, 0.1, 0.3) == pytest.approx(0.12 + 0.01 * 0.18, abs=1e-12)
+    k["move1"] = -0.01
+    assert loop.integrate1(k, 0.02, 0.1, -0.05) == pytest.approx(0.12 + 0.01 * 0.17, abs=1e-12)
+
+
+@pytest.mark.parametrize("mu", [0.30, 0.62])
+def test_unsettled_move_pulls_the_density_towards_one_half_and_an_overshoot_pushes_it_away(mu):
+    params = loop.ideal(circuit())
+    ideal = loop.transfer(params, VBE, dvbe_for(mu))
+    unsettled = loop.transfer(dataclasses.replace(params, settle1_move=1e-2), VBE, dvbe_for(mu))
+    overshoot = loop.transfer(dataclasses.replace(params, settle1_move=-1e-2), VBE, dvbe_for(mu))
+    towards = np.sign(0.5 - mu)
+    assert towards * (unsettled - ideal) > 1e-4
+    assert towards * (overshoot - ideal) < -1e-4
+    # the same as a leak of m with every step m short, which moves nothing by itself
+    k = loop.coefficients(params)
+    leak = 1e-2 * k["b2"] / (loop.a1(params, VBE, dvbe_for(mu)) * (1 - 1e-2) * k["a2"])
+    assert unsettled == pytest.approx((ideal + leak / 2) / (1 + leak), abs=1e-9)
 
 
 def test_a_vbe_step_settling_short_raises_the_density():
@@ -213,6 +243,8 @@ def test_input_step_signs():
     (dict(alpha=float("nan")), "alpha is not a number"),
     (dict(c_int1=0.0), "c_int1 must be positive"),
     (dict(settle1=1.0), "settle1 must be between -1 and 1"),
+    (dict(settle1_move=-1.5), "settle1_move must be between -1 and 1"),
+    (dict(settle1_move=float("nan")), "settle1_move is not a number"),
     (dict(frontend_left=1.0), "frontend_left must be below one"),
     (dict(c_x1=-1e-12), "c_x1 must be finite and not negative"),
     (dict(charge_p=float("inf")), "charge_p must be finite"),

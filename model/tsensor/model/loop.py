@@ -35,6 +35,7 @@ class Parameters:
     gain2: float               # V/V, second opamp at low frequency, output at its integrating level
     settle2: float             # share of a step left at the end of phase 2
     settle1_vbe: float = 0.0       # share of a VBE step (bs = 1) left at the end of phase 1
+    settle1_move: float = 0.0      # share of the first integrator's phase-1 move from its reset level left at the end
     frontend_left: float = 0.0     # share of the delta-VBE kick left on the diodes at the end of phase 1
     charge_p: float = 0.0          # C, charge leaving the p half's floating plate a cycle
     charge_n: float = 0.0          # C, charge leaving the n half's floating plate a cycle
@@ -76,7 +77,7 @@ class Parameters:
 def ideal(params):
     """The same circuit with infinite gain, full settling, no plate loss and no noise."""
     return dataclasses.replace(params, gain1=math.inf, gain2=math.inf, settle1=0.0, settle1_vbe=0.0, settle2=0.0,
-                               frontend_left=0.0, charge_p=0.0, charge_n=0.0, noise_vbe1=0.0,
+                               settle1_move=0.0, frontend_left=0.0, charge_p=0.0, charge_n=0.0, noise_vbe1=0.0,
                                noise_vbe2=0.0, noise_x1=0.0, noise_x2=0.0)
 
 
@@ -107,6 +108,7 @@ def coefficients(params):
         "q": p.c_in2 / p.c_level2,
         "qf": 2 * p.vdd * p.c_fb2 / p.c_level2,
         "loss": (p.charge_p - p.charge_n) / p.c_int1 / denominator1,
+        "move1": p.settle1_move,
     }
 
 
@@ -194,8 +196,13 @@ def noise_y2(params):
 
 # ONE CYCLE
 def integrate1(k, step1, y1, reset1, noise=0.0):
-    """First integrator at the end of phase 1, from its state and the reset level before it."""
-    return (1 - k["eps1"]) * y1 + k["eps1"] * reset1 + step1 + k["loss"] + noise
+    """First integrator at the end of phase 1, from its state and the reset level before it.
+
+    The output starts phase 1 at its reset level, so a share move1 of its whole move
+    from there, not only of the step, is still left when the phase ends.
+    """
+    settled = (1 - k["eps1"]) * y1 + k["eps1"] * reset1 + step1 + k["loss"]
+    return settled - k["move1"] * (settled - reset1) + noise
 
 
 def reset_level1(k, step1):
@@ -333,6 +340,8 @@ def transfer(params, vbe, dvbe):
     move it by (q_p - q_n) / (C2 D1) over S = 2 C (A0 + A1) / C2, and the leak of the
     first integrator by lk (1/2 - mu): the second integrator holds the mean of y1 at
     (b2 / a2) (mu - 1/2), and the leak takes eps1 of it a cycle, so lk = eps1 b2 / (a2 S).
+    The share m of the phase-1 move left unsettled scales every step by 1 - m and makes
+    the leak 1 - (1 - m) (1 - eps1).
     The second integrator's own leak moves that mean of y1 by a share that the
     comparator sets; it is left out (below 1e-6 with both leaks near 1e-3).
     """
@@ -349,9 +358,10 @@ def transfer(params, vbe, dvbe):
     if np.any(vbe <= 0) or np.any(dvbe <= 0):
         raise ModelError("VBE and delta-VBE must be positive")
     k = coefficients(params)
-    delta = k["g1"][0] * params.alpha * dvbe * (1 - params.frontend_left)
-    base = k["g1"][1] * vbe
+    kept = 1 - k["move1"]
+    delta = kept * k["g1"][0] * params.alpha * dvbe * (1 - params.frontend_left)
+    base = kept * k["g1"][1] * vbe
     step = 2 * params.c_vbe * (delta + base) / params.c_int1
-    plates = k["loss"] / step
-    leak = k["eps1"] * k["b2"] / (step * k["a2"])
+    plates = kept * k["loss"] / step
+    leak = (1 - kept * (1 - k["eps1"])) * k["b2"] / (step * k["a2"])
     return (delta / (delta + base) + plates + leak / 2) / (1 + leak)

@@ -16,13 +16,14 @@ where dVBE' = dVBE (1 - f_fe). rest1 and rest2 are the moves of Q1's and Q2's no
 
 The integrators and the two reset levels are
 
-    y1[n] = (1 - eps1) y1[n-1] + eps1 R1[n-1] + g1(b) u[n] + (q_p - q_n) / (C2 D1)
+    Y[n] = (1 - eps1) y1[n-1] + eps1 R1[n-1] + g1(b) u[n] + (q_p - q_n) / (C2 D1)
+    y1[n] = Y[n] - m (Y[n] - R1[n-1])
     R2[n] = -q (y1[n] - R1[n-1]) + qf (bs[n-1] - 1/2)
     R1[n] = -r g1(b) u[n]
     y2[n] = (1 - eps2) y2[n-1] + eps2 R2[n] + g2 (a2 (y1[n] - R1[n]) - b2 (b - 1/2))
     bs[n+1] = 1 when y2[n] - R2[n] > 0
 
-R1 is the first integrator's differential reset level in phase 2, moved by the charge that the plates return through its level shift. R2 is the second integrator's reset level in phase 1, which the comparator's level shift takes as its zero. The coefficients are
+Y is y1 with the phase settled. The output starts phase 1 at its reset level, so a share m of its whole move from there is still left when the phase ends, in addition to the shares s of the step. R1 is the first integrator's differential reset level in phase 2, moved by the charge that the plates return through its level shift. R2 is the second integrator's reset level in phase 1, which the comparator's level shift takes as its zero. The coefficients are
 
 | Coefficient | Expression |
 | --- | --- |
@@ -34,6 +35,7 @@ R1 is the first integrator's differential reset level in phase 2, moved by the c
 | q, qf | C1' / (CLS + CLB), 2 VDD Cf / (CLS + CLB) of the second integrator |
 | s | from the settling transient (first integrator, fast mode, blocks.full), else exp(-t / tau) with tau = 1 / (2 pi f_u beta), beta = C2 / (C2 + C_X), t = T/2 - 10 ns |
 | f_fe | min(1, alpha C / C_node) exp(-t / tau_fe), with C_node = tau_fe / R_fe |
+| m | share of the first integrator's phase-1 move left at the end of the phase (settle1_move), negative for an overshoot; no block run gives it yet, so blocks.static and blocks.full leave it at zero |
 
 C_X is the summing node's capacitance in the integrating phase without C2: the sampling and common-mode capacitors, the input gate and the wiring. The step of the summing node between the reset and the integrating phase, (y1 - R1) / A, moves C_X times that step out of C2 in every cycle, which is the leak of the design notes (Leak of the first integrator). Its reference is the reset level before the phase.
 
@@ -45,7 +47,7 @@ loop.transfer gives the mean density in closed form for front-end values over te
 
     mu = (A0 / (A0 + A1) + (q_p - q_n) / (C2 D1 S) + lk / 2) / (1 + lk),    lk = eps1 b2 / (a2 S)
 
-with A0 = g1(0) alpha dVBE', A1 = g1(1) VBE and S = 2 C (A0 + A1) / C2. This is the design notes' leak shift, eps (b2 / (a1 a2)) (1/2 - mu), and plate-loss shift, (q_p - q_n) / (2 C (VBE + alpha dVBE)), solved for mu. A difference between the two settling shares moves mu by mu (1 - mu) (s(1) - s(0)). Over 100,000 cycles the loop's mean density agrees with it within 5e-5 with each term switched on alone and with all of them (tests/test_model_loop.py).
+with A0 = g1(0) alpha dVBE', A1 = g1(1) VBE and S = 2 C (A0 + A1) / C2. This is the design notes' leak shift, eps (b2 / (a1 a2)) (1/2 - mu), and plate-loss shift, (q_p - q_n) / (2 C (VBE + alpha dVBE)), solved for mu. A difference between the two settling shares moves mu by mu (1 - mu) (s(1) - s(0)). The move share m scales every step by 1 - m and makes the leak 1 - (1 - m) (1 - eps1), so a positive m pulls mu towards 1/2 like the leak and a negative one pushes it away. Over 100,000 cycles the loop's mean density agrees with it within 5e-5 with each term switched on alone and with all of them (tests/test_model_loop.py).
 
 ### Noise
 
