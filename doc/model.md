@@ -176,14 +176,58 @@ What the replay showed, in the order it was found:
 
 - Read into the summing nodes alone, the capacitors gave α = 6.775 and ratio differences of -8.5e-4, -9.2e-4 and -1.2e-4, and the replayed y1 drifted from the transistors' by about 90 uV a cycle at typ. The charge that a plate couples into a floating plate and takes back in reset (Block runs) brought α to 6.796 and the differences to -1.8e-4, -4.3e-4 and +7.3e-4 with the single-pole settling.
 - At the end of phase 1 the transistors' summing node still follows the step, not only the output. The settling transient gives shares of 1e-4 to 4e-4 where the single pole gave 1e-7, and the differences above.
-- At fast_hot the conversion's y1 still moves by 0.6 % of its step in the last 10 ns of phase 1 and by 2.4 % in the last 40 ns, back towards a smaller step, while the settling transient, which loads the first integrator with a fixed 0.5 pF instead of the second integrator, settles to 3e-4. The ΔVBE step there is 0.4 % smaller than the model's. With the second integrator and the comparator in place of the fixed load, the transient gave shares of -1.2e-3 and +1.6e-3 at fast_hot (122 s of CPU), which moved the ratio difference to +1.4e-3, so the load alone does not explain it either. The cause is open.
+- At fast_hot the conversion's y1 still moves by 0.6 % of its step in the last 10 ns of phase 1 and by 2.4 % in the last 40 ns, back towards a smaller step, while the settling transient, which loads the first integrator with a fixed 0.5 pF instead of the second integrator, settles to 3e-4. The ΔVBE step there is 0.4 % smaller than the model's. With the second integrator and the comparator in place of the fixed load, the transient gave shares of -1.2e-3 and +1.6e-3 at fast_hot (122 s of CPU), which moved the ratio difference to +1.4e-3, so the load alone does not explain it either. The next section gives the cause.
 - At typ the VBE step is 0.15 % smaller than the model's, which no block run accounts for.
 - The model's one-step y2 lies 366 uV above the simulated one on average at fast_hot (44 uV below at typ), so the second integrator's reset level or leak is off there as well.
+
+### Cause of the fast_hot residual
+
+The residual is the first integrator's settling in phase 1. Its output rings after each step with a period of about 120 ns, and at fast_hot the ring is still there when the phase ends (failure note "First integrator still ringing at the end of phase 1 at fast_hot"). Because the output starts each phase 1 at its reset level, the part left at the end follows the output's whole move from that level as well as the step, which the equations now carry as the move share m. The shares are of order 1e-3, ten times those of the model's settling transient, and at this level they depend on the simulator's time step.
+
+Fitted over each record's 256 cycles, with the settling shares of blocks.full set to zero and the reset level read from the record, m and the two step shares leave one-step y1 errors of a few tens of microvolts (conversion bench, fast mode, integrator1 extracted):
+
+| Corner | m | s(0) | s(1) | y1 one step rms, without and with the fit (uV) |
+| --- | --- | --- | --- | --- |
+| typ | 3.8e-4 | 9.4e-4 | 1.7e-3 | 89, 14 |
+| slow_cold | 6.2e-4 | -9.7e-4 | -2.0e-4 | 78, 11 |
+| fast_hot | -1.5e-3 | 3.1e-3 | 2.1e-4 | 222, 26 |
+
+With these values in the model the ratio difference is within one code (6.1e-5) at every corner. They are fitted on the record they are judged against, so they only show that the three shares describe the transistors. They are not model parameters.
+
+We looked for a block run that gives the same shares. Each run below is a transient at the corner on CI's header and netlist (fast mode, integrator1 extracted, other blocks schematic). A fit of the three shares over its cycles takes the place of the record. The last column is the ratio difference on the record with the run's shares in the model.
+
+| Block run | Corner | m | s(0) | s(1) | CPU | Ratio difference |
+| --- | --- | --- | --- | --- | --- | --- |
+| blocks.full settling transient (1 kohm plate sources, 0.5 pF load) | fast_hot | 0 | 2.6e-5 | 2.9e-4 | | +7.32e-4 |
+| front end on the plates, 0.5 pF load, three long phases 1 | fast_hot | 2.7e-4 | 1.4e-3 | 2.6e-3 | 128 s | +9.8e-4 |
+| front end, second integrator, comparator and latch, three long phases 1 | fast_hot | -8.8e-5 | 2.9e-3 | 2.7e-3 | 188 s | +6.71e-4 |
+| same chain in closed loop, 27 cycles after int_reset, 5 ns maximum step | fast_hot | -5.7e-4 | 3.3e-3 | 3.5e-3 | 354 s | +8.5e-4 |
+| same, 20 ns maximum step and default abstol as in the conversion bench | fast_hot | -1.4e-3 | 1.8e-3 | -1.7e-3 | 371 s | -1.83e-4 |
+| front end, 0.5 pF load, three long phases 1 | typ | 1.0e-4 | 9.5e-4 | 4.7e-4 | 137 s | -2.44e-4 |
+| front end, second integrator, comparator and latch, three long phases 1 | typ | 2.2e-4 | 3.3e-4 | 4.2e-4 | 204 s | -1.83e-4 |
+| same chain in closed loop, 5 ns maximum step | typ | 6.7e-4 | -1.4e-3 | -1.9e-3 | 361 s | -1.83e-4 |
+| same, 20 ns maximum step and default abstol | typ | 1.9e-4 | 1.4e-3 | 2.4e-3 | 382 s | +1.22e-4 |
+SLOW_COLD_ROWS
+The closed-loop run with the conversion bench's own time-step settings is the only one that comes near the record. The same circuit with a 5 ns maximum step gives shares that differ by up to 5e-3 and moves the ratio by 1e-3 at fast_hot. The conversion bench lets ngspice take up to 20 ns steps (with trtol at its default of 7), and in the record (101st cycle) it takes steps of 11 ns to 20 ns over about 110 ns of the last 120 ns of phase 1, across a ring of 120 ns. So part of what the model misses at fast_hot is the record's own time-step error, and a share of 1e-3 cannot be trusted from either run until the conversion is checked with a shorter maximum step.
+
+Other causes were checked on the records and ruled out:
+
+| Cause | Run | Finding |
+| --- | --- | --- |
+| Leakage of the floating plates B at 125 C in reset | fast_hot record, last 148 ns of each phase 2, B's differential move regressed on the output's | 0.07 uV a cycle beyond the coupling (0.9528 of the output), against 228 uV. At typ 3.5 uV |
+| Leakage of the summing node in phase 1 | operating point of blocks.static | 98 pA a half moves 24.5 aC a cycle. 228 uV needs about 1 fC |
+| Second integrator's floating plates in reset | fast_hot record, phase 1 | 0.05 uV a cycle |
+| Q1's and Q2's nodes still moving at the phase end | fast_hot record, mean over the bs = 0 cycles | Q1 rises 12 uV between 5 ns and 2 ns before the end of phase 1, worth about 4 uV of y1 |
+| Charge injection and clock feedthrough when phase 1 ends | fast_hot record, B 2 ns after p1e falls, less 0.953 of the output's move | +22 uV after a ΔVBE step and -28 uV after a VBE step, a tenth of the error |
+| Common-mode feedback | fast_hot record, 101st cycle | the summing nodes' common mode is flat at 200.3 mV over the last 75 ns of phase 1 |
+
+The one-step y2 error at fast_hot (mean 366 uV) is mostly not the second integrator's own. With the first integrator's reset level read from the record instead of the model's R1, the mean falls to 196 uV and the rms from 900 uV to 311 uV. At fast_hot that reset level is 0.33 mV higher than R1 on average, with 1.2 mV rms (0.1 mV rms at typ), because the first integrator also rings in reset. The remaining 196 uV is open.
 
 ## What the model leaves out
 
 - The comparator's offset, noise, hysteresis and metastability, and its kickback. A decision is exact at zero.
-- Settling beyond a single pole for the second integrator, and for the first one in high-resolution mode and in blocks.static, which the temperature bench uses. blocks.full's transient loads the first integrator with a fixed 0.5 pF, not with the second integrator.
+- Settling beyond a single pole for the second integrator, and for the first one in high-resolution mode and in blocks.static, which the temperature bench uses. blocks.full's transient drives the plates from 1 kohm sources instead of the front end and loads the first integrator with a fixed 0.5 pF, not with the second integrator, so at fast_hot its shares are ten to a hundred times too small.
+- The move share m. The equations carry it, but no block run within the conversion bench's CPU budget gives it yet, so blocks.static and blocks.full leave it at zero.
 - The gain's dependence on the output level across the swing. One small-signal gain at the integrating level is used.
 - The common-mode loops and any constant charge that a mismatch or a layout asymmetry puts into one half each cycle, other than the plate leakage at the reset level.
 - Charge injection and clock feedthrough of the switches.
