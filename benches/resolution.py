@@ -188,7 +188,8 @@ def settling_shift_mu(loop, params, vbe, dvbe):
     The first and second integrators' settling shares and the part of the delta-VBE kick
     left on the diodes are switched off for the reference; gain and plate loss stay in both.
     """
-    settled = dataclasses.replace(params, settle1=0.0, settle1_vbe=0.0, settle2=0.0, frontend_left=0.0)
+    settled = dataclasses.replace(params, settle1=0.0, settle1_vbe=0.0, settle1_move=0.0, settle2=0.0,
+                                  frontend_left=0.0)
     shift = loop.transfer(params, [vbe], [dvbe])[0] - loop.transfer(settled, [vbe], [dvbe])[0]
     value = float(abs(shift))
     if not np.isfinite(value):

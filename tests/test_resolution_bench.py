@@ -296,3 +296,12 @@ def test_settling_shift_counts_either_integrator_step():
     second = bench.settling_shift_mu(loop, loop_parameters(settle1_vbe=2e-4), vbe, dvbe)
     assert first > 1e-5
     assert second == pytest.approx(first, rel=1e-2)
+
+
+def test_settling_shift_counts_the_share_of_the_move():
+    from tsensor.model import loop
+    vbe, dvbe = 0.66, 0.055
+    unsettled = bench.settling_shift_mu(loop, loop_parameters(settle1_move=1e-3), vbe, dvbe)
+    overshoot = bench.settling_shift_mu(loop, loop_parameters(settle1_move=-1e-3), vbe, dvbe)
+    assert unsettled > 1e-6
+    assert overshoot == pytest.approx(unsettled, rel=0.05)
