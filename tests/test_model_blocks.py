@@ -370,3 +370,89 @@ def test_settling_deck_holds_two_long_phases():
     assert highs[:-2] == pytest.approx(250e-9, abs=1e-9)
     assert highs[-2:] == pytest.approx(blocks.SETTLING_LONG_S, abs=1e-9)
     assert "Vdp dp_src" in deck and "Vvp vp_src" in deck and ".param mode=0" in deck
+
+
+# SETTLING IN THE RUNNING LOOP
+LOOP_PERIOD = 500e-9
+LOOP_VBE1, LOOP_VBE2 = 0.67, 0.733
+
+
+def loop_circuit(**changes):
+    from tsensor.model import loop
+    values = dict(mode=decimator.FAST, vdd=1.2, temperature=300.0, c_vbe=0.26e-12, alpha=6.8, c_int1=5e-12,
+                  c_x1=4e-12, c_level1=3e-12, gain1=900.0, settle1=0.0, c_in2=0.5e-12, c_int2=1e-12,
+                  c_fb2=30e-15, c_x2=1.2e-12, c_level2=3.5e-12, gain2=900.0, settle2=0.0)
+    values.update(changes)
+    return loop.Parameters(**values)
+
+
+def loop_run(params, cycles=40, vdd=1.2):
+    """A run of the loop shaped like the deck's record: y1 at each phase-1 end, R1 through phase 2."""
+    from tsensor.model import loop
+    dvbe = LOOP_VBE2 - LOOP_VBE1
+    result = loop.simulate(params, LOOP_VBE2, dvbe, cycles=cycles, y1=0.01, y2=-0.02, first_bit=0)
+    k = loop.coefficients(params)
+    reset = [-k["r"] * loop.input_step(params, LOOP_VBE2, dvbe, bit) * k["g1"][bit] for bit in result.bits]
+    names = {name: [] for name in ["scale"] + blocks.LOOP_SETTLING_NAMES}
+
+    def point(time, p1e, p2e, bit, y1):
+        values = {"scale": time, "p1e": p1e * vdd, "p2e": p2e * vdd, "bs": bit * vdd, "vbe1": LOOP_VBE1,
+                  "vbe2": LOOP_VBE2, "out_p": 0.5 + y1 / 2, "out_n": 0.5 - y1 / 2}
+        for name, value in values.items():
+            names[name].append(value)
+
+    # each phase ends 1 ns before the next point, so the samples 2 ns before it see its own level
+    for n, bit in enumerate(result.bits):
+        begin = n * LOOP_PERIOD
+        point(begin + 1e-9, 1, 0, bit, result.y1[n])
+        point(begin + 249e-9, 1, 0, bit, result.y1[n])
+        point(begin + 251e-9, 0, 1, bit, reset[n])
+        point(begin + 499e-9, 0, 1, bit, reset[n])
+    return {name: np.array(values) for name, values in names.items()}
+
+
+@pytest.mark.parametrize("move, delta, base", [(-1.5e-3, 3e-3, 2e-4), (6e-4, 2e-4, 3e-3)])
+def test_loop_settling_shares_known_answer(move, delta, base):
+    params = loop_circuit(settle1_move=move, settle1=delta, settle1_vbe=base)
+    data = loop_run(params)
+    shares = blocks.loop_settling_shares(data, 1.2, params, start=3 * LOOP_PERIOD)
+    # the fit leaves out the product of the move share and a step share
+    assert shares == pytest.approx((move, delta, base), abs=2e-5)
+
+
+def test_loop_settling_shares_set_aside_the_parameters_own_shares():
+    params = loop_circuit(settle1_move=1e-3)
+    data = loop_run(params)
+    guess = loop_circuit(settle1_move=-4e-3, settle1=5e-3, settle1_vbe=-5e-3)
+    shares = blocks.loop_settling_shares(data, 1.2, guess, start=3 * LOOP_PERIOD)
+    assert shares == pytest.approx((1e-3, 0.0, 0.0), abs=2e-5)
+
+
+def test_loop_settling_refuses_garbled_runs():
+    params = loop_circuit()
+    data = loop_run(params)
+    with pytest.raises(blocks.BlockError, match="has no bs"):
+        blocks.loop_settling_shares({name: v for name, v in data.items() if name != "bs"}, 1.2, params, 0.0)
+    broken = dict(data, out_p=np.where(np.arange(data["out_p"].size) == 50, np.nan, data["out_p"]))
+    with pytest.raises(blocks.BlockError, match="not finite"):
+        blocks.loop_settling_shares(broken, 1.2, params, 0.0)
+    with pytest.raises(blocks.BlockError, match="cycles to fit"):
+        blocks.loop_settling_shares(data, 1.2, params, start=35 * LOOP_PERIOD)
+    ones = dict(data, bs=np.full_like(data["bs"], 1.2))
+    with pytest.raises(blocks.BlockError, match="three cycles of each bit"):
+        blocks.loop_settling_shares(ones, 1.2, params, 0.0)
+    with pytest.raises(blocks.BlockError, match="params must be Parameters"):
+        blocks.loop_settling_shares(data, 1.2, {"mode": 0}, 0.0)
+
+
+def test_loop_settling_deck_runs_the_loop_after_int_reset():
+    deck = blocks.loop_settling_deck(CASES / "header.spice", CASES / "integrator2_netlist.sp", 1.2, decimator.FAST)
+    clock = next(line for line in deck.splitlines() if line.startswith("Vclk"))
+    values = [float(x) for x in clock[clock.index("(") + 1:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rises = times[1:][(levels[:-1] == 0) & (levels[1:] > 0)]
+    assert len(rises) == blocks.SETTLING_RESET_CYCLES + blocks.SETTLING_ZERO_CYCLES + blocks.LOOP_SETTLING_CYCLES + 1
+    assert np.diff(rises) == pytest.approx(500e-9, abs=1e-12)
+    assert "Xlatch q lat_en bs" in deck and "Xfe " in deck and "Vbs" not in deck
+    assert ".tran 1n" in deck and " 2e-08 uic" in deck
+    assert deck.rstrip().endswith(".end")

@@ -1,6 +1,7 @@
 """The model against a transistor-level conversion, on the conversion's own record."""
 
 import argparse
+import dataclasses
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -206,11 +207,17 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="run folder of the conversion bench")
     parser.add_argument("vdd", type=float, help="supply of the run's corner, V")
     parser.add_argument("out", type=Path, help="folder for the model's block runs")
+    parser.add_argument("--loop-settling", action="store_true",
+                        help="take the first integrator's settling shares from a run of the loop (about 380 s of CPU)")
     args = parser.parse_args(argv)
     try:
         data = wrdata.read(args.run / RECORD, RECORD_NAMES)
-        params, figures = blocks.full(args.run / "header.spice", args.run / "cells.spice", args.out, args.vdd,
-                                      mode=decimator.FAST)
+        header, netlist = args.run / "header.spice", args.run / "cells.spice"
+        params, figures = blocks.full(header, netlist, args.out, args.vdd, mode=decimator.FAST)
+        if args.loop_settling:
+            move, delta, base = blocks.loop_settling(header, netlist, args.out, args.vdd, params[decimator.FAST])
+            params[decimator.FAST] = dataclasses.replace(params[decimator.FAST], settle1_move=move, settle1=delta,
+                                                         settle1_vbe=base)
         result = evaluate(params[decimator.FAST], data, args.vdd)
     except (wrdata.WrdataError, spice.SimulationError, blocks.BlockError, loop.ModelError, AgreementError,
             conversion.ConversionError, waveform.WaveformError, decimator.BitstreamError) as exc:

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[3]
 LOOPS = ROOT / "benches" / "model_loops.sp"
 CAPACITORS = ROOT / "benches" / "model_capacitors.sp"
 SETTLING = ROOT / "benches" / "model_settling.sp"
+LOOP_SETTLING = ROOT / "benches" / "model_loop_settling.sp"
 CELSIUS = 273.15
 
 # FREQUENCIES OF THE AC RUNS
@@ -344,6 +345,99 @@ def settling(header, netlist, folder, vdd, mode, reset_cycles=None):
     spice.run(settling_deck(header, netlist, vdd, mode, reset_cycles), folder, name=f"model_settling_m{mode}", timeout=900)
     data = wrdata.read(Path(folder) / "settling.txt", SETTLING_NAMES)
     return settling_share(data, vdd)
+
+
+# SETTLING IN THE RUNNING LOOP
+LOOP_SETTLING_CYCLES = 27
+LOOP_SETTLING_SKIP = 2
+# The conversion bench lets ngspice take steps up to 20 ns, and the shares change by up to
+# 5e-3 between that and a 5 ns limit, so this run uses the conversion's own limit.
+LOOP_SETTLING_MAX_STEP_S = 20e-9
+LOOP_SETTLING_NAMES = ["p1e", "p2e", "bs", "vbe1", "vbe2", "out_p", "out_n"]
+
+
+def loop_settling_deck(header, netlist, vdd, mode, cycles=LOOP_SETTLING_CYCLES):
+    """The modulator's analog blocks clocked through int_reset, then running for cycles more."""
+    period = 2 * half_period(mode)
+    edge = 0.2e-9
+    total = SETTLING_RESET_CYCLES + SETTLING_ZERO_CYCLES + cycles + 1
+    clock = ["0 0"]
+    for k in range(total):
+        rise = SETTLING_START_S + k * period
+        clock += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}", f"{rise + period / 2:.6g} {vdd:g}",
+                  f"{rise + period / 2 + edge:.6g} 0"]
+    release = SETTLING_START_S + SETTLING_RESET_CYCLES * period
+    names = " ".join(f"v({name})" for name in LOOP_SETTLING_NAMES)
+    lines = _deck(LOOP_SETTLING, header, netlist, vdd)
+    lines += [f".param mode={mode}",
+              "Vclk clk_src 0 pwl(" + " ".join(clock) + ")",
+              f"Vrst rst_src 0 pwl(0 {vdd:g} {release:.6g} {vdd:g} {release + edge:.6g} 0)",
+              f".tran 1n {SETTLING_START_S + total * period:.6g} 0 {LOOP_SETTLING_MAX_STEP_S:g} uic",
+              ".control", f"save {names}", "run", f"wrdata loop_settling.txt {names}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_settling_shares(data, vdd, params, start, skip=LOOP_SETTLING_SKIP):
+    """Move share and step shares of the first integrator, fitted over the cycles of a running loop.
+
+    Each phase-1 end is predicted from the phase-1 end before, the reset level that the run
+    shows at the end of the phase 2 between them, and the front end's values, with params'
+    settling shares set aside. The misses are fitted to m (Y - R1) + s(0) step + s(1) step.
+    Cycles whose phase 1 ends before start are left out, and skip more after them.
+    Returns (m, s(0), s(1)).
+    """
+    missing = [name for name in ["scale"] + LOOP_SETTLING_NAMES if name not in data]
+    if missing:
+        raise BlockError("the loop settling run has no " + ", ".join(missing))
+    if not isinstance(params, loop.Parameters):
+        raise BlockError("params must be Parameters")
+    t = np.asarray(data["scale"], float)
+    for name in LOOP_SETTLING_NAMES:
+        if not np.all(np.isfinite(data[name])):
+            raise BlockError(f"{name} in the loop settling run holds a value that is not finite")
+    level = vdd / 2
+    _, ends1 = waveform.phases(t, data["p1e"], level)
+    _, ends2 = waveform.phases(t, data["p2e"], level)
+    index = [n for n, end in enumerate(ends1) if end > start and n >= 1 and np.any(ends2 < end)
+             and ends2[ends2 < end][-1] > ends1[n - 1]][skip:]
+    if len(index) < 8:
+        raise BlockError(f"the loop settling run has {len(index)} cycles to fit, at least 8 needed")
+    t1 = ends1[index] - SAMPLE_BEFORE_S
+    t1_before = ends1[np.array(index) - 1] - SAMPLE_BEFORE_S
+    t2 = np.array([ends2[ends2 < ends1[n]][-1] for n in index]) - SAMPLE_BEFORE_S
+
+    def at(name, times):
+        return waveform.sample(t, data[name], times)
+
+    def y1(times):
+        return at("out_p", times) - at("out_n", times)
+
+    bits = (at("bs", t1) > level).astype(np.int64)
+    if min(np.sum(bits), np.sum(1 - bits)) < 3:
+        raise BlockError("the loop settling run needs at least three cycles of each bit")
+    vbe1_1, vbe2_1, vbe1_2, vbe2_2 = at("vbe1", t1), at("vbe2", t1), at("vbe1", t2), at("vbe2", t2)
+    vbe, dvbe = (vbe2_1 + vbe2_2) / 2, ((vbe2_2 - vbe1_1) + (vbe2_1 - vbe1_2)) / 2
+    settled = dataclasses.replace(params, settle1=0.0, settle1_vbe=0.0, settle1_move=0.0)
+    k = loop.coefficients(settled)
+    reset = y1(t2)
+    steps = np.array([loop.input_step(settled, vbe[n], dvbe[n], bit, vbe1_1[n] - vbe1_2[n], vbe2_1[n] - vbe2_2[n])
+                      * k["g1"][bit] for n, bit in enumerate(bits)])
+    predicted = np.array([loop.integrate1(k, steps[n], before, reset[n]) for n, before in enumerate(y1(t1_before))])
+    columns = np.c_[predicted - reset, steps * (bits == 0), steps * (bits == 1)]
+    shares, _, rank, _ = np.linalg.lstsq(columns, predicted - y1(t1), rcond=None)
+    if rank < 3:
+        raise BlockError("the loop settling run cannot tell the move from the steps")
+    return tuple(float(share) for share in shares)
+
+
+def loop_settling(header, netlist, folder, vdd, params):
+    """Move share and step shares of the first integrator from a short run of the modulator's loop."""
+    mode = params.mode
+    spice.run(loop_settling_deck(header, netlist, vdd, mode), folder, name=f"model_loop_settling_m{mode}",
+              timeout=1800)
+    data = wrdata.read(Path(folder) / "loop_settling.txt", LOOP_SETTLING_NAMES)
+    start = SETTLING_START_S + (SETTLING_RESET_CYCLES + SETTLING_ZERO_CYCLES) * 2 * half_period(mode)
+    return loop_settling_shares(data, vdd, params, start)
 
 
 # READING
