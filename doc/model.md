@@ -33,9 +33,9 @@ Y is y1 with the phase settled. The output starts phase 1 at its reset level, so
 | r | C2 / CLS of the first integrator |
 | a2, b2 | C1' / C2', 2 VDD Cf / C2' |
 | q, qf | C1' / (CLS + CLB), 2 VDD Cf / (CLS + CLB) of the second integrator |
-| s | from the settling transient (first integrator, fast mode, blocks.full), else exp(-t / tau) with tau = 1 / (2 pi f_u beta), beta = C2 / (C2 + C_X), t = T/2 - 10 ns |
+| s | from the loop run when it is asked for, else from the settling transient (first integrator, fast mode, blocks.full), else exp(-t / tau) with tau = 1 / (2 pi f_u beta), beta = C2 / (C2 + C_X), t = T/2 - 10 ns |
 | f_fe | min(1, alpha C / C_node) exp(-t / tau_fe), with C_node = tau_fe / R_fe |
-| m | share of the first integrator's phase-1 move left at the end of the phase (settle1_move), negative for an overshoot; no block run gives it yet, so blocks.static and blocks.full leave it at zero |
+| m | share of the first integrator's phase-1 move left at the end of the phase (settle1_move), negative for an overshoot, from the loop run (blocks.loop_settling), else zero |
 
 C_X is the summing node's capacitance in the integrating phase without C2: the sampling and common-mode capacitors, the input gate and the wiring. The step of the summing node between the reset and the integrating phase, (y1 - R1) / A, moves C_X times that step out of C2 in every cycle, which is the leak of the design notes (Leak of the first integrator). Its reference is the reset level before the phase.
 
@@ -77,6 +77,7 @@ blocks.static runs two plain decks, benches/model_capacitors.sp and benches/mode
 | tau_fe, R_fe | front end at rest with the first integrator in reset | AC into Q1's node at 1 kHz (R) and 2 MHz (tau from the phase) |
 | q_p, q_n | first integrator in reset, floating plates held at their reset level | operating point: each plate's current times the reset phase |
 | s(0), s(1) of the first integrator | first integrator with its clock generator, 28 cycles of int_reset and 2 at rest, then two phases 1 held for 0.6 us, after a ΔVBE step and after a VBE step | transient: y1 at the normal phase end against y1 at the end of the long phase |
+| m, s(0), s(1) of the first integrator (loop run) | front end, both integrators, comparator and latch with the clock generator, 28 cycles of int_reset and 2 at rest, then 27 cycles of the running loop, at most 20 ns a time step | transient: each phase-1 end predicted from the run's own states and front end with the shares set aside, the misses fitted to m (Y - R1) + s(b) g1 u |
 | sigma_x1 | loops deck, first integrator in reset at the reset levels and first integrator integrating | .noise spectra of the differential summing node in both loops |
 | sigma_x2, sigma_vbe1, sigma_vbe2 | loops deck at the integrating levels | .noise of the differential summing node and of each diode's node |
 
@@ -90,7 +91,7 @@ Three readings needed care on the extracted layout:
 
 The settling shares are not the single pole's. A step starts with the outputs at their reset level, about 0.4 V above their integrating level, so the opamps slew and ring, and 1e-4 to 5e-4 of a step is left 240 ns later against 1e-7 from f_u and beta. The transient needs the common mode settled: after 8 cycles of int_reset the outputs sat 0.1 V below their level in the conversion and the share at fast_hot changed sign. High-resolution mode keeps the single-pole estimate, which its four times longer phases make less wrong.
 
-Cost, on one core of this machine: blocks.static 6.0 s of CPU for both modes (typ), blocks.full 96 s to 113 s over the three corners, almost all of it the settling transient. The transient takes blocks.full over the 60 s that was planned for it.
+Cost, on one core of this machine: blocks.static 6.0 s of CPU for both modes (typ), blocks.full 96 s to 113 s over the three corners, almost all of it the settling transient. The transient takes blocks.full over the 60 s that was planned for it. The loop run takes 370 s to 380 s more (fast_hot, typ and slow_cold), which is over the conversion bench's budget for its block runs, so blocks.full does not run it. agreement takes it with --loop-settling. It keeps the conversion bench's 20 ns limit on the time step, because the shares depend on that limit (Cause of the fast_hot residual).
 
 ## Parameters at the corners
 
@@ -182,7 +183,7 @@ What the replay showed, in the order it was found:
 
 ### Cause of the fast_hot residual
 
-The residual is the first integrator's settling in phase 1. Its output rings after each step with a period of about 120 ns, and at fast_hot the ring is still there when the phase ends (failure note "First integrator still ringing at the end of phase 1 at fast_hot"). Because the output starts each phase 1 at its reset level, the part left at the end follows the output's whole move from that level as well as the step, which the equations now carry as the move share m. The shares are of order 1e-3, ten times those of the model's settling transient, and at this level they depend on the simulator's time step.
+The residual is the first integrator's settling in phase 1, as the conversion bench's time step computes it. Its output rings after each step with a period of about 120 ns, and at fast_hot the ring is still there when the phase ends (failure note "First integrator still ringing at the end of phase 1 at fast_hot"). Because the output starts each phase 1 at its reset level, the part left at the end follows the output's whole move from that level as well as the step, which the equations now carry as the move share m. The shares are of order 1e-3, ten times those of the model's settling transient, and at this level they depend on the simulator's time step.
 
 Fitted over each record's 256 cycles, with the settling shares of blocks.full set to zero and the reset level read from the record, m and the two step shares leave one-step y1 errors of a few tens of microvolts (conversion bench, fast mode, integrator1 extracted):
 
@@ -202,13 +203,14 @@ We looked for a block run that gives the same shares. Each run below is a transi
 | front end on the plates, 0.5 pF load, three long phases 1 | fast_hot | 2.7e-4 | 1.4e-3 | 2.6e-3 | 128 s | +9.8e-4 |
 | front end, second integrator, comparator and latch, three long phases 1 | fast_hot | -8.8e-5 | 2.9e-3 | 2.7e-3 | 188 s | +6.71e-4 |
 | same chain in closed loop, 27 cycles after int_reset, 5 ns maximum step | fast_hot | -5.7e-4 | 3.3e-3 | 3.5e-3 | 354 s | +8.5e-4 |
+| same, 2 ns maximum step | fast_hot | -2.8e-4 | 2.1e-3 | 2.2e-3 | 426 s | +7.9e-4 |
 | same, 20 ns maximum step and default abstol as in the conversion bench | fast_hot | -1.4e-3 | 1.8e-3 | -1.7e-3 | 371 s | -1.83e-4 |
 | front end, 0.5 pF load, three long phases 1 | typ | 1.0e-4 | 9.5e-4 | 4.7e-4 | 137 s | -2.44e-4 |
 | front end, second integrator, comparator and latch, three long phases 1 | typ | 2.2e-4 | 3.3e-4 | 4.2e-4 | 204 s | -1.83e-4 |
 | same chain in closed loop, 5 ns maximum step | typ | 6.7e-4 | -1.4e-3 | -1.9e-3 | 361 s | -1.83e-4 |
 | same, 20 ns maximum step and default abstol | typ | 1.9e-4 | 1.4e-3 | 2.4e-3 | 382 s | +1.22e-4 |
 SLOW_COLD_ROWS
-The closed-loop run with the conversion bench's own time-step settings is the only one that comes near the record. The same circuit with a 5 ns maximum step gives shares that differ by up to 5e-3 and moves the ratio by 1e-3 at fast_hot. The conversion bench lets ngspice take up to 20 ns steps (with trtol at its default of 7), and in the record (101st cycle) it takes steps of 11 ns to 20 ns over about 110 ns of the last 120 ns of phase 1, across a ring of 120 ns. So part of what the model misses at fast_hot is the record's own time-step error, and a share of 1e-3 cannot be trusted from either run until the conversion is checked with a shorter maximum step.
+The closed-loop run with the conversion bench's own time-step settings is the only one that comes near the record. The runs with 5 ns and 2 ns limits (both with abstol at 1e-13, as in the settling transient) agree with each other on what moves the ratio, s(1) - s(0) of 1.6e-4 to 2.4e-4, and give ratio differences of +8.5e-4 and +7.9e-4. The 20 ns run gives -3.4e-3 for s(1) - s(0). The conversion bench lets ngspice take up to 20 ns steps (with trtol at its default of 7), and in the record (101st cycle) it takes steps of 11 ns to 20 ns over about 110 ns of the last 120 ns of phase 1, across a ring of 120 ns. So most of the fast_hot residual is the record's own time-step error, and the transistors' ratio at fast_hot is likely about 8e-4 lower than a run with short steps would give. We have not separated the step limit from abstol, and the conversion itself has not been run with a shorter limit.
 
 Other causes were checked on the records and ruled out:
 
@@ -227,7 +229,7 @@ The one-step y2 error at fast_hot (mean 366 uV) is mostly not the second integra
 
 - The comparator's offset, noise, hysteresis and metastability, and its kickback. A decision is exact at zero.
 - Settling beyond a single pole for the second integrator, and for the first one in high-resolution mode and in blocks.static, which the temperature bench uses. blocks.full's transient drives the plates from 1 kohm sources instead of the front end and loads the first integrator with a fixed 0.5 pF, not with the second integrator, so at fast_hot its shares are ten to a hundred times too small.
-- The move share m. The equations carry it, but no block run within the conversion bench's CPU budget gives it yet, so blocks.static and blocks.full leave it at zero.
+- The move share m in blocks.static and blocks.full, which leave it at zero. Only the loop run gives it, and it does not fit the conversion bench's CPU budget.
 - The gain's dependence on the output level across the swing. One small-signal gain at the integrating level is used.
 - The common-mode loops and any constant charge that a mismatch or a layout asymmetry puts into one half each cycle, other than the plate leakage at the reset level.
 - Charge injection and clock feedthrough of the switches.

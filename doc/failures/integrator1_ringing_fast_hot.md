@@ -4,7 +4,7 @@
 
 In CI's fast-mode conversion at fast_hot (conversion bench, integrator1 extracted), the first integrator's differential output rings after every phase-1 step. The ring has a period of about 120 ns, and each half period keeps about a fifth of the one before. In the 101st cycle of the conversion (bs = 1) y1 overshoots by 44 mV, comes back 8.5 mV past its final value and is still 1.7 mV off 45 ns before the phase ends. Averaged over the bs = 0 cycles, y1 moves by 0.27 mV between 10 ns and 2 ns before the end of phase 1 and by 1.3 mV between 40 ns and 2 ns before it, against steps of 58 mV (bs = 0) and 62 mV (bs = 1). The differential summing node follows the output by about 0.6 of its move, so the charge on C2 is not settled either. Q1's node rings with it (from 562 mV down to 441 mV and back to 523 mV). At typ the same movement dies out 20 ns before the phase ends.
 
-The architecture's settling budget for the first integrator in fast mode is 1e-4 of a step. Fitted over the 256 cycles of each conversion record, the share left at the end of phase 1 is about 3e-3 of a ΔVBE step at fast_hot, with a further -1.5e-3 of the output's whole move from its reset level, which is an overshoot. At typ the shares are 1e-3 to 1.7e-3 of a step and 4e-4 of the move. The conversion bench allows 20 ns time steps, which makes these figures uncertain by about as much as their size. A closed-loop transient of the front end, both integrators, the comparator and the latch at fast_hot with a 5 ns maximum step still leaves 3.3e-3 of a ΔVBE step and 3.5e-3 of a VBE step, so the budget is missed either way.
+The architecture's settling budget for the first integrator in fast mode is 1e-4 of a step. Fitted over the 256 cycles of each conversion record, the share left at the end of phase 1 is about 3e-3 of a ΔVBE step at fast_hot, with a further -1.5e-3 of the output's whole move from its reset level, which is an overshoot. At typ the shares are 1e-3 to 1.7e-3 of a step and 4e-4 of the move. The conversion bench allows 20 ns time steps, which makes these figures uncertain by about as much as their size. A closed-loop transient of the front end, both integrators, the comparator and the latch at fast_hot with a 5 ns maximum step still leaves 3.3e-3 of a ΔVBE step and 3.5e-3 of a VBE step (2.1e-3 and 2.2e-3 with a 2 ns limit), so the budget is missed either way.
 
 ## Cause
 
