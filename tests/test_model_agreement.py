@@ -161,6 +161,8 @@ def test_garbled_records_are_refused():
 def test_command_fails_on_a_missing_run(tmp_path, capsys):
     assert agreement.main([str(tmp_path / "nothing"), "1.2", str(tmp_path / "out")]) == 1
     assert "file not found" in capsys.readouterr().err
+    assert agreement.main([str(tmp_path / "nothing"), "1.2", str(tmp_path / "out"), "--loop-settling"]) == 1
+    assert "file not found" in capsys.readouterr().err
 
 
 def test_evaluate_gathers_every_figure():
