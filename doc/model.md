@@ -95,7 +95,7 @@ Cost, on one core of this machine: blocks.static 6.0 s of CPU for both modes (ty
 
 ## Parameters at the corners
 
-From blocks.full (model_capacitors, model_loops, model_noise and model_settling) on the header and netlist that signoff gave the conversion bench in CI's run of the models configuration at each corner: integrator1 extracted by Magic, the other blocks as schematics. Values in parentheses are high-resolution mode where they differ. The settling shares in high-resolution mode are the single-pole estimate. Noise values are estimates from .noise, per half for sigma_x. The sigma_x1 row is from blocks.full on the header and netlist that signoff gave the resolution bench at each corner (signoff sim, integrator1 extracted), with the estimate of both loops.
+From blocks.full (model_capacitors, model_loops, model_noise and model_settling) on the header and netlist that signoff gave the conversion bench in CI's run of the models configuration at each corner: integrator1 extracted by Magic, the other blocks as schematics. Values in parentheses are high-resolution mode where they differ. The settling shares in high-resolution mode are the single-pole estimate. Noise values are estimates from .noise, per half for sigma_x. The sigma_x1 row is from blocks.full on the header and netlist that signoff gave the resolution bench at each corner (signoff sim, integrator1 extracted), with the estimate of both loops. The loop-run rows are from blocks.loop_settling on the header and netlist of CI's conversion run at each corner (agreement --loop-settling).
 
 | Parameter | Unit | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
@@ -110,6 +110,9 @@ From blocks.full (model_capacitors, model_loops, model_noise and model_settling)
 | eps1 | 1e-4 | 8.52 (7.67) | 7.64 (6.76) | 13.27 (10.75) |
 | s1 after a delta-VBE step |  | 3.6e-04 (3.1e-17) | 7.0e-05 (6.5e-19) | 2.6e-05 (9.9e-15) |
 | s1 after a VBE step |  | 1.3e-04 (3.1e-17) | -4.9e-05 (6.5e-19) | 2.9e-04 (9.9e-15) |
+| m from the loop run (fast mode) |  | 1.88e-4 | 4.95e-4 | -1.44e-3 |
+| s1 after a delta-VBE step, loop run |  | 1.35e-3 | -4.99e-4 | 1.74e-3 |
+| s1 after a VBE step, loop run |  | 2.40e-3 | 6.5e-5 | -1.71e-3 |
 | C1' | pF | 0.502 | 0.551 | 0.452 |
 | C2' | pF | 1.004 | 1.103 | 0.904 |
 | Cf | fF | 30.4 | 33.4 | 27.5 |
@@ -209,8 +212,20 @@ We looked for a block run that gives the same shares. Each run below is a transi
 | front end, second integrator, comparator and latch, three long phases 1 | typ | 2.2e-4 | 3.3e-4 | 4.2e-4 | 204 s | -1.83e-4 |
 | same chain in closed loop, 5 ns maximum step | typ | 6.7e-4 | -1.4e-3 | -1.9e-3 | 361 s | -1.83e-4 |
 | same, 20 ns maximum step and default abstol | typ | 1.9e-4 | 1.4e-3 | 2.4e-3 | 382 s | +1.22e-4 |
-SLOW_COLD_ROWS
+| same chain in closed loop, 5 ns maximum step | slow_cold | 6.2e-4 | -1.8e-3 | -2.0e-3 | 416 s | -1.83e-4 |
+| same, 20 ns maximum step and default abstol | slow_cold | 5.4e-4 | -4.0e-4 | 5.6e-5 | 381 s | -6.1e-5 |
+
 The closed-loop run with the conversion bench's own time-step settings is the only one that comes near the record. The runs with 5 ns and 2 ns limits (both with abstol at 1e-13, as in the settling transient) agree with each other on what moves the ratio, s(1) - s(0) of 1.6e-4 to 2.4e-4, and give ratio differences of +8.5e-4 and +7.9e-4. The 20 ns run gives -3.4e-3 for s(1) - s(0). The conversion bench lets ngspice take up to 20 ns steps (with trtol at its default of 7), and in the record (101st cycle) it takes steps of 11 ns to 20 ns over about 110 ns of the last 120 ns of phase 1, across a ring of 120 ns. So most of the fast_hot residual is the record's own time-step error, and the transistors' ratio at fast_hot is likely about 8e-4 lower than a run with short steps would give. We have not separated the step limit from abstol, and the conversion itself has not been run with a shorter limit.
+
+With the loop run in place of the settling transient (agreement --loop-settling on CI's records, conversion bench, fast mode, integrator1 extracted, the loop run on the same header and netlist), the model gives:
+
+| Corner | m | s(0) | s(1) | Ratio difference | Ideal balance | Share | y1 replay rms, worst (mV) | y2 replay rms, worst (mV) | y1, y2 one step rms (uV) | CPU of the command |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 1.88e-4 | 1.35e-3 | 2.40e-3 | +1.22e-4 | -3.66e-4 | 0.33 | 0.58, 0.95 | 28, 58 | 45, 228 | 529 s |
+| slow_cold | 4.95e-4 | -4.99e-4 | 6.5e-5 | -6.1e-5 | -5.49e-4 | 0.11 | 1.06, 1.82 | 55, 118 | 26, 106 | 532 s |
+| fast_hot | -1.44e-3 | 1.74e-3 | -1.71e-3 | -1.83e-4 | +6.71e-4 | 0.27 | 2.49, 4.31 | 70, 172 | 106, 877 | 511 s |
+
+Both goals hold at every corner with it (ratio difference within 6e-4, and at most half of the ideal balance's). Split by the bit, the simulated y1 less the model's is -53 uV after a VBE step and +24 uV after a ΔVBE step at typ, -21 uV and +20 uV at slow_cold, and +122 uV and -81 uV at fast_hot. Because these shares reproduce the record's time-step error rather than the circuit (above), this agreement says that the model and the record are computed alike, not that either is right to 1e-4.
 
 Other causes were checked on the records and ruled out:
 
