@@ -215,7 +215,7 @@ We looked for a block run that gives the same shares. Each run below is a transi
 | same chain in closed loop, 5 ns maximum step | slow_cold | 6.2e-4 | -1.8e-3 | -2.0e-3 | 416 s | -1.83e-4 |
 | same, 20 ns maximum step and default abstol | slow_cold | 5.4e-4 | -4.0e-4 | 5.6e-5 | 381 s | -6.1e-5 |
 
-At fast_hot the closed-loop run with the conversion bench's own time-step settings is the only one that comes near the record. At typ and slow_cold the 5 ns runs give -1.83e-4 as well. The runs with 5 ns and 2 ns limits (both with abstol at 1e-13, as in the settling transient) agree with each other on what moves the ratio, s(1) - s(0) of 1.6e-4 to 2.4e-4, and give ratio differences of +8.5e-4 and +7.9e-4. The 20 ns run gives -3.4e-3 for s(1) - s(0). The conversion bench lets ngspice take up to 20 ns steps (with trtol at its default of 7), and in the record (101st cycle) it takes steps of 11 ns to 20 ns over about 110 ns of the last 120 ns of phase 1, across a ring of 120 ns. So most of the fast_hot residual is the record's own time-step error, and the transistors' ratio at fast_hot is likely about 8e-4 lower than a run with short steps would give. We have not separated the step limit from abstol, and the conversion itself has not been run with a shorter limit.
+At fast_hot the closed-loop run with the conversion bench's own time-step settings is the only one that comes near the record. At typ and slow_cold the 5 ns runs give -1.83e-4 as well. The runs with 5 ns and 2 ns limits (both with abstol at 1e-13, as in the settling transient) agree with each other on what moves the ratio, s(1) - s(0) of 1.6e-4 to 2.4e-4, and give ratio differences of +8.5e-4 and +7.9e-4. The 20 ns run gives -3.4e-3 for s(1) - s(0). The conversion bench lets ngspice take up to 20 ns steps (with trtol at its default of 7), and in the record (101st cycle) it takes steps of 11 ns to 20 ns over about 110 ns of the last 120 ns of phase 1, across a ring of 120 ns. So most of the fast_hot residual is the record's own time-step error, and the transistors' ratio at fast_hot is likely about 8e-4 lower than a run with short steps would give. The step limit alone makes the difference: at fast_hot the 20 ns run with abstol at 1e-13 gives m = -1.4e-3, s(0) = 1.8e-3 and s(1) = -1.7e-3 (367 s), and the 5 ns run with the default abstol -5.7e-4, 3.3e-3 and 3.5e-3 (382 s), the same as with the other abstol to two digits. The conversion itself has not been run with a shorter limit.
 
 With the loop run in place of the settling transient (agreement --loop-settling on CI's records, conversion bench, fast mode, integrator1 extracted, the loop run on the same header and netlist), the model gives:
 
