@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who had no part in it, and each fault below was shown with a failing case before the plan was changed. No limit of the specification was eased. Later cases came from a second reading of the plan and are marked S1 to S4. F1 to F4 and G1 to G5 came from a reading of the first cut and of the changes after it, A1 to A3 from one reviewer's reading of the four-instance front end before it was kept, and M1 from a mismatch run of this work. The table keeps what was found, what changed and which run covers it now.
+The plan was read against the requirements by reviewers who had no part in it, and each fault below was shown with a failing case before the plan was changed. No limit of the specification was eased. Later cases came from a second reading of the plan and are marked S1 to S4. F1 to F4 and G1 to G5 came from a reading of the first cut and of the changes after it, A1 to A3 from one reviewer's reading of the four-instance front end before it was kept, M1 from a mismatch run of this work, and M2 from the model's replay of the transistor conversion. The table keeps what was found, what changed and which run covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,12 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - The noise budget used C instead of alpha C and let the opamp noise fall with the halved bias.
      - moderate
      - Budget lines corrected. alpha C and Cc are sized against high-resolution noise.
-     - resolution bench, pending with the model.
+     - resolution bench at every corner, 200 seeded conversions a mode through the model with its noise estimated from .noise: 0.032 C to 0.043 C in high-resolution mode and 0.076 C to 0.100 C in fast mode (rows resolution_hires and resolution_fast met; the 0.02 C stretch row is missed).
    * - R8
      - 0.002 in mu is about 1.8 C, eight times the allowance for gain, settling and charge injection, so an error the model leaves out can pass.
      - moderate
-     - A project goal of 6e-4 on ratio_difference comes with the model.
-     - pending with the model.
+     - A project goal of 6e-4 on ratio_difference, the model's ratio against the transistors'.
+     - conversion bench and goal on model_agreement: 2.4e-4 at typ, 3.1e-4 at slow_cold and 7.3e-4 at fast_hot, so the goal is missed at fast_hot and listed as pending with the cause (M2).
    * - R9
      - Running the transistor conversion in two benches doubled the CPU time of CI.
      - moderate
@@ -101,12 +101,12 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - A clocked run inside the sampled temperature bench would have carried CI past its limit on two cores.
      - serious
      - Each sample runs one deck of DC points and one AC point.
-     - temperature bench (2.4 s to 3.9 s of CPU a sample).
+     - temperature bench (16 s to 47 s of CPU a sample with the model's operating-point and AC block runs); CI's CPU time measured on a clean clone.
    * - G2
      - A fault aimed at temp_error would rerun all 36 samples on one core and time out.
      - serious
-     - No fault is aimed at temp_error. The fault that moves a model figure comes with the model and aims at a row without samples.
-     - pending with the model.
+     - No fault is aimed at temp_error. The fault that moves a model figure aims at a row without samples: Q1's unit current cell drawn ten times too long, caught by the row model_settling on the resolution bench.
+     - fault frontend_unit_cell_length on row model_settling (a settling shift of 1.6e-2 against 1.1e-4 at typ, resolution bench on a patched copy).
    * - G3
      - A stuck swap of the diodes would pass every row.
      - serious, if the swap is built
@@ -120,8 +120,8 @@ The plan was read against the requirements by reviewers who had no part in it, a
    * - G5
      - The agreement rows cannot tell the model from an ideal charge balance.
      - moderate
-     - The conversion bench will replay the transistors' bitstream through the model's integrator equations.
-     - pending with the model.
+     - The conversion bench replays the transistors' bitstream and front-end samples through the model's integrator equations and prints the predicted outputs' differences from the simulated ones, and the model's ratio difference over the ideal balance's (model_share), bounded by a goal of 0.5.
+     - conversion bench: model_share 0.67 (typ), 0.56 (slow_cold) and 1.09 (fast_hot), so the goal is missed and listed as pending (M2); the replayed y1 is 4.8 mV rms from the simulated one at typ against 6.8 mV for the ideal balance.
    * - A1
      - Review of the four-instance front end: the delta-VBE switches on vbe1 settle in 20.8 ns on ss MOS at 125 C and 1.32 V, against 16 ns.
      - moderate
@@ -141,4 +141,9 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - Found with the hold bench's mismatch run: the common-mode feedback injects about 660 fC a cycle into each half against 175 fC of signal, so a mismatch of CC or CA between the halves gives an offset of up to 1.7 fC a cycle (4 samples).
      - moderate
      - Not changed. A constant offset is removed by the trim, and between 1.08 V and 1.32 V the samples' offsets moved by less than 0.1 fC (about 0.1 C).
-     - hold bench figure offset_lost_fc with samples; pending for the model, which takes it into temp_error.
+     - hold bench figure offset_lost_fc with samples. The model takes the plates' leakage into temp_error, but not this offset, which its notes list as left out.
+   * - M2
+     - Found by replaying the transistor conversion through the model: at fast_hot the first integrator still rings at the end of phase 1 with the front end on its plates, leaving about 2e-3 of a step against the plan's 1e-4, and the conversion deck's 20 ns step limit moves that share by up to 5e-3.
+     - moderate
+     - Not mended. The failure note on the ringing proposes an integrating-phase loop-gain bench with the front end in place and a damped delta-VBE branch. A closed-loop settling run of the model fits the ring (about 530 s of CPU a corner) and meets both goals on the sign-off records, but CI cannot carry its cost.
+     - pending rows integrator1-settling-fast-hot and conversion-step-limit, and the two goals.

@@ -33,7 +33,12 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | Second integrator's reset level below vdda | 0.349 V, 0.366 V, 0.354 V | conversion, same runs |
 | Lowest comparator gate | 0.036 V, 0.114 V, -0.026 V | conversion, same runs |
 | CPU time of the typical conversion | 2126 s (35 min), three conversions and a bench run side by side | conversion, typ |
-| Temperature error after the two-point trim, mean + 3 sigma of 12 samples | 1.75 C, 1.46 C, 1.90 C (stretch 1.5 C met at slow_cold only) | temperature, typ, slow_cold, fast_hot, integrator1 extracted |
+| Temperature error after the two-point trim, mean + 3 sigma of 12 samples | 1.75 C, 1.46 C, 1.91 C (stretch 1.5 C met at slow_cold only) | temperature, typ, slow_cold, fast_hot: model transfer on DC points of the schematic front end, block runs with integrator1 extracted |
+| Resolution, high-resolution mode, rms of 200 seeded conversions | 0.037 C, 0.032 C, 0.043 C (stretch 0.02 C missed) | resolution, typ, slow_cold, fast_hot: model, noise estimated from .noise, block runs with integrator1 extracted |
+| Resolution, fast mode | 0.083 C, 0.076 C, 0.100 C | resolution, same runs |
+| Fast-mode conversion, VALID to VALID | 144 us | resolution, RTL in Icarus |
+| Model's settling shift of mu, either mode | 9.4e-12 to 5.0e-10 (single-pole integrator shares, front-end time constant from AC) | resolution, same runs |
+| Decimated ratio, model against transistors, fast conversion | 2.4e-4 (model 0.36291, transistors 0.36316); 3.1e-4 at slow_cold, 7.3e-4 at fast_hot; the ideal charge balance 3.7e-4, 5.5e-4, 6.7e-4 | conversion, typ (signoff sim), slow_cold and fast_hot (the model's block runs on the conversion records of the sign-off run, same netlists), integrator1 extracted |
 | First opamp, low-frequency gain in reset | 55.7 to 62.6 dB | opamp_loop, every corner, both modes, integrator1 extracted |
 | First opamp, phase margin in unity-gain reset | 59.7 to 62.9 degrees | opamp_loop, same runs |
 | Second opamp, gain and phase margin in unity-gain reset, reset level 0.3 V to 0.45 V below vdda | 56.4 to 63.0 dB, 60.1 to 72.7 degrees | opamp_loop2, every corner, both modes, schematic |
@@ -46,7 +51,7 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | Logic outputs unknown after reset | 0 | logic_reset |
 | Stock flow: violations, setup and hold slack | 0, 194.7 ns, 0.18 ns | flow (slow and fast corners, 5 % derate) |
 
-The conversion's CPU time is dominated by evaluating the PSP models of about 350 MOS devices at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch through the ideal charge balance. The rows that the model will bring (resolution, model agreement) are open and listed in signoff/pending, with the misses of the corner crossings (doc/crossings.md).
+The conversion's CPU time is dominated by evaluating the PSP models of about 350 MOS devices at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer with the corner's gain, settling and capacitors. The resolution rows come from the model, whose clocked noise is an estimate from .noise, since ngspice simulates none. The model's agreement rows are met at every corner. Its two goals (6e-4, and half the ideal balance's difference) are missed at fast_hot and stay listed in signoff/pending, with the first integrator's ringing at fast_hot, the conversion deck's step limit and the misses of the corner crossings (doc/crossings.md).
 
 ## Set-up
 
@@ -62,9 +67,17 @@ Run the tests:
 
 CI runs `bash .ci/run`, which installs what it uses, builds, runs the tests and then `signoff run` on each configuration in signoff/.
 
+The Python package in model/tsensor has three parts: tsensor.model (the modulator's difference equations, the block runs that give their parameters, the agreement with a transistor conversion, and the decimator's reference arithmetic), tsensor.measure (readers of ngspice records and the figures that benches take from them) and tsensor.product (the gm/ID tables, the trim fit and the resolution estimator).
+
+Draw the datasheet's curves from a whole sign-off run (or name other run folders, see the Makefile):
+
+    make datasheet RUNS=build/signoff/tsensor
+
 ## Documents
 
+- doc/datasheet.md: the sensor's datasheet, with curves drawn by `make datasheet` from sign-off run folders
 - doc/design.md: the integrator, the phases, the loop and the cell ports
+- doc/model.md, doc/resolution.md: the model of the modulator, its block runs and its agreement with the transistors, and the resolution bench
 - doc/frontend.md, doc/clocking.md, doc/logic.md: the blocks and their benches
 - doc/layout.md: the first integrator's layout
 - doc/crossings.md: each block's shortest bench at the crossings of the specification's ranges (make crossings)

@@ -64,15 +64,15 @@ Min and Max are the extremes over the corners typ, slow_cold and fast_hot (and o
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| Temperature error after two-point trim | mean + 3σ of 12 samples, worst of both modes, -40 C to 125 C | 1.46 | 1.75 | 1.90 | C | temperature, model on DC points of the schematic front end with integrator1 extracted |
+| Temperature error after two-point trim | mean + 3σ of 12 samples, worst of both modes, -40 C to 125 C | 1.46 | 1.75 | 1.91 | C | temperature, model transfer on DC points of the schematic front end, integrator1 extracted |
 | Temperature error after two-point trim | worst single sample | 1.36 | 1.65 | 1.81 | C | same runs |
 | μ at -40 C | mean of 12 samples, fast mode | 0.2804 | 0.2816 | 0.2824 | | same runs |
 | μ at 125 C | mean of 12 samples, fast mode | 0.4708 | 0.4748 | 0.4778 | | same runs |
-| Resolution, high-resolution mode | rms | to be filled from the run | | | C | resolution, model |
-| Resolution, fast mode | rms | to be filled from the run | | | C | resolution, model |
-| Conversion time, fast mode | | to be filled from the run | | | us | resolution, model |
+| Resolution, high-resolution mode | rms of 200 seeded conversions, noise estimated from .noise | 0.032 | 0.037 | 0.043 | C | resolution, model, block runs with integrator1 extracted |
+| Resolution, fast mode | rms of 200 seeded conversions, noise estimated from .noise | 0.076 | 0.083 | 0.100 | C | resolution, model, same runs |
+| Conversion time, fast mode | between two VALID strobes | | 144 | | us | resolution, RTL in Icarus |
 | Decimated ratio of a fast conversion against its own front end | difference in μ | 2.8e-4 | 2.8e-4 | 8.8e-4 | | conversion, transistors, integrator1 extracted |
-| Decimated ratio, transistors against the model | fast conversion | to be filled from the run | | | | conversion, transistors and model |
+| Decimated ratio, transistors against the model | fast conversion, magnitude | 2.4e-4 | 2.4e-4 | 7.3e-4 | | conversion, transistors with integrator1 extracted and the model from its block runs at the corner |
 | Analog supply current | fast mode, 1.2 V, 27 C | | 267.8 | | uA | conversion, transistors, integrator1 extracted |
 | Start-up of the first integrator's common mode | cycles to within 10 mV after the supply ramp | 26 | 26 | 30 | cycles | conversion, transistors, integrator1 extracted |
 | Second integrator's reset level below VDDA | over a fast conversion | 0.349 | 0.349 | 0.366 | V | conversion, transistors, integrator1 extracted |
@@ -105,8 +105,8 @@ Where Typ is the worst of several runs at typ (both modes, several levels), it i
 
 | Row | Limit | Status | Worst figure |
 | --- | --- | --- | --- |
-| temp_error | 2.5 C | met | 1.90 C at fast_hot |
-| temp_error_stretch | 1.5 C | stretch, met at slow_cold only | 1.75 C at typ, 1.90 C at fast_hot |
+| temp_error | 2.5 C | met | 1.91 C at fast_hot |
+| temp_error_stretch | 1.5 C | stretch, met at slow_cold only | 1.75 C at typ, 1.91 C at fast_hot |
 | opamp_gain | at least 55 dB | met | 55.72 dB at fast_hot, fast mode |
 | opamp_pm | at least 55 deg | met | 59.83 deg at fast_hot, fast mode |
 | conversion_typ | 0.002 | met | 2.8e-4 at typ |
@@ -115,14 +115,14 @@ Where Typ is the worst of several runs at typ (both modes, several levels), it i
 | cm_startup | 32 cycles | met | 30 cycles at fast_hot |
 | logic_bench, logic_reset | 0 | met | 0 |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | met | 0, 194.7 ns, 0.18 ns |
-| resolution_hires | 0.05 C | pending | to be filled from the run |
-| resolution_hires_stretch | 0.02 C | stretch, pending | to be filled from the run |
-| resolution_fast | 0.3 C | pending | to be filled from the run |
-| conversion_time_fast | 150 us | pending | to be filled from the run |
-| model_agreement_typ | 0.002 | pending | to be filled from the run |
-| model_agreement | 0.002 | pending | to be filled from the run |
+| resolution_hires | 0.05 C | met | 0.043 C at fast_hot (model, .noise estimate) |
+| resolution_hires_stretch | 0.02 C | stretch, missed | 0.032 C at slow_cold to 0.043 C at fast_hot |
+| resolution_fast | 0.3 C | met | 0.100 C at fast_hot (model, .noise estimate) |
+| conversion_time_fast | 150 us | met | 144 us (RTL in Icarus) |
+| model_agreement_typ | 0.002 | met | 2.4e-4 at typ |
+| model_agreement | 0.002 | met | 7.3e-4 at fast_hot |
 
-A stretch row is printed and gates nothing. The pending rows wait for the Python model of the modulator's errors and noise and for the resolution bench. Until the model exists, the temperature error comes from DC points of the transistor front end through the ideal charge balance and an operating-point estimate of the floating plates' leakage. It leaves out the opamp's finite gain, settling and the offset of the common-mode feedback's mismatch.
+A stretch row is printed and gates nothing. Every binding row is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer (finite gain, settling and the floating plates' leakage at the corner); it leaves out the offset of the common-mode feedback's mismatch. The resolution comes from the model, whose clocked noise is an estimate from .noise. Two project goals on the model stay open: its ratio against the transistors' is 7.3e-4 at fast_hot against 6e-4, and it is 1.09 of the ideal charge balance's difference there against 0.5. At fast_hot the first integrator still rings at the end of phase 1 with the front end on its plates (about 2e-3 of a step left against the plan's 1e-4), which the model's settling run does not reproduce and the circuit does not yet mend.
 
 Outside the three sign-off corners, a run of each block's shortest bench at five more crossings of the specification's ranges (make crossings) found these misses, which stay open:
 
@@ -141,7 +141,7 @@ The curves are drawn by doc/datasheet.py (`make datasheet`) from signoff run fol
 
 ![Temperature error after two-point trim](datasheet/temperature_error.png)
 
-Error after the two-point trim of every mismatch sample, 12 a corner, in both modes at the corner's supply (temperature bench, `signoff sim signoff/tsensor.toml temperature --corner typ,slow_cold,fast_hot --samples 12`, integrator1 extracted). The dashed lines are the specification's limit and the dotted lines its stretch row. The run gives the same mean + 3σ as the sign-off run of the whole configuration (1.75 C, 1.46 C and 1.90 C). The worst sample at every corner is seed 2, whose diodes draw an area ratio about 3.8σ out, and its error is largest at -40 C.
+Error after the two-point trim of every mismatch sample, 12 a corner, in both modes at the corner's supply (temperature bench, `signoff sim signoff/tsensor.toml temperature --corner typ,slow_cold,fast_hot --samples 12`, integrator1 extracted). Each sample's DC points pass through the model's transfer with gain, settling and capacitors from operating-point and AC block runs at the corner. The dashed lines are the specification's limit and the dotted lines its stretch row. Mean + 3σ is 1.75 C, 1.46 C and 1.91 C. The worst sample at every corner is seed 2, whose diodes draw an area ratio about 3.8σ out, and its error is largest at -40 C.
 
 ### μ against temperature
 
@@ -159,13 +159,13 @@ Loop gain of the first integrator's opamp in unity-gain reset, read by a Tian pr
 
 ![Resolution in both modes](datasheet/resolution.png)
 
-Codes of the resolution bench's seeded conversions at typ about their mean, converted to C with the sensitivity that the bench prints (resolution, model). The plot is to be filled from the run, because the resolution bench is not yet part of the configuration.
+Codes of the resolution bench's 200 seeded conversions at typ about their mean, converted to C with the sensitivity that the bench prints (resolution, typ, model with its block runs on integrator1 extracted; `signoff sim signoff/tsensor.toml resolution --corner typ,slow_cold,fast_hot`). The noise is the model's estimate from .noise, since ngspice simulates no clocked noise.
 
 ### Conversion waveforms
 
 ![One fast conversion](datasheet/conversion.png)
 
-One fast conversion at typ from the supply ramp (conversion, transistors, integrator1 extracted, sign-off run of the whole configuration). The upper panel gives each integrator output at the end of its integrating phase in every cycle, and the lower panels give the waveforms and bs over 20 conversion cycles.
+One fast conversion at typ from the supply ramp (conversion, transistors, integrator1 extracted, `signoff sim signoff/tsensor.toml conversion --corner typ`). The upper panel gives each integrator output at the end of its integrating phase in every cycle, and the lower panels give the waveforms and bs over 20 conversion cycles.
 
 ## Layout of the first integrator
 
