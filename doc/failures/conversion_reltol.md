@@ -11,7 +11,7 @@ To cut the conversion's CPU time we ran CI's conversion deck with its transient 
 
 ## Cause
 
-Q1's node takes the 1.75 pF delta-VBE plate one delta-VBE away at each phase change, and only the diode pulls it back. The looser tolerance lets the solver accept a larger first step across that edge, after which the VBIC instance's Newton iterations do not converge and the step is cut to nothing. The deck already raises itl4 to 100 for the same node at 1e-4.
+Not traced further than the message. Q1's node takes the 1.75 pF delta-VBE plate one delta-VBE away at each phase change, and only the diode pulls it back, so it is the stiffest node of the loop. The deck already raises itl4 to 100 for the same node at 1e-4. We expect that the looser tolerance accepts a larger step across that edge, after which the VBIC instance does not converge, but no run has shown this.
 
 ## Fix
 
