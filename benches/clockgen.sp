@@ -32,76 +32,95 @@ Xdut mod_clk int_reset p1e p1e_b p2e p2e_b p1 p1_b p2 p2_b p1e_run p1e_rst p2e_r
 + p1_run p2_run p1_rst cmp_clk lat_en vdda 0 clockgen
 
 * SWITCH GATE LOADS
-.subckt nswitches g vssa
-XM1 vssa g vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XM2 vssa g vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XM3 vssa g vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XM4 vssa g vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-.ends nswitches
+* Every gate that the modulator hangs on a clock generator output, with the width it has
+* in the integrators and the comparator. Drains and sources are tied off, so only the gate
+* and its overlap load the phase.
 
-.subckt pswitches g vdda
-XM1 vdda g vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XM2 vdda g vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XM3 vdda g vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XM4 vdda g vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-.ends pswitches
+XMl_p1e_1 0 p1e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p1e_2 0 p1e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p1e_3 0 p1e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p1e_4 0 p1e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p1e_5 0 p1e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p1e_6 0 p1e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p1e_7 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_8 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_9 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_10 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_11 0 p1e 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMl_p1e_12 0 p1e 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMl_p1e_13 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_14 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_15 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_16 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_17 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_18 0 p1e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* Early phases and complements: twelve switch gates and the rest of the 100 fF estimate.
-Xl_p1e_1 p1e 0 nswitches
-Xl_p1e_2 p1e 0 nswitches
-Xl_p1e_3 p1e 0 nswitches
-Cl_p1e p1e 0 50f
-Xl_p1e_b_1 p1e_b vlogic pswitches
-Xl_p1e_b_2 p1e_b vlogic pswitches
-Xl_p1e_b_3 p1e_b vlogic pswitches
-Cl_p1e_b p1e_b 0 50f
-Xl_p2e_1 p2e 0 nswitches
-Xl_p2e_2 p2e 0 nswitches
-Xl_p2e_3 p2e 0 nswitches
-Cl_p2e p2e 0 50f
-Xl_p2e_b_1 p2e_b vlogic pswitches
-Xl_p2e_b_2 p2e_b vlogic pswitches
-Xl_p2e_b_3 p2e_b vlogic pswitches
-Cl_p2e_b p2e_b 0 50f
+XMl_p1e_b_1 vlogic p1e_b vlogic vlogic sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMl_p1e_b_2 vlogic p1e_b vlogic vlogic sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMl_p1e_b_3 vlogic p1e_b vlogic vlogic sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XMl_p1e_b_4 vlogic p1e_b vlogic vlogic sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMl_p1e_b_5 vlogic p1e_b vlogic vlogic sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XMl_p1e_b_6 vlogic p1e_b vlogic vlogic sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
 
-* Gated early phases: four common-mode switch gates each.
-Xl_p1e_run p1e_run 0 nswitches
-Xl_p1e_rst p1e_rst 0 nswitches
-Xl_p2e_run p2e_run 0 nswitches
-Xl_p2e_rst p2e_rst 0 nswitches
+XMl_p2e_1 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_2 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_3 0 p2e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p2e_4 0 p2e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p2e_5 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_6 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_7 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_8 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_9 0 p2e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p2e_10 0 p2e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p2e_11 0 p2e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p2e_12 0 p2e 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMl_p2e_13 0 p2e 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMl_p2e_14 0 p2e 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMl_p2e_15 0 p2e 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMl_p2e_16 0 p2e 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMl_p2e_17 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_18 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+XMl_p2e_b_1 vlogic p2e_b vlogic vlogic sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMl_p2e_b_2 vlogic p2e_b vlogic vlogic sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMl_p2e_b_3 vlogic p2e_b vlogic vlogic sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMl_p2e_b_4 vlogic p2e_b vlogic vlogic sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+
+XMl_p1e_run_1 0 p1e_run 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_run_2 0 p1e_run 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+XMl_p1e_rst_1 0 p1e_rst 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p1e_rst_2 0 p1e_rst 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+XMl_p2e_run_1 0 p2e_run 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_run_2 0 p2e_run 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+XMl_p2e_rst_1 0 p2e_rst 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMl_p2e_rst_2 0 p2e_rst 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * DELAYED PHASE LOADS
-* Each delayed phase drives a plate driver with 0.2 pF on it and two more gates.
-Xd_p1 plate_p1 p1 vlogic 0 sg13g2_buf_2
-XC_p1 plate_p1 0 cap_cmim w=11.5u l=11.5u
-Xg_p1a n_p1a p1 vlogic 0 sg13g2_inv_1
-Xg_p1b n_p1b p1 vlogic 0 sg13g2_inv_1
-Xd_p1_b plate_p1_b p1_b vlogic 0 sg13g2_buf_2
-XC_p1_b plate_p1_b 0 cap_cmim w=11.5u l=11.5u
-Xg_p1_ba n_p1_ba p1_b vlogic 0 sg13g2_inv_1
-Xg_p1_bb n_p1_bb p1_b vlogic 0 sg13g2_inv_1
-Xd_p2 plate_p2 p2 vlogic 0 sg13g2_buf_2
-XC_p2 plate_p2 0 cap_cmim w=11.5u l=11.5u
-Xg_p2a n_p2a p2 vlogic 0 sg13g2_inv_1
-Xg_p2b n_p2b p2 vlogic 0 sg13g2_inv_1
-Xd_p2_b plate_p2_b p2_b vlogic 0 sg13g2_buf_2
-XC_p2_b plate_p2_b 0 cap_cmim w=11.5u l=11.5u
-Xg_p2_ba n_p2_ba p2_b vlogic 0 sg13g2_inv_1
-Xg_p2_bb n_p2_bb p2_b vlogic 0 sg13g2_inv_1
+* p1 has no load but its wire. p1_b and p2_b drive the integrators' injection buffers,
+* and p2 the front end's rest gate, with p1_rst, and the second integrator's feedback gates.
+Xg_p1_b inj2 p1_b vlogic 0 sg13g2_buf_1
+XC_inj2 inj2 0 cap_cmim w=10.3u l=10.3u
+Xg_p2_b inj1 p2_b vlogic 0 sg13g2_buf_2
+XC_inj1 inj1 0 cap_cmim w=28.2u l=28.2u
+Xg_rest n_rest p2 p1_rst vlogic 0 sg13g2_or2_1
+Xg_p2_fbp n_p2_fbp p2 vlogic vlogic 0 sg13g2_and2_1
+Xg_p2_fbn n_p2_fbn p2 0 vlogic 0 sg13g2_and2_1
 
-* p1_run steers the front-end plate drivers, p2_run the second integrator's feedback.
-Xg_p1_run_a n_p1_run_a p1_run n_p1_run_a vlogic 0 sg13g2_nand2_1
-Xg_p1_run_b n_p1_run_b p1_run n_p1_run_b vlogic 0 sg13g2_nand2_1
-Xg_p1_run_c n_p1_run_c p1_run n_p1_run_c vlogic 0 sg13g2_nand2_1
-Xg_p1_run_d n_p1_run_d p1_run n_p1_run_d vlogic 0 sg13g2_nand2_1
-Xg_p2_run_a n_p2_run_a p2_run n_p2_run_a vlogic 0 sg13g2_nand2_1
-Xg_p2_run_b n_p2_run_b p2_run n_p2_run_b vlogic 0 sg13g2_nand2_1
-* p1_rst drives one OR gate in the front end.
-Xg_p1_rst n_p1_rst p1_rst n_p1_rst vlogic 0 sg13g2_or2_1
+* p1_run steers the front end's plate drivers. p2_run has no load but its wire.
+Xg_p1_run_a n_p1_run_a p1_run vlogic vlogic 0 sg13g2_nand2_1
+Xg_p1_run_b n_p1_run_b p1_run 0 vlogic vlogic 0 sg13g2_a21oi_1
+Xg_p1_run_c n_p1_run_c p1_run vlogic vlogic vlogic 0 sg13g2_a21oi_1
+Xg_p1_run_d n_p1_run_d p1_run 0 vlogic 0 sg13g2_nand2_1
 
 * COMPARATOR CLOCK AND LATCH ENABLE
 Xg_cmp_clk n_cmp_clk cmp_clk vlogic 0 sg13g2_inv_2
-Xg_lat_en n_lat_en lat_en vlogic 0 sg13g2_inv_1
+XMg_lat_en_inv_n n_lat_en lat_en 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMg_lat_en_inv_p n_lat_en lat_en vlogic vlogic sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMg_lat_en_pass 0 lat_en 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMg_lat_en_keep vlogic lat_en vlogic vlogic sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 .options method=gear reltol=1e-4
 * The largest step is the one the conversion uses, so time_points compares with it.
