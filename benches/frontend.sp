@@ -180,6 +180,8 @@ let current_ratio = ratio_sum/count
 * SETTLING ON Q1
 * The residue is taken as the plate's movement over the last 50 ns of the phase, which bounds it
 * while tau stays under 72 ns. Tau comes from the tail between 25 ns and 50 ns into the phase.
+* Below about 6 ns the tail at 50 ns is within the solver's tolerance, so tau is then taken
+* between 10 ns and 25 ns.
 let settle_ppm = 0
 let settle_n_ppm = 0
 let tau_ns = 0
@@ -188,13 +190,20 @@ while k < last
   let bit = k - 6*floor(k/6)
   if bit = 0 | bit = 3 | bit = 4
     let start = t0 + k*tper
+    let at0 = floor((start + 10n)/step + 0.5)
     let at1 = floor((start + 25n)/step + 0.5)
     let at2 = floor((start + 50n)/step + 0.5)
     let end1 = floor((start + tper/2 - tgap - 0.5n)/step + 0.5)
     let before = floor((start + tper/2 - tgap - 50.5n)/step + 0.5)
     let e1 = v(pl_dvbe_p)[at1] - v(pl_dvbe_p)[end1]
     let e2 = v(pl_dvbe_p)[at2] - v(pl_dvbe_p)[end1]
-    let tau = 25n/ln(e1/e2)
+    if e2/e1 > 0.02
+      let tau = 25n/ln(e1/e2)
+    else
+      let e1 = v(pl_dvbe_p)[at0] - v(pl_dvbe_p)[end1]
+      let e2 = v(pl_dvbe_p)[at1] - v(pl_dvbe_p)[end1]
+      let tau = 15n/ln(e1/e2)
+    end
     let ppm = 1e6*abs(v(pl_dvbe_p)[end1] - v(pl_dvbe_p)[before])/dvbe
     if ppm > settle_ppm
       let settle_ppm = ppm
@@ -203,13 +212,20 @@ while k < last
       let tau_ns = 1e9*tau
     end
     let start = start + tper/2
+    let at0 = floor((start + 10n)/step + 0.5)
     let at1 = floor((start + 25n)/step + 0.5)
     let at2 = floor((start + 50n)/step + 0.5)
     let end2 = floor((start + tper/2 - tgap - 0.5n)/step + 0.5)
     let before = floor((start + tper/2 - tgap - 50.5n)/step + 0.5)
     let f1 = v(pl_dvbe_n)[at1] - v(pl_dvbe_n)[end2]
     let f2 = v(pl_dvbe_n)[at2] - v(pl_dvbe_n)[end2]
-    let tau = 25n/ln(f1/f2)
+    if f2/f1 > 0.02
+      let tau = 25n/ln(f1/f2)
+    else
+      let f1 = v(pl_dvbe_n)[at0] - v(pl_dvbe_n)[end2]
+      let f2 = v(pl_dvbe_n)[at1] - v(pl_dvbe_n)[end2]
+      let tau = 15n/ln(f1/f2)
+    end
     let ppm = 1e6*abs(v(pl_dvbe_n)[end2] - v(pl_dvbe_n)[before])/dvbe
     if ppm > settle_n_ppm
       let settle_n_ppm = ppm

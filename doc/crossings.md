@@ -16,10 +16,10 @@ The last two put the passives against the transistors. Every figure below is fro
 
 - opamp_gain: 54.62 dB at ff_hot_low in fast mode (opamp_loop, extracted), against 55 dB. The corner differs from fast_hot (55.72 dB) only in its supply, 1.08 V against 1.32 V. The cause inside the opamp was not traced.
 - opamp2_pm: 54.53 degrees at ss_cold_bcs in fast mode with the fixture's reset level 0.45 V below vdda (opamp_loop2, schematic), against 55 degrees. The corner puts slow MOS with bcs passives, and its phase margin falls with the reset level (66.7, 63.5 and 54.5 degrees at 0.3, 0.375 and 0.45 V). The cause inside the opamp was not traced.
-- frontend_tau: 18.63 ns and 18.65 ns at ss_hot in both timings (frontend, schematic), against 16 ns. The delta-VBE switches on vbe1 have little gate drive at 125 C on ss MOS with vbe1 near 0.52 V, as the review of the four-instance front end found. Twice as wide switches were tried and set back, because they slowed fast_hot.
+- frontend_tau: 18.63 ns and 18.65 ns at ss_hot in both timings (frontend, schematic), against 16 ns. The delta-VBE switch on vbe1 has little gate drive at 125 C on ss MOS, but the diode's own 7.15 kΩ set two thirds of the pole. Q1 now runs at 10 uA with Nx = 2 diodes, and the same point gives 12.78 ns (frontend, slow_cold at vdd = 1.08 and temp = 125, fast timing, schematic). The rows frontend_tau_slow_hot and frontend_tau_fast_low keep the point in CI (design failure note on the front end at ss and 125 C).
 - The comparator bench stopped on a time step at ss_cold_bcs with its input at 0.4 V and its reset level 0.45 V below vdda ("trouble with node clk_in", the bench's clock input). The other three level pairs there ran without error.
 
-Each miss is listed in signoff/pending with its figure.
+Each miss that is not mended is listed in signoff/pending with its figure.
 
 ## First integrator (extracted)
 
@@ -55,6 +55,8 @@ Lowest gain and phase margin over both modes and the three reset levels of opamp
 | ss_cold_bcs | 7.66 / 7.92 | -2.7e-5 / -2.0e-5 | 5.7 | 0.28480 | 75.4 |
 | ff_hot_wcs | 15.16 / 15.22 | -4.4e-5 / -2.9e-5 | 13.9 | 0.47351 | 78.1 |
 
+With Q1 at 10 uA (after this crossing run) the fast-mode time constant is 12.78 ns at ss_hot, 7.34 ns at ff_hot_low, 3.81 ns at ss_cold_bcs and 8.94 ns at ff_hot_wcs, and mu_clock_dc_abs is 2.6e-5, 1.5e-5, 1.4e-5 and 2.3e-5 (frontend, one run at each point, schematic). ff_cold was not rerun.
+
 ## Clocks, comparator and latch (schematic)
 
 | Corner | Clock gap (ns) | Early gap (ns) | Delay (ns) | Slowest edge (ns) | Comparator decision (ns) | Lowest comparator gate (V) | Latch delay (ns) |
@@ -66,6 +68,8 @@ Lowest gain and phase margin over both modes and the three reset levels of opamp
 | ff_hot_wcs | 4.82 | 6.30 | 1.43 to 1.47 | 0.22 | 0.446 | -0.084 | 0.151 |
 
 The clock generator has no glitch, the comparator no wrong decision and the latch no wrong value at any crossing.
+
+The clock generator built from transistors (84 devices) gives at ss_cold_bcs a gap of 4.15 ns, an early gap of 5.82 ns, a delay of 1.45 to 1.65 ns and a slowest edge of 0.31 ns, and at ff_hot_wcs 4.79 ns, 6.36 ns, 1.47 to 1.57 ns and 0.24 ns, with no glitch (clockgen, schematic, the modulator's loads). The supply and temperature crossings of each process corner are now rows of the main configuration.
 
 ## Not run
 

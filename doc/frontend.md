@@ -1,11 +1,11 @@
 # Front end and bias
 
-The front end forms VBE and ΔVBE from two npn13G2 diodes, each built from four instances (Nx = 1, collector and base joined, emitter and substrate on vssa, self-heating off) in parallel. Q1 is fed by one PMOS unit cell of 5 uA and Q2 by ten, so p = 10. Its four plate outputs drive the sampling capacitors of the first integrator, C = 0.257 pF (1.03 units) on the VBE plates and 1.75 pF (seven 0.25 pF units) on the ΔVBE plates, so α = 6.8. The bias cell mirrors the external 5 uA into the unit currents of the front end and the opamps, and makes the two references vcmi and vrref.
+The front end forms VBE and ΔVBE from two npn13G2 diodes, each built from four instances (Nx = 2, collector and base joined, emitter and substrate on vssa, self-heating off) in parallel. Q1 is fed by one PMOS current device of 10 uA and Q2 by ten, so p = 10. Its four plate outputs drive the sampling capacitors of the first integrator, C = 0.257 pF (1.03 units) on the VBE plates and 1.75 pF (seven 0.25 pF units) on the ΔVBE plates, so α = 6.8. The bias cell mirrors the external 5 uA into the unit currents of the front end and the opamps, and makes the two references vcmi and vrref.
 
 ## Front end
 
-- The unit cells are sg13_lv_pmos, w = 20 um and l = 4 um, at gm/ID 11 at typ. They are repeated instances of the device that forms vbp_fe in the bias cell. Q2's cells keep 0.265 V at slow_cold, and the long channel holds the ratio (Q2's collector current is 9.96 times Q1's there, 9.98 at typ).
-- Switches to vbe1 and vbe2 are PMOS with their bodies on vdda. Those of the ΔVBE plates are 12 um wide, about 1 kΩ at fast_hot. Those of the VBE plates are 4 um wide. Switches to vssa are 1 um NMOS.
+- Each current device is two fingers (w = 40 um, ng = 2, l = 4 um) of the unit device that forms vbp_fe in the bias cell, w = 20 um and l = 4 um at gm/ID 11 at typ, so every device carries 10 uA. Q2's devices keep 0.265 V at slow_cold, and the long channel holds the ratio (Q2's collector current is 9.96 times Q1's there, 9.98 at typ).
+- Switches to vbe1 and vbe2 are PMOS with their bodies on vdda. Those of the ΔVBE plates are 12 um wide, 1.4 kΩ at fast_hot and 3.2 kΩ at ss, 1.08 V, 125 C. Those of the VBE plates are 4 um wide. Switches to vssa are 1 um NMOS.
 - The gates are driven by kit cells on vdda (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_or2_1, sg13g2_a21oi_1) from p1_run, p1_rst, p2 and bs. The rest positions are taken in phase 2 and, through int_reset, in phase 1 as well (p1_rst, the delayed phase 1 while int_reset is high).
 
 | Plate | Phase 2 | Phase 1, bs = 1 | Phase 1, bs = 0 |
@@ -17,7 +17,9 @@ The front end forms VBE and ΔVBE from two npn13G2 diodes, each built from four 
 
 In int_reset every plate stays at its phase-2 level through phase 1, so no charge of the input reaches the first integrator, and the summing node's step between phases moves the same charge through the input capacitors as in the conversion. Every plate floats while p1_run, p1_rst and p2 are all low. bs must not change while p1_run is high. It may change at any time in phase 2 or in the gap, because no switch then depends on it.
 
-The ΔVBE capacitor lands on Q1's node one ΔVBE away, and the node returns through the diode's resistance nkT/qI and the switch in series. The time constant reaches 13.1 ns at fast_hot against the 16 ns allowed.
+The ΔVBE capacitor lands on Q1's node one ΔVBE away, and the node returns through the diode's resistance nkT/qI and the switch in series. Q1's node is 3.57 kΩ at 125 C, and with the switch the time constant reaches 7.9 ns at fast_hot and 12.8 ns at ss, 1.08 V, 125 C, against the 16 ns allowed.
+
+Q1 runs at 10 uA for this reason. At 5 uA the node was 7.15 kΩ and the diode alone gave about 12.9 ns at ss, 1.08 V, 125 C, where the switch has little gate drive, and the front end missed the row there at 18.65 ns (design failure note on the front end at ss and 125 C). Nx = 2 keeps each emitter's current density, so VBE and ΔVBE are those of the 5 uA front end and α stays 6.8. Wider switches were no remedy: in the kit's model a single finger above about 14 um is far weaker per width, and a fingered switch leaves the diode's share and leaks more at 125 C.
 
 ### Diode matching
 
@@ -25,7 +27,7 @@ The kit draws an area factor of 10 % one-sigma for every npn13G2 instance, whate
 
 We build each diode from four instances, which halves the draw of the area ratio. The other way, swapping the roles of Q1 and Q2 at the middle of each conversion, would cancel the draw to first order, but it needs a new logic output, steering switches on the current cells and the plates, and checks that a stuck swap cannot pass, since at nominal a working and a stuck swap give the same conversion. Four instances were enough to bring the row inside its limit with more than 0.5 C of margin, so the swap waits until the whole specification is built.
 
-The four instances lower each device's current density by four, and VBE by about 36 mV. With p = 8 and α = 7 that raised the nominal trimmed error from 0.25 C to 1.14 C at typ, because the best α moved to 7.56 to 7.82. p = 10 brings the best α to 6.68 to 6.93 over the three corners (p = 9 was worse, 0.46 C at typ and 0.61 C at fast_hot), and a VBE capacitor of 1.03 units sets α = 6.8. The change had one reviewer's reading against the specification before it was kept (see the design review table).
+The four instances lowered each device's current density by four, and VBE by about 36 mV. With p = 8 and α = 7 that raised the nominal trimmed error from 0.25 C to 1.14 C at typ, because the best α moved to 7.56 to 7.82. p = 10 brings the best α to 6.68 to 6.93 over the three corners (p = 9 was worse, 0.46 C at typ and 0.61 C at fast_hot), and a VBE capacitor of 1.03 units sets α = 6.8. The change had one reviewer's reading against the specification before it was kept (see the design review table).
 
 Over most of the range the diodes now sit below 0.65 V, the lower end of the VBE range that the npn13G2 card is fitted for (Q1 from about 45 C, Q2 from about 100 C), so the curvature figures rest on the card's extrapolation there. The instances are drawn in common centroid once the front end is drawn; until then only their independent draws, not a gradient, are simulated.
 
@@ -87,7 +89,7 @@ The bench runs 18 cycles of settling and measures over the next 12. Phase ends a
 | current_ratio | Q2's collector current over Q1's at the phase ends |
 | settle_ppm | worst movement of pl_dvbe_p over the last 50 ns of phase 1 in bs = 0 cycles, per ΔVBE |
 | settle_n_ppm | the same for pl_dvbe_n over phase 2 after those cycles |
-| tau_ns | worst time constant of the two plates, from their tail between 25 ns and 50 ns into the phase |
+| tau_ns | worst time constant of the two plates, from their tail between 25 ns and 50 ns into the phase, or between 10 ns and 25 ns when the tail falls more than 50 times in the first window (below about 6.4 ns) |
 | supply_ua | mean current from vdda of the two cells |
 | vcmi_v, vrref_margin_v | means of vcmi and of vdda - vrref |
 | vcmi_ripple_mv, vrref_ripple_mv | their peak-to-peak values |
@@ -102,15 +104,23 @@ Bench frontend on the schematics of bias and frontend, fast-mode timing and high
 | Figure | typ | typ, hires | slow_cold | slow_cold, hires | fast_hot | fast_hot, hires | Allowed |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | vbe2_v | 0.7331 | 0.7331 | 0.8148 | 0.8148 | 0.6057 | 0.6057 | |
-| dvbe_mv | 61.33 | 61.33 | 47.26 | 47.26 | 82.46 | 82.47 | |
-| mu | 0.36258 | 0.36259 | 0.28285 | 0.28286 | 0.48074 | 0.48075 | |
-| mu_clock_dc | -3.6e-5 | -2.5e-5 | -4.2e-5 | -3.2e-5 | -2.8e-5 | -1.9e-5 | 5e-5 |
-| current_ratio | 9.977 | 9.978 | 9.957 | 9.958 | 9.976 | 9.977 | |
-| settle_ppm | 8.0 | 5.0 | 9.0 | 5.4 | 7.9 | 4.9 | 100 |
-| tau_ns | 10.7 | 10.7 | 9.2 | 9.3 | 13.0 | 13.1 | 16 |
-| supply_ua | 76.7 | 74.0 | 75.3 | 72.6 | 78.1 | 75.3 | |
+| dvbe_mv | 61.33 | 61.33 | 47.26 | 47.27 | 82.48 | 82.48 | |
+| mu | 0.36259 | 0.36260 | 0.28286 | 0.28287 | 0.48080 | 0.48081 | |
+| mu_clock_dc | -1.8e-5 | -1.3e-5 | -2.1e-5 | -1.6e-5 | -1.5e-5 | -1.0e-5 | 5e-5 |
+| current_ratio | 9.978 | 9.978 | 9.958 | 9.959 | 9.981 | 9.981 | |
+| settle_ppm | 4.9 | 2.8 | 5.4 | 3.0 | 4.9 | 2.8 | 100 |
+| tau_ns | 5.7 | 6.8 | 4.7 | 7.2 | 7.7 | 7.9 | 16 |
+| supply_ua | 132.7 | 129.9 | 130.1 | 127.3 | 135.0 | 132.3 | |
 
-The clocked μ sits 2e-5 to 4e-5 below the DC point in both timings, so it does not follow the clock rate. Q1's node settles completely within each phase, so the voltage sampled at the phase end does not depend on the charge that the plates moved earlier. With the plates floating in place of resting on the diodes, the DC point moves by about 2e-5 at fast_hot, so a part of the difference is the plates' own connection to the diodes.
+The rows frontend_tau_slow_hot and frontend_clock_dc_slow_hot take slow_cold at 1.08 V and 125 C, and frontend_tau_fast_low and frontend_clock_dc_fast_low take fast_hot at 1.08 V, both in fast-mode timing, where the crossings showed the front end slowest and its clocked-to-DC difference largest.
+
+| Point, fast timing | tau_ns | mu_clock_dc | settle_ppm | mu |
+| --- | --- | --- | --- | --- |
+| slow_cold at 1.08 V, 125 C | 12.78 | -2.6e-5 | 11.4 | 0.47377 |
+| fast_hot at 1.08 V | 7.34 | -1.5e-5 | 4.6 | 0.48090 |
+| typ at 1.08 V, 125 C | 9.21 | -2.0e-5 | 6.8 | 0.47781 |
+
+The clocked μ sits 1e-5 to 2.6e-5 below the DC point in both timings, half of what it was with Q1 at 5 uA, so it does not follow the clock rate. Q1's node settles completely within each phase, so the voltage sampled at the phase end does not depend on the charge that the plates moved earlier. With the plates floating in place of resting on the diodes, the DC point moved by about 2e-5 at fast_hot, so a part of the difference is the plates' own connection to the diodes. Against the 5 uA front end, μ moved by 1e-5 or less at the three corners.
 
 ## Not run
 
