@@ -9,7 +9,7 @@ The converter is a second-order switched-capacitor delta-sigma modulator whose p
                  | unit currents    | opamp bias (halved in high resolution)
                  v                  v
              frontend ==========> integrator1 ===> integrator2 ===> comparator --> latch --+--> bs
-             Q1 5 uA, Q2 50 uA    unity-gain reset  feedback from bs  StrongARM     holds bs  |
+             Q1 10 uA, Q2 100 uA  unity-gain reset  feedback from bs  StrongARM     holds bs  |
              PMOS samplers        level-shifted     unity-gain reset                in phase 1|
                  ^                  ^                   ^                ^             ^      |
                  +------------------+------ phases -----+----------------+-- clockgen -+      |
@@ -44,14 +44,14 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | Second opamp, gain and phase margin in unity-gain reset, reset level 0.3 V to 0.45 V below vdda | 56.4 to 63.0 dB, 60.1 to 72.7 degrees | opamp_loop2, every corner, both modes, schematic |
 | Charge lost a cycle over a hold of 0.165 V | 0.34 to 0.66 fC | hold, every corner, both modes, extracted |
 | Floating plate margin over a hold | 0.092 V (slow_cold, fast mode) to 0.366 V | hold, same runs |
-| Front-end settling time constant | 9.2 to 13.1 ns | frontend, every corner, both timings, schematic |
-| Clocked μ against the DC point | 1.9e-5 to 4.2e-5 | frontend, same runs |
+| Front-end settling time constant | 4.7 to 7.9 ns; 12.8 ns at ss, 1.08 V, 125 C | frontend, every corner, both timings, schematic |
+| Clocked μ against the DC point | 1.0e-5 to 2.1e-5; 2.6e-5 at ss, 1.08 V, 125 C | frontend, same runs |
 | First integrator's layout | 276.3 x 341.2 um (94269 um²), DRC clean, LVS matched, 1821 fF of wiring | integrator1 configuration |
 | Logic against its reference model | 0 failures in 11 cases | logic |
 | Logic outputs unknown after reset | 0 | logic_reset |
 | Stock flow: violations, setup and hold slack | 0, 194.7 ns, 0.18 ns | flow (slow and fast corners, 5 % derate) |
 
-The conversion's CPU time is dominated by evaluating the PSP models of about 350 MOS devices at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer with the corner's gain, settling and capacitors. The resolution rows come from the model, whose clocked noise is an estimate from .noise, since ngspice simulates none. The model's agreement rows are met at every corner. Its two goals (6e-4, and half the ideal balance's difference) are missed at fast_hot and stay listed in signoff/pending, with the first integrator's ringing at fast_hot, the conversion deck's step limit and the misses of the corner crossings (doc/crossings.md).
+The conversion's CPU time is dominated by evaluating the PSP models of 306 MOS devices (84 of them in the clock generator, 116 before it was built from transistors) at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer with the corner's gain, settling and capacitors. The resolution rows come from the model, whose clocked noise is an estimate from .noise, since ngspice simulates none. The model's agreement rows are met at every corner. Its two goals (6e-4, and half the ideal balance's difference) are missed at fast_hot and stay listed in signoff/pending, with the first integrator's ringing at fast_hot, the conversion deck's step limit and the misses of the corner crossings (doc/crossings.md).
 
 ## Set-up
 

@@ -1,44 +1,54 @@
 # Clocking, comparator and latch
 
-The clock generator makes every phase of the modulator from mod_clk with kit standard cells, rppd resistors and cap_cmim capacitors. The comparator is a StrongARM with a capacitive level shift and an SR latch, and the latch after it holds bs through phase 1. All three run from vdda and vssa.
+The clock generator makes every phase of the modulator from mod_clk with sg13_lv_nmos and sg13_lv_pmos devices, rppd resistors and cap_cmim capacitors. The comparator is a StrongARM with a capacitive level shift and an SR latch, and the latch after it holds bs through phase 1. All three run from vdda and vssa.
 
 ## Clock generator
 
-Two NOR gates form the non-overlap core. The phase 1 node (early1) is the NOR of the inverted mod_clk and the chain back from p2, and the phase 2 node (early2) is the NOR of mod_clk and the chain back from p1. Every delay in the cell is one rppd resistor into a cap_cmim, read by a kit inverter, so each edge of mod_clk moves only a few nodes.
+Two NOR gates form the non-overlap core. The phase 1 node (early1) is the NOR of the inverted mod_clk and the chain back from p2, and the phase 2 node (early2) is the NOR of mod_clk and the chain back from p1. Every delay in the cell is one rppd resistor into a cap_cmim, read by an inverter, so each edge of mod_clk moves only a few nodes.
 
-- The early phases are driven from the core nodes. p1e sits two inversions from early1 and p1e_b one, so the complement leads its phase by one inv_2.
-- Each delayed phase is taken from its early output through an RC and two inv_1. p1 sits two inversions from the RC node and p1_b three.
-- Each chain back starts from the complement of a delayed phase, the last output of the pair to switch. Its RC is read by one inv_1 that feeds the core. An early phase therefore rises only after the opposite delayed pair has switched and a further RC has passed, and a delayed phase moves only after its early phase has moved.
+- The early phases are driven from the core nodes. p1e sits two inversions from early1 and p1e_b one, so the complement leads its phase by one inverter.
+- Each delayed phase is taken from its early output through an RC and two inverters. The complement (p1_b) is driven from p1, and lat_en is the complement of p1 with its own driver.
+- Each chain back starts from the complement of a delayed phase, the last output of the pair to switch. Its RC is read by one inverter that feeds the core. An early phase therefore rises only after the opposite delayed pair has switched and a further RC has passed, and a delayed phase moves only after its early phase has moved. Because the chain starts from p1_b, the inversion that drives p1_b from p1 delays the opposite early phase by as much, and the gaps keep their size.
 - cmp_clk is the complement of p2e with its own driver. It rises at the fall of p2e, when the second integrator stops integrating, and falls at the next rise of p2e.
-- lat_en is the complement of p1 with its own driver.
+
+The inverters and NOR gates take the sizes of the kit cells they replaced (inv_1, inv_2, inv_4, nor2_2), with the kit's finger layout and junction areas. The cell has 84 MOS devices, against 116 when it was built from kit cells, and a transistor-level conversion evaluates one model for each of them at every time point.
 
 | Delay | Driven from | Resistor | Capacitor | Read by |
 | --- | --- | --- | --- | --- |
-| early to delayed | p1e, p2e | rppd, w = 0.5 um, l = 77 um (40 kohm) | cap_cmim 4.2 um x 4.2 um | two inv_1 |
-| non-overlap | p1_b, p2_b | rppd, w = 0.5 um, l = 77 um (40 kohm) | cap_cmim 9 um x 9 um | one inv_1 |
+| early to delayed | p1e, p2e | rppd, w = 0.5 um, l = 77 um (40 kohm) | cap_cmim 4.2 um x 4.2 um | an inverter of inv_2 size |
+| non-overlap | p1_b, p2_b | rppd, w = 0.5 um, l = 77 um (40 kohm) | cap_cmim 9 um x 9 um | an inverter of inv_1 size |
 
-The RC node crosses the threshold of its inverter slowly, so each delay follows the passives (rppd from 234 to 286 ohm per square, cap_cmim within 10 %) as well as the threshold and speed of the inverters. The capacitors were sized to leave margin at slow_cold and at fast_hot against these requirements, which hold at every corner:
+The RC node crosses the threshold of its inverter slowly, so each delay follows the passives (rppd from 234 to 286 ohm per square, cap_cmim within 10 %) as well as the threshold and speed of the inverters. The capacitors were sized to leave margin at the crossings of the process corners with both supply and temperature ends, and at the two corners where the passives oppose the transistors, against these requirements:
 
 - p1e and p2e are at least 3 ns apart, and a delayed phase is at least 2.5 ns from the opposite early phase.
 - p1 and p2 follow p1e and p2e by 0.8 ns to 2.5 ns on both edges.
-- Every output edge is under 0.5 ns into the loads below.
+- Every output edge is under 0.5 ns into the modulator's loads.
 - The gated phases have no glitch.
 
-int_reset changes at a rise of mod_clk, while p2e and p2 are still falling. A kit latch (sg13g2_dlhq_1) therefore passes it on only while early1, early2 and the two delayed nodes are all low, which happens in the dead times between the phases. The gated phases are AND gates of a core or delayed node with the resampled int_reset, and they cannot glitch because their phase input is low whenever the resampled value moves.
+### Resampling of int_reset
 
-| Output | Driver | Load in the testbench |
+int_reset changes at a rise of mod_clk, while p2e and p2 are still falling. A clocked inverter passes it to reset_b only while both phase families are off. Its PMOS stack holds early1, early2, p1 and p2 and its NMOS stack their complements early1_b, early2_b, p1_b and p2_b, each in series with the data device next to reset_b. An inverter gives reset_q, and a long, narrow inverter from reset_q holds reset_b while the stacks are off. The enables are the first node of each family to rise and the last to fall, so the window opens about one delay after p2 has fallen (1.8 ns after the rise of mod_clk at ff, 1.32 V, -40 C) and closes before p1e can rise.
+
+Each gated phase is a NOR of its phase's complement and reset_q or reset_b, for example p1e_run = NOR(p1e_b, reset_q). The phase input is high whenever reset_q or reset_b moves, so no gated phase can glitch. p1_run, p1_rst and p2_run take late1_b and late2_b, the nodes one stage ahead of p1 and p2. Taken from p1_b and p2_b, they would still be low when the window opens on p1 and p2, and a fast write could pass a short pulse.
+
+| Output | Driver | Load in the modulator and in the testbench |
 | --- | --- | --- |
-| p1e, p2e | inv_4 | 12 NMOS switch gates (W = 2 um, L = 0.13 um) and 50 fF |
-| p1e_b, p2e_b | inv_4 | 12 PMOS switch gates and 50 fF |
-| p1, p2, p1_b, p2_b | inv_2 | a buf_2 driving a 0.2 pF cap_cmim plate, and two inverters |
-| p1e_run, p1e_rst, p2e_run, p2e_rst | and2_2 | 4 NMOS switch gates |
-| p1_run | and2_2 | 4 nand2 inputs |
-| p2_run | and2_2 | 2 nand2 inputs |
-| p1_rst | and2_2 | one or2 input |
-| cmp_clk | inv_2 | one inv_2, as in the comparator |
-| lat_en | inv_1 | one inv_1 |
+| p1e | inverter, inv_4 size | 18 NMOS switch gates, 23 um in all |
+| p1e_b | inverter, inv_4 size | 6 PMOS switch gates, 23 um |
+| p2e | inverter, inv_4 size | 18 NMOS switch gates, 21 um |
+| p2e_b | inverter, inv_4 size | 4 PMOS switch gates, 14 um |
+| p1 | inverter, inv_2 size | none outside the cell |
+| p1_b | inverter, inv_2 size | the second integrator's injection buffer (buf_1) |
+| p2 | inverter, inv_2 size | an or2_1 input in the front end and two and2_1 inputs in the second integrator |
+| p2_b | inverter, inv_2 size | the first integrator's injection buffer (buf_2) |
+| p1e_run, p1e_rst, p2e_run, p2e_rst | NOR, PMOS 2.24 um | 2 NMOS switch gates of 0.5 um |
+| p1_run | NOR, PMOS 4.48 um | two nand2_1 and two a21oi_1 inputs in the front end |
+| p1_rst | NOR, PMOS 4.48 um | one or2_1 input in the front end |
+| p2_run | NOR, PMOS 2.24 um | none outside the cell |
+| cmp_clk | inverter, inv_2 size | the comparator's inv_2 |
+| lat_en | inverter, inv_1 size | the latch's enable inverter, pass NMOS and keeper PMOS |
 
-The cell carries its own wire load estimates on every output (40 fF on an early phase or its complement, 30 fF on a delayed phase, 10 to 30 fF on the others). The receiving cells should not add them again.
+The testbench hangs exactly these gates on each output, with the widths they have in the integrators, the comparator, the latch and the front end. It used to load the gated early phases with four 2 um switch gates where the modulator has two 0.5 um gates, and p1 and p2_run with gates that the modulator does not have. The cell carries its own wire load estimates on every output (40 fF on an early phase or its complement, 30 fF on a delayed phase, 10 to 30 fF on the others). The receiving cells should not add them again.
 
 ## Comparator
 
@@ -94,14 +104,14 @@ Schematic, from `signoff sim` on each bench. The comparator's figures span its f
 
 | Figure | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| clockgen gap_ns | 4.21 | 5.82 | 3.35 |
-| clockgen early_gap_ns | 5.65 | 7.94 | 4.46 |
-| clockgen delay_ns | 1.36 to 1.40 | 1.99 to 2.04 | 1.07 to 1.09 |
-| clockgen skew_ns | 0.023 | 0.042 | 0.022 |
-| clockgen edge_ns | 0.23 | 0.32 | 0.20 |
+| clockgen gap_ns | 4.17 | 5.76 | 3.32 |
+| clockgen early_gap_ns | 5.66 | 7.89 | 4.51 |
+| clockgen delay_ns | 1.34 to 1.48 | 1.90 to 2.14 | 1.09 to 1.17 |
+| clockgen skew_ns | 0.036 | 0.059 | 0.029 |
+| clockgen edge_ns | 0.24 | 0.34 | 0.21 |
 | clockgen glitches | 0 | 0 | 0 |
-| clockgen supply_ua | 3.8 | 3.2 | 6.1 |
-| clockgen time_points | 615 | 616 | 603 |
+| clockgen supply_ua | 3.1 | 2.6 | 5.5 |
+| clockgen time_points | 570 | 568 | 555 |
 | comparator errors | 0 | 0 | 0 |
 | comparator decision_ns | 0.658 to 0.662 | 1.30 to 1.33 | 0.446 |
 | comparator supply_ua | 0.22 | 0.18 | 0.39 |
@@ -114,8 +124,20 @@ Schematic, from `signoff sim` on each bench. The comparator's figures span its f
 | latch delay_ns | 0.21 | 0.32 | 0.15 |
 | latch edge_ns | 0.19 | 0.28 | 0.17 |
 
+The clock rows also hold at both supply ends and both temperature ends of every process corner (clockgen, 12 points, schematic, the modulator's loads):
+
+| Figure | Worst of the 12 points | Where |
+| --- | --- | --- |
+| gap_ns | 3.29 | fast_hot at -40 C, 1.32 V |
+| early_gap_ns | 4.45 | fast_hot at -40 C, 1.32 V |
+| delay_ns | 1.06 to 2.14 | fast_hot at -40 C, 1.32 V and slow_cold at -40 C, 1.08 V |
+| edge_ns | 0.37 | slow_cold at 125 C, 1.08 V |
+| glitches | 0 | every point |
+
+The clockgen figures above are from the transistor-level cell. The comparator and latch figures are from before it replaced the kit cells.
+
 ## Open points
 
-- The clock generator was also run at two crossings that the specification's ranges allow. At the fast corner at -40 C and 1.32 V the delay of p1 and p2 is 1.05 to 1.09 ns, gap_ns is 3.32 and early_gap_ns 4.41. At the slow corner at 125 C and 1.08 V the delay is 1.78 to 1.84 ns, gap_ns is 5.37 and edge_ns 0.35. Slow transistors with fast passives, and the reverse, were not run.
+- The clock generator's rows run at the supply and temperature ends of each corner. Slow transistors with fast passives give a gap of 4.15 ns and a delay of 1.45 to 1.65 ns, fast transistors with slow passives a gap of 4.79 ns and a delay of 1.47 to 1.57 ns (clockgen at ss_cold_bcs and ff_hot_wcs, schematic).
 - No mismatch run was made on the clock generator or the comparator, so the 1 mV decisions show timing only.
 - The kickback depends on the output impedance of the second integrator, which the 5 kohm source only stands in for.

@@ -7,7 +7,7 @@ cool-tally is a die temperature sensor for a power-management chip on IHP SG13G2
                  | unit currents    | opamp bias (halved in high resolution)
                  v                  v
              frontend ==========> integrator1 ===> integrator2 ===> comparator --> latch --+--> bs
-             Q1 5 uA, Q2 50 uA    unity-gain reset  feedback from bs  StrongARM     holds bs  |
+             Q1 10 uA, Q2 100 uA  unity-gain reset  feedback from bs  StrongARM     holds bs  |
              PMOS samplers        level-shifted     unity-gain reset                in phase 1|
                  ^                  ^                   ^                ^             ^      |
                  +------------------+------ phases -----+----------------+-- clockgen -+      |
