@@ -127,7 +127,7 @@ with C = 0.25 pF. The density rises when the p half loses more. A loss common to
 
 A step that is left short by a share s at the end of its phase reaches the integrating capacitor as (1 - s) of its charge. Equal shares on the VBE and the delta-VBE steps cancel in the balance. The front end's share f, the part of the delta-VBE kick still on Q1's node at the end of phase 1, shortens only the delta-VBE charge and moves mu by about mu (1 - mu) f, and unequal shares of the first integrator by mu (1 - mu) (s_VBE - s_dVBE).
 
-The accuracy budget allows 0.2 C for finite gain, settling and charge injection, 2.2e-4 in mu at 925 C per unit of mu. We give settling half of it, so the row model_settling holds the model's shift of mu by settling at or below 1.1e-4 in either mode at every corner. The resolution bench prints it as settling_shift_mu, from the model's transfer at the corner's operating point with the settling terms on and off. Its front-end share comes from the time constant of Q1's node in an AC run, and its integrator shares from the single-pole estimate, because the settling transient would take the bench past its CPU budget. That transient, run by the conversion bench's block runs, leaves 1e-4 to 4e-4 of a step, which moves mu by about 5e-5 at typ (model notes, Block runs). The row is therefore mostly a bound on the front end, whose time constant of 9 ns to 13 ns leaves about 1e-9 of the kick. A closed-loop transient with the front end on the plates shows the first integrator still ringing at the end of phase 1 at fast_hot, 2.1e-3 and 2.2e-3 of the two steps with a 2 ns step limit (failure note on the ringing). Equal shares cancel, and their difference of about 1e-4 moves mu by about 2.5e-5, but a single-pole estimate cannot see the ring, so the row does not bound it and the ring stays listed as open.
+The accuracy budget allows 0.2 C for finite gain, settling and charge injection, 2.2e-4 in mu at 925 C per unit of mu. We give settling half of it, so the row model_settling holds the model's shift of mu by settling at or below 1.1e-4 in either mode at every corner. The resolution bench prints it as settling_shift_mu, from the model's transfer at the corner's operating point with the settling terms on and off. Its front-end share comes from the time constant of Q1's node in an AC run, and its integrator shares from the single-pole estimate, because the settling transient would take the bench past its CPU budget. That transient, run by the conversion bench's block runs, leaves 1e-4 to 4e-4 of a step, which moves mu by about 5e-5 at typ (model notes, Block runs). The row is therefore mostly a bound on the front end, whose time constant of 4.7 ns to 7.9 ns at the three corners (12.8 ns at ss, 1.08 V, 125 C) leaves 1e-8 of the kick or less. A closed-loop transient with the front end on the plates shows the first integrator still ringing at the end of phase 1 at fast_hot, 2.1e-3 and 2.2e-3 of the two steps with a 2 ns step limit (failure note on the ringing). Equal shares cancel, and their difference of about 1e-4 moves mu by about 2.5e-5, but a single-pole estimate cannot see the ring, so the row does not bound it and the ring stays listed as open.
 
 ## Cells
 
