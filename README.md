@@ -26,13 +26,13 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 
 | Figure | Value | Bench, corner, netlist |
 | --- | --- | --- |
-| Decimated ratio of a fast conversion, error against its own front end | 2.8e-4 (ratio 0.36316, μ 0.36288); 5.2e-4 at slow_cold, 8.8e-4 at fast_hot | conversion, typ, slow_cold, fast_hot, integrator1 extracted |
-| Analog supply current, fast mode, 1.2 V, 27 C | 267.8 uA | conversion, typ, integrator1 extracted |
+| Decimated ratio of a fast conversion, error against its own front end | 4.1e-4 (ratio 0.36310, μ 0.36269); 5.2e-4 at slow_cold and 8.8e-4 at fast_hot before the clock generator and the front end changed | conversion, typ, slow_cold, fast_hot, integrator1 extracted |
+| Analog supply current, fast mode, 1.2 V, 27 C | 323.6 uA (267.8 uA with Q1 at 5 uA) | conversion, typ, integrator1 extracted |
 | First integrator's common mode within 10 mV, cycles from the end of the supply ramp | 26, 27 and 30 | conversion, typ, slow_cold, fast_hot, integrator1 extracted |
 | Floating plates above their summing nodes over the conversion | 0.210 V; 0.060 V at slow_cold, 0.278 V at fast_hot | conversion, same runs |
 | Second integrator's reset level below vdda | 0.349 V, 0.366 V, 0.354 V | conversion, same runs |
 | Lowest comparator gate | 0.036 V, 0.114 V, -0.026 V | conversion, same runs |
-| CPU time of the typical conversion | 2126 s (35 min), three conversions and a bench run side by side | conversion, typ |
+| CPU time of the typical conversion | 1917 s (32 min) with the transistor-level clock generator, beside other simulations; 2126 s before, three conversions and a bench run side by side | conversion, typ |
 | Temperature error after the two-point trim, mean + 3 sigma of 12 samples | 1.75 C, 1.46 C, 1.91 C (stretch 1.5 C met at slow_cold only) | temperature, typ, slow_cold, fast_hot: model transfer on DC points of the schematic front end, block runs with integrator1 extracted |
 | Resolution, high-resolution mode, rms of 200 seeded conversions | 0.037 C, 0.032 C, 0.043 C (stretch 0.02 C missed) | resolution, typ, slow_cold, fast_hot: model, noise estimated from .noise, block runs with integrator1 extracted |
 | Resolution, fast mode | 0.083 C, 0.076 C, 0.100 C | resolution, same runs |

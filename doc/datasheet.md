@@ -73,7 +73,7 @@ Min and Max are the extremes over the corners typ, slow_cold and fast_hot (and o
 | Conversion time, fast mode | between two VALID strobes | | 144 | | us | resolution, RTL in Icarus |
 | Decimated ratio of a fast conversion against its own front end | difference in μ | 2.8e-4 | 2.8e-4 | 8.8e-4 | | conversion, transistors, integrator1 extracted |
 | Decimated ratio, transistors against the model | fast conversion, magnitude | 2.4e-4 | 2.4e-4 | 7.3e-4 | | conversion, transistors with integrator1 extracted and the model from its block runs at the corner |
-| Analog supply current | fast mode, 1.2 V, 27 C | | 267.8 | | uA | conversion, transistors, integrator1 extracted |
+| Analog supply current | fast mode, 1.2 V, 27 C | | 323.6 | | uA | conversion, transistors, integrator1 extracted |
 | Start-up of the first integrator's common mode | cycles to within 10 mV after the supply ramp | 26 | 26 | 30 | cycles | conversion, transistors, integrator1 extracted |
 | Second integrator's reset level below VDDA | over a fast conversion | 0.349 | 0.349 | 0.366 | V | conversion, transistors, integrator1 extracted |
 | Lowest comparator gate | over a fast conversion | -0.026 | 0.036 | 0.114 | V | conversion, transistors, integrator1 extracted |
@@ -111,7 +111,7 @@ Where Typ is the worst of several runs at typ (both modes, several levels), it i
 | opamp_pm | at least 55 deg | met | 59.83 deg at fast_hot, fast mode |
 | conversion_typ | 0.002 | met | 2.8e-4 at typ |
 | conversion | 0.002 | met | 8.8e-4 at fast_hot |
-| supply_current | 500 uA | met | 267.8 uA at typ |
+| supply_current | 500 uA | met | 323.6 uA at typ |
 | cm_startup | 32 cycles | met | 30 cycles at fast_hot |
 | logic_bench, logic_reset | 0 | met | 0 |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | met | 0, 194.7 ns, 0.18 ns |
