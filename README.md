@@ -9,7 +9,7 @@ The converter is a second-order switched-capacitor delta-sigma modulator whose p
                  | unit currents    | opamp bias (halved in high resolution)
                  v                  v
              frontend ==========> integrator1 ===> integrator2 ===> comparator --> latch --+--> bs
-             Q1 5 uA, Q2 50 uA    unity-gain reset  feedback from bs  StrongARM     holds bs  |
+             Q1 10 uA, Q2 100 uA  unity-gain reset  feedback from bs  StrongARM     holds bs  |
              PMOS samplers        level-shifted     unity-gain reset                in phase 1|
                  ^                  ^                   ^                ^             ^      |
                  +------------------+------ phases -----+----------------+-- clockgen -+      |
@@ -26,13 +26,13 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 
 | Figure | Value | Bench, corner, netlist |
 | --- | --- | --- |
-| Decimated ratio of a fast conversion, error against its own front end | 2.8e-4 (ratio 0.36316, μ 0.36288); 5.2e-4 at slow_cold, 8.8e-4 at fast_hot | conversion, typ, slow_cold, fast_hot, integrator1 extracted |
-| Analog supply current, fast mode, 1.2 V, 27 C | 267.8 uA | conversion, typ, integrator1 extracted |
+| Decimated ratio of a fast conversion, error against its own front end | 4.1e-4 (ratio 0.36310, μ 0.36269); 5.2e-4 at slow_cold and 8.8e-4 at fast_hot before the clock generator and the front end changed | conversion, typ, slow_cold, fast_hot, integrator1 extracted |
+| Analog supply current, fast mode, 1.2 V, 27 C | 323.6 uA (267.8 uA with Q1 at 5 uA) | conversion, typ, integrator1 extracted |
 | First integrator's common mode within 10 mV, cycles from the end of the supply ramp | 26, 27 and 30 | conversion, typ, slow_cold, fast_hot, integrator1 extracted |
 | Floating plates above their summing nodes over the conversion | 0.210 V; 0.060 V at slow_cold, 0.278 V at fast_hot | conversion, same runs |
 | Second integrator's reset level below vdda | 0.349 V, 0.366 V, 0.354 V | conversion, same runs |
 | Lowest comparator gate | 0.036 V, 0.114 V, -0.026 V | conversion, same runs |
-| CPU time of the typical conversion | 2126 s (35 min), three conversions and a bench run side by side | conversion, typ |
+| CPU time of the typical conversion | 1917 s (32 min) with the transistor-level clock generator, beside other simulations; 2126 s before, three conversions and a bench run side by side | conversion, typ |
 | Temperature error after the two-point trim, mean + 3 sigma of 12 samples | 1.75 C, 1.46 C, 1.91 C (stretch 1.5 C met at slow_cold only) | temperature, typ, slow_cold, fast_hot: model transfer on DC points of the schematic front end, block runs with integrator1 extracted |
 | Resolution, high-resolution mode, rms of 200 seeded conversions | 0.037 C, 0.032 C, 0.043 C (stretch 0.02 C missed) | resolution, typ, slow_cold, fast_hot: model, noise estimated from .noise, block runs with integrator1 extracted |
 | Resolution, fast mode | 0.083 C, 0.076 C, 0.100 C | resolution, same runs |
@@ -44,14 +44,14 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | Second opamp, gain and phase margin in unity-gain reset, reset level 0.3 V to 0.45 V below vdda | 56.4 to 63.0 dB, 60.1 to 72.7 degrees | opamp_loop2, every corner, both modes, schematic |
 | Charge lost a cycle over a hold of 0.165 V | 0.34 to 0.66 fC | hold, every corner, both modes, extracted |
 | Floating plate margin over a hold | 0.092 V (slow_cold, fast mode) to 0.366 V | hold, same runs |
-| Front-end settling time constant | 9.2 to 13.1 ns | frontend, every corner, both timings, schematic |
-| Clocked μ against the DC point | 1.9e-5 to 4.2e-5 | frontend, same runs |
+| Front-end settling time constant | 4.7 to 7.9 ns; 12.8 ns at ss, 1.08 V, 125 C | frontend, every corner, both timings, schematic |
+| Clocked μ against the DC point | 1.0e-5 to 2.1e-5; 2.6e-5 at ss, 1.08 V, 125 C | frontend, same runs |
 | First integrator's layout | 276.3 x 341.2 um (94269 um²), DRC clean, LVS matched, 1821 fF of wiring | integrator1 configuration |
 | Logic against its reference model | 0 failures in 11 cases | logic |
 | Logic outputs unknown after reset | 0 | logic_reset |
 | Stock flow: violations, setup and hold slack | 0, 194.7 ns, 0.18 ns | flow (slow and fast corners, 5 % derate) |
 
-The conversion's CPU time is dominated by evaluating the PSP models of about 350 MOS devices at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer with the corner's gain, settling and capacitors. The resolution rows come from the model, whose clocked noise is an estimate from .noise, since ngspice simulates none. The model's agreement rows are met at every corner. Its two goals (6e-4, and half the ideal balance's difference) are missed at fast_hot and stay listed in signoff/pending, with the first integrator's ringing at fast_hot, the conversion deck's step limit and the misses of the corner crossings (doc/crossings.md).
+The conversion's CPU time is dominated by evaluating the PSP models of 306 MOS devices (84 of them in the clock generator, 116 before it was built from transistors) at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer with the corner's gain, settling and capacitors. The resolution rows come from the model, whose clocked noise is an estimate from .noise, since ngspice simulates none. The model's agreement rows are met at every corner. Its two goals (6e-4, and half the ideal balance's difference) are missed at fast_hot and stay listed in signoff/pending, with the first integrator's ringing at fast_hot, the conversion deck's step limit and the misses of the corner crossings (doc/crossings.md).
 
 ## Set-up
 
