@@ -30,7 +30,7 @@ In reset the bank settles to
 
 where dV1 is the first integrator's fall in that phase and f is 1 when the feedback plate of the half fell. CLB's share of the shift, CLB (vrref - vcmi), is about the mean of the charge that the lift brings, so V_R2 stays near vrref and follows the first integrator's step by only C1' / (CLS + CLB) = 1/7. CLS then returns to vrref with little charge to exchange, and CLB's short moves none into vcmi, so the switched load of the second integrator no longer shifts either reference. A separate, lower reference from the bias cell would have needed a new port on that cell and on every testbench that places it.
 
-The larger bank raises the reset loop's feedback factor from 0.68 to 0.84 (computed), so the Miller capacitor is 0.65 pF, and the reset switches are twice as wide. The bank's low plate is precharged to vcmi and not to ground, because an off switch to ground on that plate leaks 20 nA into the summing node at fast_hot (opamp_loop2 operating point, fast_hot, schematic).
+The larger bank raises the reset loop's feedback factor from 0.68 to 0.84 (computed), so the Miller capacitor is 0.65 pF. The output's reset switch is three 6 um fingers, because its gate drive shrinks as the reset level falls, and at 0.45 V below a 1.08 V supply on slow, cold MOS a single finger put a pole of 48 MHz into the reset loop (failure note on the second opamp's reset switch). The bank's low plate is precharged to vcmi and not to ground, because an off switch to ground on that plate leaks 20 nA into the summing node at fast_hot (opamp_loop2 operating point, fast_hot, schematic).
 
 | Figure | typ | slow_cold | fast_hot |
 | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ The larger bank raises the reset loop's feedback factor from 0.68 to 0.84 (compu
 | floating plate above the summing node | 0.257 V | 0.097 V | 0.351 V |
 | lowest comparator gate (cmp_gate_low_v) | -0.009 V | 0.074 V | -0.064 V |
 
-The figures are from one fast-mode conversion at each corner (conversion, schematic). opamp_loop2 steps its reset level from 0.3 V to 0.45 V below vdd, which covers these levels, and gives 56.9 dB to 63.0 dB and 59.0 to 71.9 degrees over that range at every corner in both modes (opamp_loop2, schematic). The row int2_reset_margin keeps the conversion inside the stepped range.
+The figures are from one fast-mode conversion at each corner (conversion, schematic). opamp_loop2 steps its reset level from 0.3 V to 0.45 V below vdd, which covers these levels, and gives 56.4 dB to 63.0 dB and 60.8 to 75.0 degrees over that range at every corner in both modes. At the supply and temperature crossings of the three corners it gives 55.2 dB to 64.4 dB and 59.7 to 77.5 degrees, and at the passives crossings ss_cold_bcs and ff_hot_wcs 56.3 dB to 64.1 dB and 58.8 to 77.9 degrees (opamp_loop2, schematic). The gain falls short of the 57 dB goal on ff MOS at 125 C in fast mode. The row int2_reset_margin keeps the conversion inside the stepped range.
 
 ### Common-mode feedback
 
