@@ -3,15 +3,16 @@ Comparator gate reset switch: junction and channel current against gate voltage
 .param vdd=1.2
 .param vcmi=0.2
 
-* The switch as in the comparator, with its gate at ground as in phase 2, and a copy with
-* drain and source joined, so that only its two junctions conduct.
+* The stacked switch as in the comparator, with its gates at ground as in phase 2, and a copy
+* of its outer device with drain and source joined, so that only the junctions conduct.
 Vgate off 0 0
 Vreference reference 0 {vcmi}
 Vnode node 0 0
 Vswitch node drain 0
-XMswitch drain off reference 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMswitch drain off middle 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMswitch2 middle off reference 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 Vjunction node joined 0
-XMjunction joined off joined 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMjunction joined off joined 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 .control
 dc vnode -0.7 0.2 0.002
@@ -37,6 +38,11 @@ meas dc switch_a_at_m003 find switch_current at=-0.03
 meas dc switch_s_at_m003 find switch_conductance at=-0.03
 meas dc switch_a_at_0 find switch_current at=0
 meas dc switch_s_at_0 find switch_conductance at=0
+
+* DIFFERENCE KEPT OVER A FAST-MODE HOLD
+* share of the gate difference left after the 250 ns of phase 2 with both gates at -0.16 V
+let kept_m016 = exp(-switch_s_at_m016 * 250e-9 / 233e-15)
+echo "kept_m016 = $&kept_m016"
 .endc
 
 .end

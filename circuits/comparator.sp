@@ -8,8 +8,13 @@ XCs_p gate_p in_p cap_cmim w=7u l=7u               ; 75 fF, input load under 200
 XCs_n gate_n in_n cap_cmim w=7u l=7u
 XCa_p gate_p vssa cap_cmim w=10u l=10u             ; 152 fF, gate moves by 0.32 of the input
 XCa_n gate_n vssa cap_cmim w=10u l=10u
-XMrst_p gate_p p1e vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u   ; settles 230 fF in a few ns
-XMrst_n gate_n p1e vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* Gate reset, two switches in series. A gate below ground turns the outer one on from its
+* source side at 125 C, and the stack passes about a quarter of the single switch's current there.
+* A longer switch is no cure, because the kit's NMOS has its highest threshold at 0.13 um.
+XMrst_p gate_p p1e rst_p vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u   ; settles 230 fF in a few ns
+XMrst2_p rst_p p1e vcmi vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMrst_n gate_n p1e rst_n vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMrst2_n rst_n p1e vcmi vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 Cb_p in_p vssa 10f                                 ; bottom plate and wire load estimate
 Cb_n in_n vssa 10f                                 ; bottom plate and wire load estimate
 
