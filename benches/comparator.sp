@@ -18,6 +18,7 @@ Vlogic vlogic 0 pwl(0 0 1u {vdd})
 * CLOCKS
 Vclk clk_src 0 pulse(0 {vdd} {start} 0.3n 0.3n {period/2-0.3n} {period})
 Rclk clk_src clk_in 1k
+Cclk clk_in 0 20f   ; wire load as in the clockgen bench, and the node no longer sets the time step
 Xclk_buf mod_clk clk_in vlogic 0 sg13g2_buf_2
 Vrst rst_src 0 0
 Rrst rst_src rst_in 1k
