@@ -41,7 +41,10 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | Decimated ratio, model against transistors, fast conversion | 2.4e-4 (model 0.36291, transistors 0.36316); 3.1e-4 at slow_cold, 7.3e-4 at fast_hot; the ideal charge balance 3.7e-4, 5.5e-4, 6.7e-4 | conversion, typ (signoff sim), slow_cold and fast_hot (the model's block runs on the conversion records of the sign-off run, same netlists), integrator1 extracted |
 | First opamp, low-frequency gain in reset | 55.7 to 62.6 dB | opamp_loop, every corner, both modes, integrator1 extracted |
 | First opamp, phase margin in unity-gain reset | 59.7 to 62.9 degrees | opamp_loop, same runs |
-| Second opamp, gain and phase margin in unity-gain reset, reset level 0.3 V to 0.45 V below vdda | 56.4 to 63.0 dB, 60.1 to 72.7 degrees | opamp_loop2, every corner, both modes, schematic |
+| Second opamp, gain and phase margin in unity-gain reset, reset level 0.3 V to 0.45 V below vdda | 56.4 to 63.0 dB, 60.8 to 75.0 degrees | opamp_loop2, every corner, both modes, schematic |
+| Second opamp at the supply and temperature crossings of each corner | 55.2 to 64.4 dB, 59.7 to 77.5 degrees | opamp_loop2, every corner at 1.08 V and 1.32 V, -40 C and 125 C, both modes, schematic |
+| Comparator decision for 1 mV, over the input levels and the supply and temperature crossings | 0.41 to 1.33 ns, no wrong decision | comparator, every corner, schematic |
+| Gate difference kept by the comparator's reset switch over a fast-mode phase 2, gates at -0.16 V | 0.58 at fast_hot (0.99 and 1.00 at typ and slow_cold) | reset_switch, every corner, schematic |
 | Charge lost a cycle over a hold of 0.165 V | 0.34 to 0.66 fC | hold, every corner, both modes, extracted |
 | Floating plate margin over a hold | 0.092 V (slow_cold, fast mode) to 0.366 V | hold, same runs |
 | Front-end settling time constant | 9.2 to 13.1 ns | frontend, every corner, both timings, schematic |

@@ -59,20 +59,20 @@ Offset was not simulated. Referred to the input it is three times the StrongARM'
 
 ### Reset switch at 125 C
 
-Through phase 2 the reset switch has its gate at ground and vcmi on its far side. Once the gate node falls below ground, the switch's drain junction is forward biased and its channel conducts from the gate node's side. The reset_switch testbench sweeps the gate node from -0.7 V to 0.2 V against the switch as drawn in the comparator, and against a copy with drain and source joined, which leaves only the junctions.
+Each gate is reset through two 0.3 um switches in series, with a middle node of their own. Through phase 2 both have their gates at ground and vcmi on the far side. Once the gate node falls below ground, the outer switch's junction on that node is forward biased and its channel conducts from the gate node's side. The reset_switch testbench sweeps the gate node from -0.7 V to 0.2 V against the stack as drawn in the comparator, and against a copy of the outer switch with drain and source joined, which leaves only the junctions.
 
-We count the junction as conducting once it would take a tenth of the charge that a 1 mV input puts on the gate (Cs times 1 mV, 75 aC) within the longest hold, 1 us of phase 2 in high-resolution mode. That is 7.5 pA, which the junction reaches at -0.207 V (reset_switch, fast_hot, schematic). The row cmp_gate_low holds the lowest gate of the conversion above -0.2 V at every corner. At -0.16 V, the level that the conversion reached before the second integrator's reset level was lowered, the junction carries 2.1 pA.
+We count the junction as conducting once it would take a tenth of the charge that a 1 mV input puts on the gate (Cs times 1 mV, 75 aC) within the longest hold, 1 us of phase 2 in high-resolution mode. That is 7.5 pA, which the junction reaches at -0.216 V (reset_switch, fast_hot, schematic). The row cmp_gate_low holds the lowest gate of the conversion above -0.2 V at every corner. At -0.16 V, the level that the conversion reached before the second integrator's reset level was lowered, the junction carries 1.6 pA.
 
 The channel carries far more than the junction:
 
-| Gate node | Switch current | Conductance | Difference kept, 250 ns | Difference kept, 1 us |
+| Gate node | Stack current | Conductance | Difference kept, 250 ns | Difference kept, 1 us |
 | --- | --- | --- | --- | --- |
-| -0.16 V | 74 nA | 1.84 uS | 0.14 | 4e-4 |
-| -0.06 V | 5.8 nA | 149 nS | 0.85 | 0.53 |
-| -0.03 V | 2.7 nA | 69 nS | 0.93 | 0.74 |
-| 0 V | 1.2 nA | 32 nS | 0.97 | 0.87 |
+| -0.16 V | 20.6 nA | 503 nS | 0.58 | 0.12 |
+| -0.06 V | 1.7 nA | 43 nS | 0.96 | 0.83 |
+| -0.03 V | 0.81 nA | 21 nS | 0.98 | 0.92 |
+| 0 V | 0.38 nA | 9.6 nS | 0.99 | 0.96 |
 
-Currents and conductances are from reset_switch at fast_hot (schematic). The current is the same function of voltage on both gates, so it cannot reverse their order, but it shrinks their difference at the rate g / 233 fF. The last two columns are that decay over a fast-mode and a high-resolution hold (computed). A mismatch between the two switches would add an offset, and both the decay and the offset grow with temperature. No mismatch run was made. A longer or stacked reset switch would remove most of the channel current and is left open.
+Currents and conductances are from reset_switch at fast_hot (schematic). The current is the same function of voltage on both gates, so it cannot reverse their order, but it shrinks their difference at the rate g / 233 fF. The last two columns are that decay over a fast-mode and a high-resolution hold, and the bench prints the first of them at -0.16 V as kept_m016, which the row comparator_reset_kept holds at 0.5 or more. A single 0.5 um switch kept 0.14 there (74 nA, 1.84 uS). A longer switch leaks more in this kit, so the stack is the remedy, and no stack removes the current, because the outer switch always has the gate node as its source (failure note on the comparator reset switch). A mismatch between the two stacks would add an offset, and both the decay and the offset grow with temperature. No mismatch run was made.
 
 ## Latch
 
@@ -85,7 +85,7 @@ In the modulator the comparator decides at the fall of p2e, and the latch is tra
 Every bench starts from a supply ramp and drives mod_clk through 1 kohm into a kit buffer. The clock generator, the comparator with the latch, and the load gates have separate supplies, so each supply figure belongs to its own cell.
 
 - clockgen toggles int_reset at three rises of mod_clk, and its clock buffer input carries 20 fF beside the 1 kohm. A phase is taken as off once its gate is below 10 % of the supply and its complement above 90 %, and as on when either crosses. gap_ns is the smallest gap from one phase family off to the other on (p1e or p2e, and p1 or p2 against the opposite early phase), and early_gap_ns the same between early phases alone. delay_ns is printed for each edge of p1 and p2 against its early phase at 50 %. edge_ns is the slowest 10 to 90 % edge of all outputs. A pulse or notch on a gated phase that holds no 20 ns window is counted in glitches. time_points is the number of time points per modulator cycle, with the largest step of 5 ns that the conversion also uses.
-- comparator feeds in_p and in_n through 5 kohm from sources that sit at vdd - reset_drop in phase 1 and ramp in phase 2 to common plus or minus half of the step. reset_drop takes 0.3 V and 0.45 V and common 0.4 V and 0.55 V, which spans the second integrator's reset levels and outputs in the conversions, and the comparator rows hold at all four combinations. The steps are +-1 mV, +-10 mV and +-300 mV in an order where every 1 mV cycle reverses the previous decision. errors counts wrong values of q and of bs. decision_ns is the worst time from the rise of cmp_clk to q at 90 % (or 10 %) of the supply in the 1 mV cycles. input_ff is the charge into in_p over its step back to the reset level, while its gate is held. kickback_mv is the largest move of in_p - in_n within 10 ns of a 1 mV decision, and gate_low_v the lowest gate voltage.
+- comparator feeds in_p and in_n through 5 kohm from sources that sit at vdd - reset_drop in phase 1 and ramp in phase 2 to common plus or minus half of the step. reset_drop takes 0.3 V and 0.45 V and common 0.4 V and 0.55 V, which spans the second integrator's reset levels and outputs in the conversions, and the comparator rows hold at all four combinations. The gates follow the inputs through capacitors, so only the fall from the reset level to the common level matters. At the supply and temperature crossings the rows take the smallest fall (0.45 V and 0.55 V) at 1.08 V and the largest (0.3 V and 0.4 V) at 1.32 V, because a run costs about 45 s of CPU. The clock input carries 20 fF beside its 1 kohm, as in the clockgen bench. The steps are +-1 mV, +-10 mV and +-300 mV in an order where every 1 mV cycle reverses the previous decision. errors counts wrong values of q and of bs. decision_ns is the worst time from the rise of cmp_clk to q at 90 % (or 10 %) of the supply in the 1 mV cycles. input_ff is the charge into in_p over its step back to the reset level, while its gate is held. kickback_mv is the largest move of in_p - in_n within 10 ns of a 1 mV decision, and gate_low_v the lowest gate voltage.
 - latch toggles d once while en is low and once while it is high in every cycle.
 
 ## Results
@@ -103,16 +103,29 @@ Schematic, from `signoff sim` on each bench. The comparator's figures span its f
 | clockgen supply_ua | 3.8 | 3.2 | 6.1 |
 | clockgen time_points | 615 | 616 | 603 |
 | comparator errors | 0 | 0 | 0 |
-| comparator decision_ns | 0.658 to 0.662 | 1.30 to 1.33 | 0.446 |
+| comparator decision_ns | 0.658 to 0.661 | 1.30 to 1.33 | 0.446 |
 | comparator supply_ua | 0.22 | 0.18 | 0.39 |
 | comparator idle_ua | 0.0015 to 0.0016 | 0.0008 to 0.0010 | 0.096 to 0.097 |
-| comparator input_ff | 83 | 87 | 77 |
-| comparator kickback_mv | 0.87 to 0.99 | 0.54 to 0.71 | 1.14 to 1.26 |
-| comparator gate_low_v | -0.042 to 0.055 | 0.006 to 0.104 | -0.090 to 0.006 |
-| reset_switch junction_level_v | -0.497 | -0.662 | -0.207 |
+| comparator input_ff | 82 | 82 to 83 | 76 |
+| comparator kickback_mv | 0.87 to 1.00 | 0.53 to 0.72 | 1.14 to 1.25 |
+| comparator gate_low_v | -0.042 to 0.055 | 0.006 to 0.104 | -0.091 to 0.005 |
+| reset_switch junction_level_v | -0.508 | -0.672 | -0.216 |
+| reset_switch kept_m016 | 0.994 | 1.000 | 0.583 |
 | latch errors | 0 | 0 | 0 |
 | latch delay_ns | 0.21 | 0.32 | 0.15 |
 | latch edge_ns | 0.19 | 0.28 | 0.17 |
+
+The comparator's figures are from the stacked reset switch. input_ff reads 1 fF to 5 fF less than with the single switch, because the stack takes a few ns longer to pull the gate back to vcmi at the start of phase 1, and the measure's window opens 15 ns after the decision. gate_low_v at fast_hot is 1 mV lower, because the stack no longer pulls a gate below ground back up.
+
+The comparator and latch rows also hold at the supply and temperature crossings of each corner. Their figures over those points (comparator at the two level pairs of its crossing rows, latch at all four points, schematic):
+
+| Figure | typ | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| comparator errors | 0 | 0 | 0 |
+| comparator decision_ns | 0.515 to 0.913 | 0.638 to 1.326 | 0.408 to 0.661 |
+| comparator gate_low_v | -0.086 to 0.100 | -0.082 to 0.104 | -0.091 to 0.094 |
+| latch errors | 0 | 0 | 0 |
+| latch delay_ns | 0.17 to 0.26 | 0.20 to 0.33 | 0.14 to 0.21 |
 
 ## Open points
 
