@@ -88,10 +88,10 @@ XCBN lsl_n lsb_n cap_cmim w=18.2u l=18.2u
 * 6 kohm pole in the reset loop and cost 9 degrees of phase margin.
 XMRHP lsh_p p1e_b out_p vdda sg13_lv_pmos w=18u l=0.13u ng=3 ad=4.62p as=4.62p pd=7.54u ps=7.54u
 XMRLP lsl_p p1e x_p vssa sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMRBP lsb_p p1e_b lsh_p vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; joins CLB, which shares its charge within 10 ns at slow_cold
+XMRBP lsb_p p1e_b lsh_p vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; joins CLB, kept at 1.5 um because 6 um cost 0.4 degrees of margin
 XMRHN lsh_n p1e_b out_n vdda sg13_lv_pmos w=18u l=0.13u ng=3 ad=4.62p as=4.62p pd=7.54u ps=7.54u
 XMRLN lsl_n p1e x_n vssa sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMRBN lsb_n p1e_b lsh_n vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; joins CLB, which shares its charge within 10 ns at slow_cold
+XMRBN lsb_n p1e_b lsh_n vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; joins CLB, kept at 1.5 um because 6 um cost 0.4 degrees of margin
 * precharge in phase 2. The low plate goes to vcmi and not to ground, because an off switch to
 * ground on the summing node leaks 20 nA at fast_hot.
 XMQHP lsh_p p2e_b vrref vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
