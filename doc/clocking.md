@@ -74,6 +74,8 @@ The channel carries far more than the junction:
 
 Currents and conductances are from reset_switch at fast_hot (schematic). The current is the same function of voltage on both gates, so it cannot reverse their order, but it shrinks their difference at the rate g / 233 fF. The last two columns are that decay over a fast-mode and a high-resolution hold, and the bench prints the first of them at -0.16 V as kept_m016, which the row comparator_reset_kept holds at 0.5 or more. A single 0.5 um switch kept 0.14 there (74 nA, 1.84 uS). A longer switch leaks more in this kit, so the stack is the remedy, and no stack removes the current, because the outer switch always has the gate node as its source (failure note on the comparator reset switch). A mismatch between the two stacks would add an offset, and both the decay and the offset grow with temperature. No mismatch run was made.
 
+A fast-mode conversion with the stack and the second integrator's wider reset switch gives a lowest gate of -0.029 V at fast_hot, against -0.026 V with the single switch, with no change of the divider (conversion, fast_hot, integrator1 extracted). The stack no longer pulls a gate that is below ground back up, which the comparator bench shows as 1 mV at fast_hot.
+
 ## Latch
 
 The latch is a transmission gate into a storage inverter with a clocked keeper, and an output inverter sized for the bs load of about 50 fF. q follows d while en is high and holds while en is low.
