@@ -15,9 +15,9 @@ The last two put the passives against the transistors. Every figure below is fro
 ## Misses
 
 - opamp_gain: 54.62 dB at ff_hot_low in fast mode (opamp_loop, extracted), against 55 dB. The corner differs from fast_hot (55.72 dB) only in its supply, 1.08 V against 1.32 V. The cause inside the opamp was not traced.
-- opamp2_pm: 54.53 degrees at ss_cold_bcs in fast mode with the fixture's reset level 0.45 V below vdda (opamp_loop2, schematic), against 55 degrees. The corner puts slow MOS with bcs passives, and its phase margin falls with the reset level (66.7, 63.5 and 54.5 degrees at 0.3, 0.375 and 0.45 V). The cause inside the opamp was not traced.
+- opamp2_pm: 54.53 degrees at ss_cold_bcs in fast mode with the fixture's reset level 0.45 V below vdda (opamp_loop2, schematic), against 55 degrees. The margin fell with the reset level (66.7, 63.5 and 54.5 degrees at 0.3, 0.375 and 0.45 V), because the output's PMOS reset switch loses its gate drive as the level falls. It is mended with a switch of three fingers, which gives at least 63.7 degrees at ss_cold_bcs and 58.8 degrees at its 125 C crossing (failure note on the second opamp's reset switch).
 - frontend_tau: 18.63 ns and 18.65 ns at ss_hot in both timings (frontend, schematic), against 16 ns. The delta-VBE switch on vbe1 has little gate drive at 125 C on ss MOS, but the diode's own 7.15 kΩ set two thirds of the pole. Q1 now runs at 10 uA with Nx = 2 diodes, and the same point gives 12.78 ns (frontend, slow_cold at vdd = 1.08 and temp = 125, fast timing, schematic). The rows frontend_tau_slow_hot and frontend_tau_fast_low keep the point in CI (design failure note on the front end at ss and 125 C).
-- The comparator bench stopped on a time step at ss_cold_bcs with its input at 0.4 V and its reset level 0.45 V below vdda ("trouble with node clk_in", the bench's clock input). The other three level pairs there ran without error.
+- The comparator bench stopped on a time step at ss_cold_bcs with its input at 0.4 V and its reset level 0.45 V below vdda ("trouble with node clk_in", the bench's clock input). The circuit was still at the time of the stop, and with 20 fF on the clock input, as in the clockgen bench, the run completes with no wrong decision and a 1.321 ns decision (failure note on the comparator bench's clock input).
 
 Each miss that is not mended is listed in signoff/pending with its figure.
 
@@ -45,6 +45,8 @@ Lowest gain and phase margin over both modes and the three reset levels of opamp
 | ss_cold_bcs | 60.87 | 54.53 |
 | ff_hot_wcs | 58.11 | 65.39 |
 
+With the wider output reset switch, opamp_loop2 at ss_cold_bcs and ff_hot_wcs gives 58.11 dB to 62.63 dB and 63.7 to 68.9 degrees at the corners' own supply and temperature, and 56.26 dB to 64.09 dB and 58.8 to 77.9 degrees with the rows' supply and temperature crossings (schematic). The lowest gain is ss_cold_bcs at 125 C in fast mode, below the 57 dB goal.
+
 ## Front end and bias (schematic)
 
 | Corner | tau_ns, fast / high-res | mu_clock_dc, fast / high-res | settle_ppm, fast | mu | supply_ua, fast |
@@ -70,6 +72,8 @@ With Q1 at 10 uA (after this crossing run) the fast-mode time constant is 12.78 
 The clock generator has no glitch, the comparator no wrong decision and the latch no wrong value at any crossing.
 
 The clock generator built from transistors (84 devices) gives at ss_cold_bcs a gap of 4.15 ns, an early gap of 5.82 ns, a delay of 1.45 to 1.65 ns and a slowest edge of 0.31 ns, and at ff_hot_wcs 4.79 ns, 6.36 ns, 1.47 to 1.57 ns and 0.24 ns, with no glitch (clockgen, schematic, the modulator's loads). The supply and temperature crossings of each process corner are now rows of the main configuration.
+
+With the stacked reset switch and the clock input's 20 fF, the comparator runs all four level pairs at ss_cold_bcs (1.307 to 1.325 ns, lowest gate 0.002 V) and ff_hot_wcs (0.446 ns, lowest gate -0.085 V) with no wrong decision, and the crossing rows' points there as well (0.408 to 1.325 ns). The latch has no wrong value at either corner's points.
 
 ## Not run
 
