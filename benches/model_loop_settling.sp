@@ -2,9 +2,11 @@ Settling of the first integrator in the running loop: front end, both integrator
 
 .param vdd=1.2
 .param mode=0
+.param ramp=1
 
 * SUPPLY AND BIAS CURRENT
-Vdda vdda 0 pwl(0 0 1u {vdd})
+* ramped from 0 V with ramp = 1, on from the start with ramp = 0
+Vdda vdda 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 Ibias vdda ibias 5u
 Rbias vdda ibias 10Meg
 Cbias ibias 0 1p

@@ -5,30 +5,34 @@
 * OPAMP HALF P
 * tail, 3 bias units of 5 uA (2.5 uA in high-resolution mode)
 XMTP tail_p vbp_op vdda vdda sg13_lv_pmos w=18u l=1u ng=3 ad=4.08p as=4.08p pd=25.36u ps=25.36u
-* input pair, gm/ID 18 at 7.5 uA, L = 1 um for gm/gds near 170 and low 1/f noise. Four 7 um
-* fingers, as drawn: the PMOS model gives a single 28 um finger a fraction of the current
-* per width of narrow ones.
-XMIAP d1_p x_p tail_p tail_p sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
-XMIBP o1_p vcmi tail_p tail_p sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
-* mirror load, gm/ID 12 at 7.5 uA, L = 2 um for output resistance, two fingers as drawn
-XMLAP d1_p d1_p vssa vssa sg13_lv_nmos w=4.3u l=2u ng=2 ad=1.03p as=1.25p pd=0.96u ps=5.17u
-XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=4.3u l=2u ng=2 ad=1.03p as=1.25p pd=0.96u ps=5.17u
-* output stage, gm/ID 12 at 40 uA (gm2 near 0.48 mS) puts the second pole above the loop crossover, L = 2 um for gain at fast_hot
+* input pair, gm/ID 18 at 7.5 uA, L = 1.5 um for the gain at ff, 1.08 V, 125 C and low 1/f
+* noise. Four 7 um fingers, as drawn: the PMOS model gives a single 28 um finger a fraction
+* of the current per width of narrow ones.
+XMIAP d1_p x_p tail_p tail_p sg13_lv_pmos w=28u l=1.5u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
+XMIBP o1_p vcmi tail_p tail_p sg13_lv_pmos w=28u l=1.5u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
+* mirror load at 7.5 uA, L = 3 um for output resistance at 125 C, two fingers as drawn
+XMLAP d1_p d1_p vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.96u ps=7.32u
+XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.96u ps=7.32u
+* output stage, gm/ID 12 at 40 uA (gm2 near 0.48 mS) puts the second pole above the loop crossover, L = 2 um for gain at fast_hot.
+* A longer or wider NMOS raised the gain but slowed the phase-1 settling with its gate
+* capacitance, so the current source (eight units' W/L) is made 3 um long instead.
 XMCSP opout_p o1_p vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
-XMOP opout_p vbp_op vdda vdda sg13_lv_pmos w=48u l=1u ng=8 ad=9.18p as=9.18p pd=57.06u ps=57.06u
-* Miller compensation, 1 pF for 21 MHz unity gain, zero near the second pole
-XRZP o1_p cz_p vssa rppd w=0.5u l=6u
+XMOP opout_p vbp_op vdda vdda sg13_lv_pmos w=144u l=3u ng=8 ad=27.54p as=27.54p pd=165.06u ps=165.06u
+* Miller compensation, 1 pF for 21 MHz unity gain. The nulling resistor (about 11 kohm) puts
+* the zero below the second pole, for the phase margin of the phase-1 loop with the front end
+* on the plates; 3 kohm left it ringing at fast_hot.
+XRZP o1_p cz_p vssa rppd w=0.5u l=21u
 XCCP opout_p cz_p cap_cmim w=25.8u l=25.8u
 
 * OPAMP HALF N
 XMTN tail_n vbp_op vdda vdda sg13_lv_pmos w=18u l=1u ng=3 ad=4.08p as=4.08p pd=25.36u ps=25.36u
-XMIAN d1_n x_n tail_n tail_n sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
-XMIBN o1_n vcmi tail_n tail_n sg13_lv_pmos w=28u l=1u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
-XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=4.3u l=2u ng=2 ad=1.03p as=1.25p pd=0.96u ps=5.17u
-XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=4.3u l=2u ng=2 ad=1.03p as=1.25p pd=0.96u ps=5.17u
+XMIAN d1_n x_n tail_n tail_n sg13_lv_pmos w=28u l=1.5u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
+XMIBN o1_n vcmi tail_n tail_n sg13_lv_pmos w=28u l=1.5u ng=4 ad=6.72p as=7.42p pd=1.92u ps=16.1u
+XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.96u ps=7.32u
+XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.96u ps=7.32u
 XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
-XMON opout_n vbp_op vdda vdda sg13_lv_pmos w=48u l=1u ng=8 ad=9.18p as=9.18p pd=57.06u ps=57.06u
-XRZN o1_n cz_n vssa rppd w=0.5u l=6u
+XMON opout_n vbp_op vdda vdda sg13_lv_pmos w=144u l=3u ng=8 ad=27.54p as=27.54p pd=165.06u ps=165.06u
+XRZN o1_n cz_n vssa rppd w=0.5u l=21u
 XCCN opout_n cz_n cap_cmim w=25.8u l=25.8u
 
 * SAMPLING CAPACITORS
@@ -139,11 +143,13 @@ XCAC1 cmc out_p cap_cmim w=12.88u l=12.88u
 XCAC2 cmc out_p cap_cmim w=12.88u l=12.88u
 XCAD1 cmd out_n cap_cmim w=12.88u l=12.88u
 XCAD2 cmd out_n cap_cmim w=12.88u l=12.88u
-* injection of CC (vdda - vcmi), 0.6 pF on each side, sets the level near 0.42 vdda for plate margin at 1.08 V
-XCCAP1 cma inj cap_cmim w=14.1u l=14.1u
-XCCAP2 cma inj cap_cmim w=14.1u l=14.1u
-XCCDN1 cmd inj cap_cmim w=14.1u l=14.1u
-XCCDN2 cmd inj cap_cmim w=14.1u l=14.1u
+* injection of CC (vdda - vcmi), 0.67 pF on each side, sets the integrating level near 0.35 vdda
+* at 1.08 V for plate margin; 0.6 pF left the plates 0.060 V above the summing node in the
+* slow_cold conversion
+XCCAP1 cma inj cap_cmim w=14.9u l=14.9u
+XCCAP2 cma inj cap_cmim w=14.9u l=14.9u
+XCCDN1 cmd inj cap_cmim w=14.9u l=14.9u
+XCCDN2 cmd inj cap_cmim w=14.9u l=14.9u
 * injection plate rises as phase 2 ends and falls only once the nodes are grounded
 XINJ inj p2_b vdda vssa sg13g2_buf_2
 * grounded in phase 2

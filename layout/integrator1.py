@@ -55,7 +55,7 @@ SIDE_CAPS = [
 # Common-mode capacitors in a row between the array and the switches, half p from the axis
 # outwards: (size, top, bottom). The injection plate stays out of the array's bands, and the
 # common-mode nodes' trunks stay short.
-COMMON_MODE_CAPS = [(14.1, "cma", "inj"), (14.1, "cma", "inj"), (12.88, "cma", "out_p"),
+COMMON_MODE_CAPS = [(14.9, "cma", "inj"), (14.9, "cma", "inj"), (12.88, "cma", "out_p"),
                     (12.88, "cma", "out_p"), (12.88, "cmc", "out_p"), (12.88, "cmc", "out_p")]
 MIRROR = {"cma": "cmd", "cmd": "cma", "cmb": "cmc", "cmc": "cmb"}
 
@@ -455,7 +455,7 @@ class Row:
         if kind == "ntap":
             return self.kit.cell("ntap1", w="1u", l="1u")
         if kind == "rppd":
-            return self.kit.cell("rppd", w="0.5u", l="6u")
+            return self.kit.cell("rppd", **item["params"])
         return self.kit.buffer
 
     def draw(self, bottom):
@@ -599,20 +599,23 @@ def device_rows():
         mos("nmos", "0.5u", "0.13u", 1, "cmc", "p2e", "vssa"),   # MGC
         {"kind": "ptap", "net": "vssa"},
     ]
+    # The tap beside the axis keeps the reset switches within 20 um of a well tie, which the
+    # 3 um output device no longer allows from the tap beyond it.
     supply_pmos = [
+        {"kind": "ntap", "net": "vdda"},
         mos("pmos", "4u", "0.13u", 1, "lsh_p", "p2e_b", "out_p"),  # MRHP
         mos("pmos", "4u", "0.13u", 1, "lsh_p", "p1e_b", "vrref"),  # MQHP
-        mos("pmos", "48u", "1u", 8, "opout_p", "vbp_op", "vdda"),  # MOP
+        mos("pmos", "144u", "3u", 8, "opout_p", "vbp_op", "vdda"),  # MOP
         {"kind": "ntap", "net": "vdda", "label": True},
         mos("pmos", "18u", "1u", 3, "tail_p", "vbp_op", "vdda"),   # MTP
     ]
-    pair = fingers("pmos", "28u", "1u", "ABBAABBA",
+    pair = fingers("pmos", "28u", "1.5u", "ABBAABBA",
                    {"A": ("d1_p", "x_p", "tail_p"), "B": ("o1_p", "vcmi", "tail_p")})
     pair = [{"kind": "ntap", "net": "tail_p", "label": True}] + pair + [{"kind": "ntap", "net": "tail_p"}]
-    loads = [tap] + fingers("nmos", "4.3u", "2u", "ABBA",
+    loads = [tap] + fingers("nmos", "6.45u", "3u", "ABBA",
                             {"A": ("d1_p", "d1_p", "vssa"), "B": ("o1_p", "d1_p", "vssa")})
     loads += [mos("nmos", "24u", "2u", 4, "opout_p", "o1_p", "vssa"),  # MCSP
-              {"kind": "rppd", "nets": ("o1_p", "cz_p")},  # XRZP
+              {"kind": "rppd", "params": {"w": "0.5u", "l": "21u"}, "nets": ("o1_p", "cz_p")},  # XRZP
               tap]
     return [("switches", switches, common_mode, 2.0), ("supply", supply_pmos, (), 2.0),
             ("pair", pair, (), 5.0), ("loads", loads, (), 2.0)]

@@ -308,68 +308,92 @@ def test_decks_carry_the_corner_and_both_modes():
 
 
 # SETTLING TRANSIENT
-def settling_record(first_left, second_left, vdd=1.2):
-    """p1e and the outputs of a run whose two long phases settle with known shares left.
+def settling_record(lefts, bits, vdd=1.2):
+    """p1e, bs and the outputs of a run whose long phases settle with known shares left.
 
     Each normal phase 1 lasts 240 ns. In a long phase y1 moves by the step less its share
     at 240 ns and reaches the whole step at the end.
     """
-    t, p1e, y = [], [], []
+    t, p1e, bs, y = [], [], [], []
     level = 0.0
 
-    def hold(start, end, high, value):
+    def hold(start, end, high, value, bit):
         t.extend([start + 1e-9, end - 1e-9])
         p1e.extend([vdd if high else 0.0] * 2)
+        bs.extend([vdd * bit] * 2)
         y.extend([value, value])
 
     now = 0.0
-    for _ in range(4):
-        hold(now, now + 240e-9, True, level)
-        hold(now + 240e-9, now + 500e-9, False, level)
+    for _ in range(3):
+        hold(now, now + 240e-9, True, level, 0)
+        hold(now + 240e-9, now + 500e-9, False, level, 0)
         now += 500e-9
-    for step, left in ((0.04, first_left), (-0.07, second_left)):
-        t.extend([now + 1e-9, now + 200e-9, now + 238e-9, now + 239e-9, now + 400e-9, now + 1499e-9])
+    for left, bit in zip(lefts, bits):
+        step = 0.04 if bit == 0 else -0.07
+        t.extend([now + 1e-9, now + 200e-9, now + 238e-9, now + 239e-9, now + 400e-9, now + 599e-9])
         p1e.extend([vdd] * 6)
+        bs.extend([vdd * bit] * 6)
         target = level + step
         y.extend([level, target - left * step, target - left * step, target - left * step, target, target])
         level = target
-        hold(now + 1500e-9, now + 1750e-9, False, level)
-        now += 1750e-9
-    data = {"scale": np.array(t), "p1e": np.array(p1e), "out_p": 0.5 + np.array(y) / 2,
-            "out_n": 0.5 - np.array(y) / 2}
-    return data
+        hold(now + 600e-9, now + 850e-9, False, level, bit)
+        now += 850e-9
+    return {"scale": np.array(t), "p1e": np.array(p1e), "bs": np.array(bs),
+            "out_p": 0.5 + np.array(y) / 2, "out_n": 0.5 - np.array(y) / 2}
 
 
 def test_settling_shares_known_answer():
-    shares = blocks.settling_share(settling_record(5e-4, -2e-4), 1.2)
-    assert shares == pytest.approx((5e-4, -2e-4), abs=2e-6)
-    # the order of the two steps is kept
-    swapped = blocks.settling_share(settling_record(-2e-4, 5e-4), 1.2)
-    assert swapped == pytest.approx((-2e-4, 5e-4), abs=2e-6)
+    data = settling_record([5e-4, -2e-4, 3e-4], [0, 1, 0])
+    shares = blocks.settling_share(data, 1.2, long_phases=3)
+    assert shares[0] == pytest.approx([5e-4, 3e-4], abs=2e-6)
+    assert shares[1] == pytest.approx([-2e-4], abs=2e-6)
 
 
 def test_settling_refuses_a_run_without_its_steps():
-    data = settling_record(5e-4, 1e-4)
+    data = settling_record([5e-4, 1e-4], [0, 1])
     flat = dict(data, out_p=np.full_like(data["out_p"], 0.5), out_n=np.full_like(data["out_n"], 0.5))
     with pytest.raises(blocks.BlockError, match="moved y1 by only"):
-        blocks.settling_share(flat, 1.2)
-    short = {name: values[:6] for name, values in data.items()}
-    with pytest.raises(blocks.BlockError, match="too few phases"):
-        blocks.settling_share(short, 1.2)
+        blocks.settling_share(flat, 1.2, long_phases=2)
+    with pytest.raises(blocks.BlockError, match="no long phase 1 of the settling run has bs = 1"):
+        blocks.settling_share(settling_record([5e-4, 1e-4], [0, 0]), 1.2, long_phases=2)
+    with pytest.raises(blocks.BlockError, match="is not a long one"):
+        blocks.settling_share(data, 1.2, long_phases=3)
+    with pytest.raises(blocks.BlockError, match="has no bs"):
+        blocks.settling_share({name: v for name, v in data.items() if name != "bs"}, 1.2, long_phases=2)
 
 
-def test_settling_deck_holds_two_long_phases():
-    deck = blocks.settling_deck(CASES / "header.spice", CASES / "integrator2_netlist.sp", 1.2, decimator.FAST)
+def clock_highs(deck):
     clock = next(line for line in deck.splitlines() if line.startswith("Vclk"))
     values = [float(x) for x in clock[clock.index("(") + 1:-1].split()]
     times, levels = np.array(values[0::2]), np.array(values[1::2])
     rises = times[1:][(levels[:-1] == 0) & (levels[1:] > 0)]
     falls = times[1:][(levels[:-1] > 0) & (levels[1:] == 0)]
-    highs = falls - rises
-    assert len(highs) == blocks.SETTLING_RESET_CYCLES + blocks.SETTLING_ZERO_CYCLES + 2
-    assert highs[:-2] == pytest.approx(250e-9, abs=1e-9)
-    assert highs[-2:] == pytest.approx(blocks.SETTLING_LONG_S, abs=1e-9)
-    assert "Vdp dp_src" in deck and "Vvp vp_src" in deck and ".param mode=0" in deck
+    return rises, falls
+
+
+def test_settling_deck_from_an_operating_point():
+    deck = blocks.settling_deck(CASES / "header.spice", CASES / "integrator2_netlist.sp", 1.2, decimator.FAST,
+                                "op", vcmi=0.19)
+    rises, falls = clock_highs(deck)
+    # the first phase 1 is high from the operating point on
+    assert len(falls) == blocks.SETTLING_WARM_CYCLES + blocks.SETTLING_LONG_PHASES
+    highs = falls[1:] - rises
+    assert highs[:blocks.SETTLING_WARM_CYCLES - 1] == pytest.approx(250e-9, abs=1e-9)
+    assert highs[-blocks.SETTLING_LONG_PHASES:] == pytest.approx(blocks.SETTLING_LONG_S, abs=1e-9)
+    assert ".param ramp=0" in deck and "v(x_p)=0.19" in deck and "uic" not in deck
+    assert " 0 2e-09" in next(line for line in deck.splitlines() if line.startswith(".tran"))
+
+
+def test_settling_deck_from_the_supply_ramp():
+    deck = blocks.settling_deck(CASES / "header.spice", CASES / "integrator2_netlist.sp", 1.2, decimator.FAST,
+                                "reset")
+    rises, falls = clock_highs(deck)
+    normal = blocks.SETTLING_RESET_CYCLES + blocks.SETTLING_ZERO_CYCLES + blocks.SETTLING_WARM_CYCLES
+    assert len(rises) == normal + blocks.SETTLING_LONG_PHASES
+    assert (falls - rises)[-blocks.SETTLING_LONG_PHASES:] == pytest.approx(blocks.SETTLING_LONG_S, abs=1e-9)
+    assert ".ic" not in deck and "uic" in deck
+    with pytest.raises(blocks.BlockError, match="needs vcmi"):
+        blocks.settling_deck(CASES / "header.spice", CASES / "integrator2_netlist.sp", 1.2, decimator.FAST, "op")
 
 
 # SETTLING IN THE RUNNING LOOP

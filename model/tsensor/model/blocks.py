@@ -13,7 +13,6 @@ from . import decimator, loop
 ROOT = Path(__file__).resolve().parents[3]
 LOOPS = ROOT / "benches" / "model_loops.sp"
 CAPACITORS = ROOT / "benches" / "model_capacitors.sp"
-SETTLING = ROOT / "benches" / "model_settling.sp"
 LOOP_SETTLING = ROOT / "benches" / "model_loop_settling.sp"
 CELSIUS = 273.15
 
@@ -265,84 +264,136 @@ def x1_noise(folder, mode, bands):
 
 
 # SETTLING TRANSIENT
+# The first integrator's shares come from the modulator's own loop (front end, both
+# integrators, comparator, latch, clock generator and bias), a few cycles long, with a
+# number of phases 1 held long. Each share is read 2 ns before the normal end of phase 1
+# against the end of the long phase.
 SETTLING_START_S = 2e-6
 # The common mode settles within 26 to 30 cycles in the conversion. After 8 cycles of
 # int_reset the outputs sat 0.1 V below their level and fast_hot's share changed sign.
 SETTLING_RESET_CYCLES = 28
 SETTLING_ZERO_CYCLES = 2
+SETTLING_WARM_CYCLES = 3
+SETTLING_LONG_PHASES = 5
 SETTLING_LONG_S = 0.6e-6
-PLATE_MOVE_S = 15e-9
+SETTLING_MAX_STEP_S = 2e-9
 SAMPLE_BEFORE_S = 2e-9
-SETTLING_NAMES = ["p1e", "out_p", "out_n"]
+BIT_AFTER_S = 20e-9
+SETTLING_NAMES = ["p1e", "bs", "out_p", "out_n"]
+SETTLING_STARTS = ("op", "reset")
 
 
-def settling_deck(header, netlist, vdd, mode, reset_cycles=None):
-    """The first integrator clocked from int_reset, then two phases 1 held long after steps.
+def bias_levels(header, netlist, folder, vdd, mode):
+    """vcmi and vrref of the bias cell at the corner, from an operating point."""
+    lines = ["Bias cell levels for the settling run's initial conditions", f".include {header}",
+             f".include {netlist}", f".param vdd={vdd}",
+             "Vdda vdda 0 {vdd}", "Ibias vdda ibias 5u", "Rbias vdda ibias 10Meg",
+             f"Vmode mode_q 0 {mode * vdd:g}",
+             "Xbias ibias mode_q vbp_fe vbp_op vcmi vrref vdda 0 bias",
+             ".control", "op", "let bias_vcmi = v(vcmi)", "let bias_vrref = v(vrref)",
+             "print bias_vcmi bias_vrref", ".endc", ".end"]
+    values = printed(spice.run("\n".join(lines) + "\n", folder, name=f"settling_bias_m{mode}", timeout=120))
+    return _value(values, "bias_vcmi"), _value(values, "bias_vrref")
 
-    The clock's high half is phase 1. The first long phase follows a delta-VBE step, the
-    second a VBE step, with a phase 2 of normal length between them.
+
+def _initial_conditions(vdd, vcmi):
+    """Node levels of the modulator at rest in phase 1, held while ngspice finds its operating point.
+
+    The first integrator integrates at LEVEL1 with no state, the second resets with its
+    floating plate holding no state either.
     """
+    reset2 = vdd - RESET2_DROP
+    plate2 = reset2 - LEVEL2 * vdd + vcmi
+    levels = {"out_p": LEVEL1 * vdd, "out_n": LEVEL1 * vdd, "x_p": vcmi, "x_n": vcmi,
+              "out2_p": reset2, "out2_n": reset2, "x2_p": vcmi, "x2_n": vcmi,
+              "xint2.b_p": plate2, "xint2.b_n": plate2}
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in levels.items())
+
+
+def settling_deck(header, netlist, vdd, mode, start="op", vcmi=None, warm=SETTLING_WARM_CYCLES,
+                  long_phases=SETTLING_LONG_PHASES):
+    """The modulator's loop with long phases 1 after a few running cycles.
+
+    start "op" begins in phase 1 from an operating point with the integrators held at their
+    rest levels (vcmi is then needed); "reset" ramps the supply and runs int_reset as the
+    conversion does, which costs about 30 cycles more.
+    """
+    if start not in SETTLING_STARTS:
+        raise BlockError(f"unknown settling start {start!r}")
+    if start == "op" and vcmi is None:
+        raise BlockError("an operating-point start needs vcmi")
     period = 2 * half_period(mode)
-    reset_cycles = SETTLING_RESET_CYCLES if reset_cycles is None else reset_cycles
     edge = 0.2e-9
-    clock = ["0 0"]
-    for k in range(reset_cycles + SETTLING_ZERO_CYCLES):
-        rise = SETTLING_START_S + k * period
-        clock += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}", f"{rise + period / 2:.6g} {vdd:g}",
-                  f"{rise + period / 2 + edge:.6g} 0"]
-    first = SETTLING_START_S + (reset_cycles + SETTLING_ZERO_CYCLES) * period
-    second = first + SETTLING_LONG_S + period / 2
-    for rise in (first, second):
-        clock += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}", f"{rise + SETTLING_LONG_S:.6g} {vdd:g}",
-                  f"{rise + SETTLING_LONG_S + edge:.6g} 0"]
-    release = SETTLING_START_S + reset_cycles * period
-
-    def step(name, start, end, at):
-        return f"V{name} {name}_src 0 pwl(0 {start} {at:.6g} {start} {at + 1e-9:.6g} {end})"
-
-    lines = _deck(SETTLING, header, netlist, vdd)
-    lines += [f".param mode={mode}",
-              "Vclk clk_src 0 pwl(" + " ".join(clock) + ")",
-              f"Vrst rst_src 0 pwl(0 {vdd:g} {release:.6g} {vdd:g} {release + edge:.6g} 0)",
-              step("dp", "{vhigh}", "{vlow}", first + PLATE_MOVE_S),
-              step("dn", "{vlow}", "{vhigh}", first + PLATE_MOVE_S),
-              step("vp", "0", "{vbe}", second + PLATE_MOVE_S),
-              step("vn", "{vbe}", "0", second + PLATE_MOVE_S),
-              f".tran 1n {second + SETTLING_LONG_S + 20e-9:.6g} 0 5n uic",
-              ".control", "save v(p1e) v(out_p) v(out_n)", "run",
-              "wrdata settling.txt v(p1e) v(out_p) v(out_n)", ".endc", ".end"]
+    if start == "op":
+        first, release = 0.0, 0.0
+        clock = [f"0 {vdd:g}", f"{period / 2:.6g} {vdd:g}", f"{period / 2 + edge:.6g} 0"]
+        first += period
+        warm -= 1
+    else:
+        release = SETTLING_START_S + SETTLING_RESET_CYCLES * period
+        first = SETTLING_START_S
+        warm += SETTLING_RESET_CYCLES + SETTLING_ZERO_CYCLES
+        clock = ["0 0"]
+    highs = [period / 2] * warm + [SETTLING_LONG_S] * long_phases
+    rise = first
+    for high in highs:
+        clock += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd:g}", f"{rise + high:.6g} {vdd:g}",
+                  f"{rise + high + edge:.6g} 0"]
+        rise += high + period / 2
+    names = " ".join(f"v({name})" for name in SETTLING_NAMES)
+    lines = _deck(LOOP_SETTLING, header, netlist, vdd)
+    lines += [f".param mode={mode}", "Vclk clk_src 0 pwl(" + " ".join(clock) + ")"]
+    if start == "op":
+        lines += [".param ramp=0", "Vrst rst_src 0 0", ".option rshunt=1e12", _initial_conditions(vdd, vcmi),
+                  f".tran 1n {rise - period / 2 + 20e-9:.6g} 0 {SETTLING_MAX_STEP_S:g}"]
+    else:
+        lines += [f"Vrst rst_src 0 pwl(0 {vdd:g} {release:.6g} {vdd:g} {release + edge:.6g} 0)",
+                  f".tran 1n {rise - period / 2 + 20e-9:.6g} 0 {SETTLING_MAX_STEP_S:g} uic"]
+    lines += [".control", f"save {names}", "run", f"wrdata settling.txt {names}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def settling_share(data, vdd):
-    """Shares of the delta-VBE step and of the VBE step left at the normal end of phase 1.
+def settling_share(data, vdd, long_phases=SETTLING_LONG_PHASES):
+    """Shares of the step left at the normal end of each long phase 1, grouped by the bit.
 
     The normal phase-1 length is that of the last cycle before the long phases. y1 is
     read 2 ns before the normal end, at the end of each long phase (settled) and at the
-    end of the phase 1 before it.
+    end of the phase 1 before it. A bs = 0 phase steps the delta-VBE plates, a bs = 1
+    phase the VBE plates. Returns {0: [shares], 1: [shares]}.
     """
+    missing = [name for name in ["scale"] + SETTLING_NAMES if name not in data]
+    if missing:
+        raise BlockError("the settling run has no " + ", ".join(missing))
     t = data["scale"]
     y = data["out_p"] - data["out_n"]
     rises, falls = waveform.phases(t, data["p1e"], vdd / 2)
-    if len(rises) < 4 or len(falls) < 4:
+    if len(rises) < long_phases + 1 or len(falls) < long_phases + 1:
         raise BlockError("the settling run has too few phases")
-    before = falls[-3] - rises[-3]
+    before = falls[-long_phases - 1] - rises[-long_phases - 1]
     if not before > 0:
-        raise BlockError("phase 1 before the steps has no length")
-    shares = []
-    for rise, fall in zip(rises[-2:], falls[-2:]):
+        raise BlockError("phase 1 before the long phases has no length")
+    shares = {0: [], 1: []}
+    for rise, fall in zip(rises[-long_phases:], falls[-long_phases:]):
+        if fall - rise < 2 * before:
+            raise BlockError(f"the phase 1 at {rise * 1e9:.0f} ns is not a long one")
         previous = falls[falls < rise][-1]
         start, normal, settled = waveform.sample(
             t, y, [previous - SAMPLE_BEFORE_S, rise + before - SAMPLE_BEFORE_S, fall - SAMPLE_BEFORE_S])
+        bit = waveform.sample(t, data["bs"], [rise + BIT_AFTER_S])[0]
         if abs(settled - start) < 1e-3:
             raise BlockError(f"a step moved y1 by only {1e3 * (settled - start):.3g} mV")
-        shares.append((settled - normal) / (settled - start))
-    return tuple(shares)
+        shares[int(bit > vdd / 2)].append(float((settled - normal) / (settled - start)))
+    for bit, values in shares.items():
+        if not values:
+            raise BlockError(f"no long phase 1 of the settling run has bs = {bit}")
+    return shares
 
 
-def settling(header, netlist, folder, vdd, mode, reset_cycles=None):
-    """Shares of a delta-VBE and of a VBE step left at the end of phase 1, from a transient."""
-    spice.run(settling_deck(header, netlist, vdd, mode, reset_cycles), folder, name=f"model_settling_m{mode}", timeout=900)
+def settling(header, netlist, folder, vdd, mode, start="op"):
+    """Shares of the steps left at the end of phase 1 in the running loop, by bit, from a transient."""
+    vcmi = bias_levels(header, netlist, folder, vdd, mode)[0] if start == "op" else None
+    spice.run(settling_deck(header, netlist, vdd, mode, start, vcmi), folder,
+              name=f"model_settling_m{mode}_{start}", timeout=1800)
     data = wrdata.read(Path(folder) / "settling.txt", SETTLING_NAMES)
     return settling_share(data, vdd)
 
@@ -626,9 +677,9 @@ def static(header, netlist, folder, vdd, mode=None):
 def full(header, netlist, folder, vdd, mode=None, transient_modes=(decimator.FAST,)):
     """static, .noise of the front end and of both opamps (estimates), and the settling transient.
 
-    The first integrator's settling shares come from the transient in the modes of
-    transient_modes (about 35 s of CPU in fast mode) and from the single-pole estimate
-    of static in the others.
+    The first integrator's settling shares come from the closed-loop transient in the modes
+    of transient_modes (about a minute of CPU in fast mode), the mean of its long phases of
+    each bit, and from the single-pole estimate of static in the others.
     """
     modes = _modes(mode)
     result, figures = static(header, netlist, folder, vdd, mode)
@@ -644,7 +695,7 @@ def full(header, netlist, folder, vdd, mode=None, transient_modes=(decimator.FAS
         figures[m].update({f"noise_{name}_estimate_v": value for name, value in noise.items()})
         result[m] = parameters(figures["capacitance"], stage, m, vdd, kelvin, plates, noise)
         if m in transient_modes:
-            shares = settling(header, netlist, folder, vdd, m)
+            shares = {bit: float(np.mean(values)) for bit, values in settling(header, netlist, folder, vdd, m).items()}
             figures[m].update({"settle1_delta_vbe": shares[0], "settle1_vbe": shares[1]})
             result[m] = dataclasses.replace(result[m], settle1=shares[0], settle1_vbe=shares[1])
     return result, figures
