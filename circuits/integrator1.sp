@@ -18,10 +18,10 @@ XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.
 * capacitance, so the current source (eight units' W/L) is made 3 um long instead.
 XMCSP opout_p o1_p vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
 XMOP opout_p vbp_op vdda vdda sg13_lv_pmos w=144u l=3u ng=8 ad=27.54p as=27.54p pd=165.06u ps=165.06u
-* Miller compensation, 1 pF for 21 MHz unity gain. The nulling resistor (about 11 kohm) puts
+* Miller compensation, 1 pF for 21 MHz unity gain. The nulling resistor (about 12 kohm) puts
 * the zero below the second pole, for the phase margin of the phase-1 loop with the front end
 * on the plates; 3 kohm left it ringing at fast_hot.
-XRZP o1_p cz_p vssa rppd w=0.5u l=21u
+XRZP o1_p cz_p vssa rppd w=0.5u l=24u
 XCCP opout_p cz_p cap_cmim w=25.8u l=25.8u
 
 * OPAMP HALF N
@@ -32,7 +32,7 @@ XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.
 XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.96u ps=7.32u
 XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
 XMON opout_n vbp_op vdda vdda sg13_lv_pmos w=144u l=3u ng=8 ad=27.54p as=27.54p pd=165.06u ps=165.06u
-XRZN o1_n cz_n vssa rppd w=0.5u l=21u
+XRZN o1_n cz_n vssa rppd w=0.5u l=24u
 XCCN opout_n cz_n cap_cmim w=25.8u l=25.8u
 
 * SAMPLING CAPACITORS
@@ -143,7 +143,7 @@ XCAC1 cmc out_p cap_cmim w=12.88u l=12.88u
 XCAC2 cmc out_p cap_cmim w=12.88u l=12.88u
 XCAD1 cmd out_n cap_cmim w=12.88u l=12.88u
 XCAD2 cmd out_n cap_cmim w=12.88u l=12.88u
-* injection of CC (vdda - vcmi), 0.67 pF on each side, sets the integrating level near 0.35 vdda
+* injection of CC (vdda - vcmi), 0.67 pF on each side, sets the integrating level near 0.34 vdda
 * at 1.08 V for plate margin; 0.6 pF left the plates 0.060 V above the summing node in the
 * slow_cold conversion
 XCCAP1 cma inj cap_cmim w=14.9u l=14.9u

@@ -61,7 +61,7 @@ The charge error of the first integrator's half in a cycle is C_X1 times the cha
 
 ## Block runs
 
-blocks.static runs two plain decks, benches/model_capacitors.sp and benches/model_loops.sp, with the header, netlist and supply of the corner. Each fixture holds its phases at static levels, as the loop-gain benches do. blocks.full adds the .noise runs on the loops deck and, in fast mode, the settling transient of benches/model_settling.sp.
+blocks.static runs two plain decks, benches/model_capacitors.sp and benches/model_loops.sp, with the header, netlist and supply of the corner. Each fixture holds its phases at static levels, as the loop-gain benches do. blocks.full adds the .noise runs on the loops deck and, in fast mode, the settling transient: benches/model_loop_settling.sp started in phase 1 from an operating point, three cycles of the running loop and then five phases 1 held long, with a 2 ns step limit. The settling bench of the specification runs the same deck.
 
 | Parameter | Fixture | Analysis |
 | --- | --- | --- |
