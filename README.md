@@ -39,19 +39,21 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | Fast-mode conversion, VALID to VALID | 144 us | resolution, RTL in Icarus |
 | Model's settling shift of mu, either mode | 9.4e-12 to 5.0e-10 (single-pole integrator shares, front-end time constant from AC) | resolution, same runs |
 | Decimated ratio, model against transistors, fast conversion | 2.4e-4 (model 0.36291, transistors 0.36316); 3.1e-4 at slow_cold, 7.3e-4 at fast_hot; the ideal charge balance 3.7e-4, 5.5e-4, 6.7e-4 | conversion, typ (signoff sim), slow_cold and fast_hot (the model's block runs on the conversion records of the sign-off run, same netlists), integrator1 extracted |
-| First opamp, low-frequency gain in reset | 55.7 to 62.6 dB | opamp_loop, every corner, both modes, integrator1 extracted |
-| First opamp, phase margin in unity-gain reset | 59.7 to 62.9 degrees | opamp_loop, same runs |
+| First opamp, low-frequency gain in reset | 58.9 to 63.8 dB; 57.6 dB at the lowest crossing (ff, 1.08 V, 125 C) | opamp_loop, every corner and every supply and temperature crossing, both modes, integrator1 extracted |
+| First opamp, phase margin in unity-gain reset | 68.7 to 79.6 degrees; 67.0 degrees at the lowest crossing (ff, 1.08 V, 125 C, high-resolution mode) | opamp_loop, same runs |
+| First integrator, phase margin in phase 1 with the front end on its plates | 64.3 degrees (ff, 1.08 V, 125 C, bs = 1, high-resolution mode) to 89.6 degrees | phase1_loop, every corner and crossing, both modes, both bits, integrator1 extracted |
+| First integrator, share of a delta-VBE step and of a VBE step left at the end of phase 1 | 5.5e-5 and 3.6e-5; 4.5e-5 and 1.8e-5 at slow_cold, 1.2e-5 and 1.2e-5 at fast_hot, 9.5e-5 and 9.2e-5 at ff, 1.08 V, 125 C | settling, fast mode, 2 ns step limit, integrator1 extracted |
 | Second opamp, gain and phase margin in unity-gain reset, reset level 0.3 V to 0.45 V below vdda | 56.4 to 63.0 dB, 60.1 to 72.7 degrees | opamp_loop2, every corner, both modes, schematic |
 | Charge lost a cycle over a hold of 0.165 V | 0.34 to 0.66 fC | hold, every corner, both modes, extracted |
 | Floating plate margin over a hold | 0.092 V (slow_cold, fast mode) to 0.366 V | hold, same runs |
 | Front-end settling time constant | 9.2 to 13.1 ns | frontend, every corner, both timings, schematic |
 | Clocked μ against the DC point | 1.9e-5 to 4.2e-5 | frontend, same runs |
-| First integrator's layout | 276.3 x 341.2 um (94269 um²), DRC clean, LVS matched, 1821 fF of wiring | integrator1 configuration |
+| First integrator's layout | 276.3 x 372.0 um (102780 um²), DRC clean, LVS matched | integrator1 configuration |
 | Logic against its reference model | 0 failures in 11 cases | logic |
 | Logic outputs unknown after reset | 0 | logic_reset |
 | Stock flow: violations, setup and hold slack | 0, 194.7 ns, 0.18 ns | flow (slow and fast corners, 5 % derate) |
 
-The conversion's CPU time is dominated by evaluating the PSP models of about 350 MOS devices at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer with the corner's gain, settling and capacitors. The resolution rows come from the model, whose clocked noise is an estimate from .noise, since ngspice simulates none. The model's agreement rows are met at every corner. Its two goals (6e-4, and half the ideal balance's difference) are missed at fast_hot and stay listed in signoff/pending, with the first integrator's ringing at fast_hot, the conversion deck's step limit and the misses of the corner crossings (doc/crossings.md).
+The conversion, temperature, resolution and model rows were taken before the first integrator's opamp and common-mode injection capacitors changed (failure notes on the ringing at fast_hot, the gain at 1.08 V and the hold bench's plate margin) and have not been rerun since. The conversion's CPU time is dominated by evaluating the PSP models of about 350 MOS devices at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer with the corner's gain, settling and capacitors. The resolution rows come from the model, whose clocked noise is an estimate from .noise, since ngspice simulates none. The model's agreement rows are met at every corner. Its two goals (6e-4, and half the ideal balance's difference) are missed at fast_hot and stay listed in signoff/pending, with the first integrator's ringing at fast_hot, the conversion deck's step limit and the misses of the corner crossings (doc/crossings.md).
 
 ## Set-up
 

@@ -14,7 +14,7 @@ The last two put the passives against the transistors. Every figure below is fro
 
 ## Misses
 
-- opamp_gain: 54.62 dB at ff_hot_low in fast mode (opamp_loop, extracted), against 55 dB. The corner differs from fast_hot (55.72 dB) only in its supply, 1.08 V against 1.32 V. The cause inside the opamp was not traced.
+- opamp_gain: 54.62 dB at ff_hot_low in fast mode (opamp_loop, extracted), against 55 dB. The corner differs from fast_hot (55.72 dB) only in its supply, 1.08 V against 1.32 V. The output stage loses gain at the lower supply. The opamp has since been changed, and the project rows opamp_gain_range and opamp_pm_range now hold every supply and temperature crossing in CI (57.6 dB there, opamp_loop, integrator1 extracted; failure note on the first opamp's gain at 1.08 V).
 - opamp2_pm: 54.53 degrees at ss_cold_bcs in fast mode with the fixture's reset level 0.45 V below vdda (opamp_loop2, schematic), against 55 degrees. The corner puts slow MOS with bcs passives, and its phase margin falls with the reset level (66.7, 63.5 and 54.5 degrees at 0.3, 0.375 and 0.45 V). The cause inside the opamp was not traced.
 - frontend_tau: 18.63 ns and 18.65 ns at ss_hot in both timings (frontend, schematic), against 16 ns. The delta-VBE switches on vbe1 have little gate drive at 125 C on ss MOS with vbe1 near 0.52 V, as the review of the four-instance front end found. Twice as wide switches were tried and set back, because they slowed fast_hot.
 - The comparator bench stopped on a time step at ss_cold_bcs with its input at 0.4 V and its reset level 0.45 V below vdda ("trouble with node clk_in", the bench's clock input). The other three level pairs there ran without error.

@@ -18,4 +18,4 @@ The bench's figure is the lowest margin over every reset phase after the first t
 
 ## Fix
 
-CC is 0.67 pF a side (14.9 um units), which lowers the integrating level by about 60 mV at 1.08 V and raises the held-state margin by 48 mV against the old circuit. The lower output then sits near 0.27 V at slow_cold with the hold's state. The charge lost at ff, 1.08 V, 125 C, where that knee matters most, is 0.55 fC and 0.52 fC in the two modes (hold, schematic). A project row now bounds the conversion's own plate margin at 0.1 V. The conversion has not been run with this change.
+CC is 0.67 pF a side (14.9 um units), which lowers the integrating level by about 60 mV at 1.08 V and raises the held-state margin by 48 mV against the old circuit. The lower output then sits near 0.27 V at slow_cold with the hold's state. The charge lost at ff, 1.08 V, 125 C, where that knee matters most, is 0.55 fC and 0.52 fC in the two modes (hold, schematic, 21 um nulling resistor) and 0.68 fC and 0.67 fC with the final layout extracted, against 0.64 fC and 0.71 fC before. A project row now bounds the conversion's own plate margin at 0.1 V. With the layout extracted the hold bench gives 0.114 V (fast mode) and 0.253 V (high-resolution mode) at slow_cold, against 0.092 V before, and 0.153 V and 0.235 V at ss, 1.08 V, 125 C. The conversion has not been run with this change.
