@@ -44,8 +44,8 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | First integrator, phase margin in phase 1 with the front end on its plates | 64.3 degrees (ff, 1.08 V, 125 C, bs = 1, high-resolution mode) to 89.6 degrees | phase1_loop, every corner and crossing, both modes, both bits, integrator1 extracted |
 | First integrator, share of a delta-VBE step and of a VBE step left at the end of phase 1 | 5.5e-5 and 3.6e-5; 4.5e-5 and 1.8e-5 at slow_cold, 1.2e-5 and 1.2e-5 at fast_hot, 9.5e-5 and 9.2e-5 at ff, 1.08 V, 125 C | settling, fast mode, 2 ns step limit, integrator1 extracted |
 | Second opamp, gain and phase margin in unity-gain reset, reset level 0.3 V to 0.45 V below vdda | 56.4 to 63.0 dB, 60.1 to 72.7 degrees | opamp_loop2, every corner, both modes, schematic |
-| Charge lost a cycle over a hold of 0.165 V | 0.34 to 0.66 fC | hold, every corner, both modes, extracted |
-| Floating plate margin over a hold | 0.092 V (slow_cold, fast mode) to 0.366 V | hold, same runs |
+| Charge lost a cycle over a hold of 0.165 V | 0.39 to 0.65 fC; 0.68 fC at ff, 1.08 V, 125 C | hold, every corner and that crossing, both modes, extracted |
+| Floating plate margin over a hold | 0.114 V (slow_cold, fast mode) to 0.429 V; 0.153 V at ss, 1.08 V, 125 C | hold, same runs and that crossing |
 | Front-end settling time constant | 9.2 to 13.1 ns | frontend, every corner, both timings, schematic |
 | Clocked μ against the DC point | 1.9e-5 to 4.2e-5 | frontend, same runs |
 | First integrator's layout | 276.3 x 372.0 um (102780 um²), DRC clean, LVS matched | integrator1 configuration |
