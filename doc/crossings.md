@@ -14,7 +14,7 @@ The last two put the passives against the transistors. Every figure below is fro
 
 ## Misses
 
-- opamp_gain: 54.62 dB at ff_hot_low in fast mode (opamp_loop, extracted), against 55 dB. The corner differs from fast_hot (55.72 dB) only in its supply, 1.08 V against 1.32 V. The cause inside the opamp was not traced.
+- opamp_gain: 54.62 dB at ff_hot_low in fast mode (opamp_loop, extracted), against 55 dB. The corner differs from fast_hot (55.72 dB) only in its supply, 1.08 V against 1.32 V. The output stage loses gain at the lower supply. The opamp has since been changed, and the project rows opamp_gain_range and opamp_pm_range now hold every supply and temperature crossing in CI (57.6 dB there, opamp_loop, integrator1 extracted; failure note on the first opamp's gain at 1.08 V).
 - opamp2_pm: 54.53 degrees at ss_cold_bcs in fast mode with the fixture's reset level 0.45 V below vdda (opamp_loop2, schematic), against 55 degrees. The margin fell with the reset level (66.7, 63.5 and 54.5 degrees at 0.3, 0.375 and 0.45 V), because the output's PMOS reset switch loses its gate drive as the level falls. It is mended with a switch of three fingers, which gives at least 63.7 degrees at ss_cold_bcs and 58.8 degrees at its 125 C crossing (failure note on the second opamp's reset switch).
 - frontend_tau: 18.63 ns and 18.65 ns at ss_hot in both timings (frontend, schematic), against 16 ns. The delta-VBE switch on vbe1 has little gate drive at 125 C on ss MOS, but the diode's own 7.15 kΩ set two thirds of the pole. Q1 now runs at 10 uA with Nx = 2 diodes, and the same point gives 12.78 ns (frontend, slow_cold at vdd = 1.08 and temp = 125, fast timing, schematic). The rows frontend_tau_slow_hot and frontend_tau_fast_low keep the point in CI (design failure note on the front end at ss and 125 C).
 - The comparator bench stopped on a time step at ss_cold_bcs with its input at 0.4 V and its reset level 0.45 V below vdda ("trouble with node clk_in", the bench's clock input). The circuit was still at the time of the stop, and with 20 fF on the clock input, as in the clockgen bench, the run completes with no wrong decision and a 1.321 ns decision (failure note on the comparator bench's clock input).
