@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,17 +25,42 @@ NAMES = ["i_vdda", "p1e", "p2e", "bs", "vbe1", "vbe2", "out1_p", "out1_n", "out2
 NAMES += [f"dout{k}" for k in range(18, -1, -1)]
 NAMES += ["cmp_gate_p", "cmp_gate_n"]
 
+# Largest time step of the transient, then the one taken for a second run. The diodes'
+# VBIC instances now and then stop the solver with a time step too small at a phase edge,
+# at every tolerance tried, and a finer limit moves the solver's steps off that point.
+STEP_LIMITS = ["20n", "10n"]
+TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic)\s*$", re.I)
+
 # The co-simulation runs on with the logic's outputs at zero when it cannot load
 # its image, so these lines must fail the bench.
 COSIM_FAILURES = ["mismatched", "unable to open", "cannot open"]
 
 
-def build_deck(header, netlist, vdd):
+def build_deck(header, netlist, vdd, step=STEP_LIMITS[0]):
     body = DECK.read_text().splitlines()
+    if sum(bool(TRAN.match(line.strip())) for line in body) != 1:
+        raise spice.SimulationError(f"{DECK} must hold exactly one tran line with uic")
+    body = [TRAN.sub(lambda m: m.group(1) + step + m.group(3), line.strip()) if TRAN.match(line.strip())
+            else line for line in body]
     lines = [body[0], f".include {header}", f".include {netlist}", f".include {MODULATOR}"]
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
     lines += [f".param vdd={vdd}", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def simulate(header, netlist, folder, vdd):
+    """Log of the first step limit whose run finishes, and that limit."""
+    for step in STEP_LIMITS:
+        try:
+            return spice.run(build_deck(header, netlist, vdd, step), folder, name="conversion",
+                             timeout=5400), step
+        except spice.SimulationError as exc:
+            log = Path(folder) / "conversion.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text().lower()
+            if not stalled or step == STEP_LIMITS[-1]:
+                raise
+            print(f"conversion: {exc}; run again with a {STEP_LIMITS[-1]}s step limit", file=sys.stderr)
+            log.rename(Path(folder) / f"conversion_{step}s.log")
 
 
 def figures(data, vdd):
@@ -169,7 +195,7 @@ def main():
     link.symlink_to(IMAGE)
 
     try:
-        log = spice.run(build_deck(header, netlist, vdd), folder, name="conversion", timeout=5400)
+        log, step = simulate(header, netlist, folder, vdd)
         for line in log.splitlines():
             if any(word in line.lower() for word in COSIM_FAILURES):
                 raise spice.SimulationError(f"co-simulation: {line.strip()}")
@@ -183,6 +209,7 @@ def main():
         return 1
     children = os.times()
     result["runtime_s"] = children.children_user + children.children_system
+    result["step_limit_ns"] = float(step[:-1])
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

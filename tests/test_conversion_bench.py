@@ -184,3 +184,48 @@ def test_an_ideal_balance_on_the_transistors_ratio_gives_a_large_share(monkeypat
     agreement_stub(monkeypatch, 1e-4, 0.0)
     result = bench.model_figures("header", "netlist", tmp_path, VDD, {}, 0.3)
     assert result["model_share"] > 1e4
+
+
+# STEP LIMIT AND SECOND RUN
+def test_deck_takes_the_step_limit_asked_for():
+    first = [line for line in bench.build_deck("h", "n", VDD).splitlines() if line.startswith("tran")]
+    finer = [line for line in bench.build_deck("h", "n", VDD, "10n").splitlines() if line.startswith("tran")]
+    assert first == ["tran 1n 152u 0 20n uic"]
+    assert finer == ["tran 1n 152u 0 10n uic"]
+
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    calls = []
+
+    def run(deck, folder, name, timeout):
+        step = [line for line in deck.splitlines() if line.startswith("tran")][0].split()[4]
+        calls.append(step)
+        text = outcomes[len(calls) - 1]
+        (tmp_path / f"{name}.log").write_text(text)
+        if "too small" in text or "Error" in text:
+            raise bench.spice.SimulationError("ngspice exited with 1")
+        return text
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    return calls
+
+
+def test_a_stalled_step_is_run_again_with_the_finer_limit(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["Timestep too small; trouble with q.xq1a", "done"])
+    log, step = bench.simulate("h", "n", tmp_path, VDD)
+    assert (log, step, calls) == ("done", "10n", ["20n", "10n"])
+    assert (tmp_path / "conversion_20ns.log").is_file()
+
+
+def test_another_error_is_not_run_again(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["Error: no such vector", "done"])
+    with pytest.raises(bench.spice.SimulationError):
+        bench.simulate("h", "n", tmp_path, VDD)
+    assert calls == ["20n"]
+
+
+def test_a_second_stall_fails(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["Timestep too small"] * 2)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.simulate("h", "n", tmp_path, VDD)
+    assert calls == ["20n", "10n"]
