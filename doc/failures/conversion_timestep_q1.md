@@ -6,7 +6,7 @@ A typical fast-mode conversion (conversion bench, typ, integrator1 extracted, ev
 
 ## Cause
 
-Not traced to a circuit fault. Each stop falls on a phase edge, where the delta-VBE plate joins Q1's node one delta-VBE away and the solver cuts its step from the 20 ns limit to a fraction of a nanosecond. Small changes anywhere in the netlist move the solver's steps, so a stop comes and goes with unrelated edits. The kit's own issue tracker has a report of the same message on switched npn13G2 devices that went away below a 30 ns step limit.
+Not traced to a circuit fault. Each stop falls on a phase edge, where the delta-VBE plate joins Q1's node one delta-VBE away and the solver cuts its step from the 20 ns limit to a fraction of a nanosecond. Small changes anywhere in the netlist move the solver's steps, so a stop comes and goes with unrelated edits. A report in the kit's public issue tracker ("Convergence issues in transient simulation with switched HBT devices") shows the same message on switched npn13G2 devices, gone below a 30 ns step limit.
 
 ## Fix
 
