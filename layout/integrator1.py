@@ -615,7 +615,7 @@ def device_rows():
     loads = [tap] + fingers("nmos", "6.45u", "3u", "ABBA",
                             {"A": ("d1_p", "d1_p", "vssa"), "B": ("o1_p", "d1_p", "vssa")})
     loads += [mos("nmos", "24u", "2u", 4, "opout_p", "o1_p", "vssa"),  # MCSP
-              {"kind": "rppd", "params": {"w": "0.5u", "l": "24u"}, "nets": ("o1_p", "cz_p")},  # XRZP
+              {"kind": "rppd", "params": {"w": "0.5u", "l": "30u"}, "nets": ("o1_p", "cz_p")},  # XRZP
               tap]
     return [("switches", switches, common_mode, 2.0), ("supply", supply_pmos, (), 2.0),
             ("pair", pair, (), 5.0), ("loads", loads, (), 2.0)]
