@@ -18,12 +18,12 @@ XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.
 * capacitance, so the current source (eight units' W/L) is made 3 um long instead.
 XMCSP opout_p o1_p vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
 XMOP opout_p vbp_op vdda vdda sg13_lv_pmos w=144u l=3u ng=8 ad=27.54p as=27.54p pd=165.06u ps=165.06u
-* Miller compensation, 1 pF for 21 MHz unity gain. The nulling resistor (about 15 kohm) puts
+* Miller compensation, 1 pF for 21 MHz unity gain. The nulling resistor (about 13 kohm) puts
 * the zero below the second pole, for the phase margin of the phase-1 loop with the front end
-* on the plates; 3 kohm left it ringing at fast_hot. 30 um sits inside the span (27 to 36 um)
-* where the phase-1 shares at fast_hot stay flat near 7e-5, because at 24 um the ring's phase
-* at the sample moved the share to 1.4e-4 when Q1 went to 10 uA.
-XRZP o1_p cz_p vssa rppd w=0.5u l=30u
+* on the plates; 3 kohm left it ringing at fast_hot. The phase-1 shares pull the length
+* both ways (24 um left 1.1e-4 of a delta-VBE step at fast_hot, 27 um 1.2e-4 at slow_cold),
+* and 25.5 um keeps both below 6.6e-5.
+XRZP o1_p cz_p vssa rppd w=0.5u l=25.5u
 XCCP opout_p cz_p cap_cmim w=25.8u l=25.8u
 
 * OPAMP HALF N
@@ -34,7 +34,7 @@ XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.
 XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.96u ps=7.32u
 XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
 XMON opout_n vbp_op vdda vdda sg13_lv_pmos w=144u l=3u ng=8 ad=27.54p as=27.54p pd=165.06u ps=165.06u
-XRZN o1_n cz_n vssa rppd w=0.5u l=30u
+XRZN o1_n cz_n vssa rppd w=0.5u l=25.5u
 XCCN opout_n cz_n cap_cmim w=25.8u l=25.8u
 
 * SAMPLING CAPACITORS
@@ -145,13 +145,13 @@ XCAC1 cmc out_p cap_cmim w=12.88u l=12.88u
 XCAC2 cmc out_p cap_cmim w=12.88u l=12.88u
 XCAD1 cmd out_n cap_cmim w=12.88u l=12.88u
 XCAD2 cmd out_n cap_cmim w=12.88u l=12.88u
-* injection of CC (vdda - vcmi), 0.67 pF on each side, sets the integrating level near 0.34 vdda
-* at 1.08 V for plate margin; 0.6 pF left the plates 0.060 V above the summing node in the
-* slow_cold conversion
-XCCAP1 cma inj cap_cmim w=14.9u l=14.9u
-XCCAP2 cma inj cap_cmim w=14.9u l=14.9u
-XCCDN1 cmd inj cap_cmim w=14.9u l=14.9u
-XCCDN2 cmd inj cap_cmim w=14.9u l=14.9u
+* injection of CC (vdda - vcmi), 0.6 pF on each side, sets the integrating level near 0.42 vdda.
+* 0.67 pF raised the slow_cold conversion's plate margin only to 0.075 V and took the common
+* mode 33 cycles to settle at fast_hot, because it starts further below its final level.
+XCCAP1 cma inj cap_cmim w=14.1u l=14.1u
+XCCAP2 cma inj cap_cmim w=14.1u l=14.1u
+XCCDN1 cmd inj cap_cmim w=14.1u l=14.1u
+XCCDN2 cmd inj cap_cmim w=14.1u l=14.1u
 * injection plate rises as phase 2 ends and falls only once the nodes are grounded
 XINJ inj p2_b vdda vssa sg13g2_buf_2
 * grounded in phase 2

@@ -55,7 +55,7 @@ SIDE_CAPS = [
 # Common-mode capacitors in a row between the array and the switches, half p from the axis
 # outwards: (size, top, bottom). The injection plate stays out of the array's bands, and the
 # common-mode nodes' trunks stay short.
-COMMON_MODE_CAPS = [(14.9, "cma", "inj"), (14.9, "cma", "inj"), (12.88, "cma", "out_p"),
+COMMON_MODE_CAPS = [(14.1, "cma", "inj"), (14.1, "cma", "inj"), (12.88, "cma", "out_p"),
                     (12.88, "cma", "out_p"), (12.88, "cmc", "out_p"), (12.88, "cmc", "out_p")]
 MIRROR = {"cma": "cmd", "cmd": "cma", "cmb": "cmc", "cmc": "cmb"}
 
@@ -615,7 +615,7 @@ def device_rows():
     loads = [tap] + fingers("nmos", "6.45u", "3u", "ABBA",
                             {"A": ("d1_p", "d1_p", "vssa"), "B": ("o1_p", "d1_p", "vssa")})
     loads += [mos("nmos", "24u", "2u", 4, "opout_p", "o1_p", "vssa"),  # MCSP
-              {"kind": "rppd", "params": {"w": "0.5u", "l": "30u"}, "nets": ("o1_p", "cz_p")},  # XRZP
+              {"kind": "rppd", "params": {"w": "0.5u", "l": "25.5u"}, "nets": ("o1_p", "cz_p")},  # XRZP
               tap]
     return [("switches", switches, common_mode, 2.0), ("supply", supply_pmos, (), 2.0),
             ("pair", pair, (), 5.0), ("loads", loads, (), 2.0)]
