@@ -23,9 +23,10 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/picture.py
 	$(PYTHON) layout/picture.py
 
 # CROSSINGS
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-CROSSING_CORNERS = ff_hot_low,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
-CROSSING_BENCHES = frontend opamp_loop opamp_loop2 hold comparator latch clockgen
+# Each block's shortest bench with the passives' corner against the transistors', outside CI.
+# The supply and temperature crossings are rows of the main configuration.
+CROSSING_CORNERS = ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES = frontend opamp_loop phase1_loop settling opamp_loop2 hold comparator reset_switch latch clockgen
 JOBS ?= 2
 
 crossings: all
