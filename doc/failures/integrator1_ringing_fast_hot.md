@@ -44,7 +44,7 @@ The earlier explanation, that Q1's impedance lifts the feedback factor above the
 
 ## Fix
 
-The nulling resistor is 24 um long (about 12 kohm). The gain fix of the same change (failure note on the first opamp's gain at 1.08 V) lengthened the input pair, the mirror and the output current source, and the common-mode injection capacitors grew for plate margin (failure note on the hold bench's plate margin). With the layout extracted the best length moved, and the shares do not fall smoothly with it, because what is left 2 ns before the end of the phase is a ring of about 10 MHz whose phase at that instant moves with every change:
+The nulling resistor is 25.5 um long (about 13 kohm). The gain fix of the same change (failure note on the first opamp's gain at 1.08 V) lengthened the input pair, the mirror and the output current source, and the common-mode injection capacitors grew for plate margin (failure note on the hold bench's plate margin). With the layout extracted the best length moved, and the shares do not fall smoothly with it, because what is left 2 ns before the end of the phase is a ring of about 10 MHz whose phase at that instant moves with every change:
 
 | Rz length | fast_hot | ff, 1.08 V, 125 C |
 | --- | --- | --- |
@@ -59,5 +59,17 @@ The nulling resistor is 24 um long (about 12 kohm). The gain fix of the same cha
 On the schematic with the old injection capacitors, 21 um had given 2.8e-5 / 2.1e-5 at fast_hot and -4.7e-5 / -5.5e-5 at ff, 1.08 V, 125 C, and 18 um about twice that. A larger output NMOS (48/3 um) raised the gain further, but its gate capacitance slowed the recovery of the first stage after the slew and left 6.7e-4 at fast_hot (schematic), so it was dropped.
 
 The ring after the slew, not the small-signal margin, now sets the shares. At ff, 1.08 V, 125 C they stay within 1e-4 with little margin for every length tried from 21 um to 27 um, and a further fix has to shorten the slew itself, for example by a phase-1 level closer to the reset level or a stronger pull-down of the first stage.
+
+Once the front end's Q1 went to 10 uA and the second integrator's reset switch grew, 24 um left 1.4e-4 of a delta-VBE step at fast_hot, and the injection capacitors went back to 0.6 pF (failure note on the hold bench's plate margin). A sweep on that circuit showed that the length now pulls the two ends of the process apart (settling, delta-VBE share, fast mode, integrator1 extracted):
+
+| Rz length | slow_cold | fast_hot | ff, 1.08 V, 125 C |
+| --- | --- | --- | --- |
+| 24 um | -3.0e-5 | 1.1e-4 | 9.0e-5 |
+| 25.5 um | -6.2e-5 | 6.5e-5 | -3.7e-5 |
+| 26 um | -7.7e-5 | 5.4e-5 | -3.9e-5 |
+| 27 um | -1.2e-4 | 3.8e-5 | -4.3e-5 |
+| 30 um | -3.1e-4 | 2.4e-5 | -4.5e-5 |
+
+The rppd resistor is high on wcs passives, where the slow MOS already give the output stage a low gm, so a longer resistor moves the zero too low at slow_cold, while fast_hot wants it longer. 25.5 um keeps every share at or below 6.6e-5. A nulling device that tracks the output stage's gm would remove this pull, and is not built.
 
 The project rows phase1_pm (55 degrees, goal 58), settle1_delta_vbe and settle1_vbe (1e-4 at the three corners) and settle1_delta_vbe_low and settle1_vbe_low (the same at ff, 1.08 V, 125 C) hold this. The extracted figures of the final circuit are in the README.
