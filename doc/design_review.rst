@@ -147,3 +147,33 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - moderate
      - Not mended. The failure note on the ringing proposes an integrating-phase loop-gain bench with the front end in place and a damped delta-VBE branch. A closed-loop settling run of the model fits the ring (about 530 s of CPU a corner) and meets both goals on the sign-off records, but CI cannot carry its cost.
      - pending rows integrator1-settling-fast-hot and conversion-step-limit, and the two goals.
+   * - J1
+     - The first opamp gave 54.62 dB at ff, 1.08 V, 125 C in fast mode (extracted), a point inside the specification's range that none of the three sign-off corners reaches.
+     - serious
+     - Input pair 1.5 um long, mirror 6.45/3 um and output current source 144/3 um. The short block benches now carry project rows at both supply ends and both temperature ends of every process corner, with goals of 57 dB and 58 degrees.
+     - opamp_loop, rows opamp_gain_range and opamp_pm_range (24 points a corner): 57.6 dB and 67.6 degrees at the worst point; the same points for opamp_loop2, comparator, latch, clockgen and the phase-1 loop.
+   * - J2
+     - The first integrator rang in phase 1 at fast_hot with the front end on its plates and left about 2e-3 of a step against 1e-4, and no bench measured that loop.
+     - serious
+     - The nulling resistor did nothing at 3 kohm. At 25.5 um (about 13 kohm) the phase-1 margin is at least 64.9 degrees and every share is at most 6.6e-5. Q1 at 10 uA halves the plates' source resistance as well.
+     - phase1_loop, row phase1_pm (both bits, both modes, every crossing); settling, rows settle1_delta_vbe, settle1_vbe and their ff, 1.08 V, 125 C copies; the model takes its first-integrator shares from the same closed-loop deck.
+   * - J3
+     - The second opamp's phase margin was 54.53 degrees at ss, 1.08 V, -40 C with bcs passives, and the front end's time constant 18.65 ns at ss, 1.08 V, 125 C, both kept only outside CI.
+     - moderate
+     - The second opamp's output reset switch is three 6 um fingers (one finger put a 6 kohm pole in the loop at the lowest reset level). Q1 runs at 10 uA and Q2 at 100 uA with Nx = 2 diodes, so the diodes' resistance halves at the same current density.
+     - opamp_loop2, rows opamp2_pm_range and opamp2_gain_range (58.8 degrees at ss_cold_bcs); frontend, rows frontend_tau_slow_hot and frontend_clock_dc_slow_hot (12.8 ns and 2.6e-5); make crossings for the passives, recorded in doc/crossings.md.
+   * - J4
+     - The fast conversion at slow_cold kept its floating plates only 0.060 V above their summing nodes, and no row bounded it.
+     - moderate
+     - A project row of 0.1 V on the conversion's plate margin. Larger injection capacitors (0.67 pF) raised the slow_cold figure to 0.075 V but slowed the common mode's start-up at fast_hot past its row, so they were set back. The row is not met and is listed in signoff/pending with its runs.
+     - conversion bench, row conversion_plate_margin.
+   * - J5
+     - The sign-off labels a deck with the extracted first integrator as a schematic run.
+     - low
+     - None in the project. The README and datasheet name the netlist of each figure themselves.
+     - tool row signoff-netlist-label in signoff/pending.
+   * - H3
+     - Crossing points on every bench would have carried CI to about 250 CPU minutes.
+     - serious
+     - Only benches of a few seconds take all four crossing points. The settling transient starts from an operating point (about a minute) and runs at the three corners and at ff, 1.08 V, 125 C. The hold, frontend and comparator benches take only their worst points, each with its reason beside the row.
+     - CI's CPU time on a clean clone, in the closing figures of the README.

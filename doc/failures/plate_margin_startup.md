@@ -16,6 +16,13 @@ The fast conversion at slow_cold keeps the first integrator's floating plates on
 
 The bench's figure is the lowest margin over every reset phase after the first two, and with 0.6 pF or more it comes from the third reset phase after the supply ramp, while the common mode is still climbing. The conversion judges only its own reset phases, where the margin is the reset level less the higher output of phase 1. CC sets that output's common mode near vrref + vcmi - (CC / 2CA)(vdda - vcmi), so a larger CC lowers the integrating level and raises the margin in steady operation, and the bench's own figure does not follow.
 
-## Fix
+## Fix, and what the conversion showed
 
-CC is 0.67 pF a side (14.9 um units), which lowers the integrating level by about 60 mV at 1.08 V and raises the held-state margin by 48 mV against the old circuit. The lower output then sits near 0.27 V at slow_cold with the hold's state. The charge lost at ff, 1.08 V, 125 C, where that knee matters most, is 0.55 fC and 0.52 fC in the two modes (hold, schematic, 21 um nulling resistor) and 0.68 fC and 0.67 fC with the final layout extracted, against 0.64 fC and 0.71 fC before. A project row now bounds the conversion's own plate margin at 0.1 V. With the layout extracted the hold bench gives 0.114 V (fast mode) and 0.253 V (high-resolution mode) at slow_cold, against 0.092 V before, and 0.153 V and 0.235 V at ss, 1.08 V, 125 C. The conversion has not been run with this change.
+CC went to 0.67 pF a side (14.9 um units), which raised the hold bench's held-state margin by 48 mV at slow_cold. The conversion then showed two things (conversion bench, integrator1 extracted, Q1 at 10 uA, nulling resistor 24 um):
+
+| CC a side | Plate margin at slow_cold | Lowest plate | Common mode within 10 mV at fast_hot |
+| --- | --- | --- | --- |
+| 0.6 pF, old opamp | 0.044 V | b1_n | 30 cycles |
+| 0.67 pF | 0.075 V | b1_n | 33 cycles |
+
+The margin rose, but not to the project's 0.1 V, and the common mode now starts 0.23 V below its lower final level and took 33 cycles at fast_hot against the specification's 32. Over the conversion the two halves' plates differ widely (b1_p has a median margin of 0.18 V, b1_n 0.29 V, but b1_n falls to 0.075 V in about one reset phase in twenty), so the lowest figure is set by the first integrator's differential swing as well as by its common mode. CC is therefore back at 0.6 pF. The conversion's plate margin row stays open in signoff/pending with these runs. Raising it further needs either a reset level further above the integrating range or a smaller differential swing of the first integrator, and each of these moves other rows (the second integrator's reset margin shares vrref, and a larger C2 slows phase 1).
