@@ -18,12 +18,12 @@ XMLBP o1_p d1_p vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.
 * capacitance, so the current source (eight units' W/L) is made 3 um long instead.
 XMCSP opout_p o1_p vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
 XMOP opout_p vbp_op vdda vdda sg13_lv_pmos w=144u l=3u ng=8 ad=27.54p as=27.54p pd=165.06u ps=165.06u
-* Miller compensation, 1 pF for 21 MHz unity gain. The nulling resistor (about 13 kohm) puts
+* Miller compensation, 1 pF for 21 MHz unity gain. The nulling resistor (about 14 kohm) puts
 * the zero below the second pole, for the phase margin of the phase-1 loop with the front end
 * on the plates; 3 kohm left it ringing at fast_hot. The phase-1 shares pull the length
 * both ways (24 um left 1.1e-4 of a delta-VBE step at fast_hot, 27 um 1.2e-4 at slow_cold),
-* and 25.5 um keeps both below 6.6e-5.
-XRZP o1_p cz_p vssa rppd w=0.5u l=25.5u
+* and with the common-mode capacitors at 0.62 pF 26.5 um keeps every share below 9.3e-5.
+XRZP o1_p cz_p vssa rppd w=0.5u l=26.5u
 XCCP opout_p cz_p cap_cmim w=25.8u l=25.8u
 
 * OPAMP HALF N
@@ -34,7 +34,7 @@ XMLAN d1_n d1_n vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.
 XMLBN o1_n d1_n vssa vssa sg13_lv_nmos w=6.45u l=3u ng=2 ad=1.55p as=1.87p pd=0.96u ps=7.32u
 XMCSN opout_n o1_n vssa vssa sg13_lv_nmos w=24u l=2u ng=4 ad=5.76p as=6.48p pd=1.92u ps=13.9u
 XMON opout_n vbp_op vdda vdda sg13_lv_pmos w=144u l=3u ng=8 ad=27.54p as=27.54p pd=165.06u ps=165.06u
-XRZN o1_n cz_n vssa rppd w=0.5u l=25.5u
+XRZN o1_n cz_n vssa rppd w=0.5u l=26.5u
 XCCN opout_n cz_n cap_cmim w=25.8u l=25.8u
 
 * SAMPLING CAPACITORS
@@ -135,23 +135,25 @@ XMQHN lsh_n p1e_b vrref vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd
 XMQLN lsl_n p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * COMMON-MODE FEEDBACK
-* nodes cma, cmb, cmc, cmd carry 0.5 pF from out_p, out_n, out_p, out_n, two units each so
-* that 2 CA / C2 and the settling of int_reset stay as with 2.5 pF
-XCAA1 cma out_p cap_cmim w=12.88u l=12.88u
-XCAA2 cma out_p cap_cmim w=12.88u l=12.88u
-XCAB1 cmb out_n cap_cmim w=12.88u l=12.88u
-XCAB2 cmb out_n cap_cmim w=12.88u l=12.88u
-XCAC1 cmc out_p cap_cmim w=12.88u l=12.88u
-XCAC2 cmc out_p cap_cmim w=12.88u l=12.88u
-XCAD1 cmd out_n cap_cmim w=12.88u l=12.88u
-XCAD2 cmd out_n cap_cmim w=12.88u l=12.88u
-* injection of CC (vdda - vcmi), 0.6 pF on each side, sets the integrating level near 0.42 vdda.
-* 0.67 pF raised the slow_cold conversion's plate margin only to 0.075 V and took the common
-* mode 33 cycles to settle at fast_hot, because it starts further below its final level.
-XCCAP1 cma inj cap_cmim w=14.1u l=14.1u
-XCCAP2 cma inj cap_cmim w=14.1u l=14.1u
-XCCDN1 cmd inj cap_cmim w=14.1u l=14.1u
-XCCDN2 cmd inj cap_cmim w=14.1u l=14.1u
+* nodes cma, cmb, cmc, cmd carry 0.62 pF from out_p, out_n, out_p, out_n, two 14.4 um units
+* each. With 0.5 pF the common mode took 35 cycles to settle at fast_hot (a decay of 0.89 a
+* cycle) once the opamp and the second integrator's reset switch had changed; 0.62 pF gives
+* about 29, and more loads the summing node enough to cost the phase-1 settling at ff, 1.08 V.
+XCAA1 cma out_p cap_cmim w=14.4u l=14.4u
+XCAA2 cma out_p cap_cmim w=14.4u l=14.4u
+XCAB1 cmb out_n cap_cmim w=14.4u l=14.4u
+XCAB2 cmb out_n cap_cmim w=14.4u l=14.4u
+XCAC1 cmc out_p cap_cmim w=14.4u l=14.4u
+XCAC2 cmc out_p cap_cmim w=14.4u l=14.4u
+XCAD1 cmd out_n cap_cmim w=14.4u l=14.4u
+XCAD2 cmd out_n cap_cmim w=14.4u l=14.4u
+* injection of CC (vdda - vcmi), 0.75 pF on each side, in the same ratio to CA as before, sets
+* the integrating level near 0.42 vdda. A larger ratio lowers the level for plate margin, but
+* it gave only 0.075 V at slow_cold and the common mode 33 cycles to settle at fast_hot.
+XCCAP1 cma inj cap_cmim w=15.76u l=15.76u
+XCCAP2 cma inj cap_cmim w=15.76u l=15.76u
+XCCDN1 cmd inj cap_cmim w=15.76u l=15.76u
+XCCDN2 cmd inj cap_cmim w=15.76u l=15.76u
 * injection plate rises as phase 2 ends and falls only once the nodes are grounded
 XINJ inj p2_b vdda vssa sg13g2_buf_2
 * grounded in phase 2

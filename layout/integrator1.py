@@ -55,8 +55,8 @@ SIDE_CAPS = [
 # Common-mode capacitors in a row between the array and the switches, half p from the axis
 # outwards: (size, top, bottom). The injection plate stays out of the array's bands, and the
 # common-mode nodes' trunks stay short.
-COMMON_MODE_CAPS = [(14.1, "cma", "inj"), (14.1, "cma", "inj"), (12.88, "cma", "out_p"),
-                    (12.88, "cma", "out_p"), (12.88, "cmc", "out_p"), (12.88, "cmc", "out_p")]
+COMMON_MODE_CAPS = [(15.76, "cma", "inj"), (15.76, "cma", "inj"), (14.4, "cma", "out_p"),
+                    (14.4, "cma", "out_p"), (14.4, "cmc", "out_p"), (14.4, "cmc", "out_p")]
 MIRROR = {"cma": "cmd", "cmd": "cma", "cmb": "cmc", "cmc": "cmb"}
 
 PORTS = ("pl_vbe_p pl_vbe_n pl_dvbe_p pl_dvbe_n opout_p opout_n out_p out_n x_p x_n "
@@ -615,7 +615,7 @@ def device_rows():
     loads = [tap] + fingers("nmos", "6.45u", "3u", "ABBA",
                             {"A": ("d1_p", "d1_p", "vssa"), "B": ("o1_p", "d1_p", "vssa")})
     loads += [mos("nmos", "24u", "2u", 4, "opout_p", "o1_p", "vssa"),  # MCSP
-              {"kind": "rppd", "params": {"w": "0.5u", "l": "25.5u"}, "nets": ("o1_p", "cz_p")},  # XRZP
+              {"kind": "rppd", "params": {"w": "0.5u", "l": "26.5u"}, "nets": ("o1_p", "cz_p")},  # XRZP
               tap]
     return [("switches", switches, common_mode, 2.0), ("supply", supply_pmos, (), 2.0),
             ("pair", pair, (), 5.0), ("loads", loads, (), 2.0)]
