@@ -155,7 +155,7 @@ The plan was read against the requirements by reviewers who had no part in it, a
    * - J2
      - The first integrator rang in phase 1 at fast_hot with the front end on its plates and left about 2e-3 of a step against 1e-4, and no bench measured that loop.
      - serious
-     - The nulling resistor did nothing at 3 kohm. At 25.5 um (about 13 kohm) the phase-1 margin is at least 64.9 degrees and every share is at most 6.6e-5. Q1 at 10 uA halves the plates' source resistance as well.
+     - The nulling resistor did nothing at 3 kohm. At 26.5 um (about 14 kohm) the phase-1 margin is at least 64 degrees and every share stays below 1e-4, with little to spare at slow_cold and at ff, 1.08 V, 125 C. Q1 at 10 uA halves the plates' source resistance as well.
      - phase1_loop, row phase1_pm (both bits, both modes, every crossing); settling, rows settle1_delta_vbe, settle1_vbe and their ff, 1.08 V, 125 C copies; the model takes its first-integrator shares from the same closed-loop deck.
    * - J3
      - The second opamp's phase margin was 54.53 degrees at ss, 1.08 V, -40 C with bcs passives, and the front end's time constant 18.65 ns at ss, 1.08 V, 125 C, both kept only outside CI.

@@ -9,11 +9,11 @@ The first integrator is drawn by layout/integrator1.py, a gdstk script that plac
 The two halves are mirror images about the vertical axis, half p on the left. Every PCell of half p is placed reflected, and the capacitor pads of half n sit at the mirror image of half p's, so that each strip, stub and pad of one half has its twin at the mirror position. From the bottom up:
 
 - The capacitor array, 10 by 9 units on a 16 um pitch, with the Miller capacitors (25.8 um) and the level-shift capacitors (4 + 4 of 22.3 um) in two columns on each side.
-- A row of the twelve common-mode capacitors, half p from the axis outwards: two 14.1 um injection units on cma, two 12.88 um units from out_p on cma, two on cmc. Half n mirrors them with cmd and cmb.
+- A row of the twelve common-mode capacitors, half p from the axis outwards: two 15.76 um injection units on cma, two 14.4 um units from out_p on cma, two on cmc. Half n mirrors them with cmd and cmb.
 - The switch row: the T switch, reset and precharge NMOS of each half, and in the middle the common-mode switches with the injection buffer on the axis.
 - The PMOS row on vdda: an ntap1 beside the axis, reset and precharge PMOS, output-stage load (ng = 8, L = 3 um) and tail (ng = 3), with an ntap1 between them. The tap beside the axis keeps the reset switches within the 20 um of the latch-up rule (LU.a) of a well tie, which the longer load no longer allows from the middle tap.
 - The input pairs, ABBAABBA in 7 um fingers 1.5 um long, in an NWell tied to the tail with an ntap1 at each end.
-- The NMOS row: mirror loads ABBA in 3.225 um fingers 3 um long, the output device (ng = 4) and the 25.5 um rppd nulling resistor.
+- The NMOS row: mirror loads ABBA in 3.225 um fingers 3 um long, the output device (ng = 4) and the 26.5 um rppd nulling resistor.
 
 Every NMOS row has ptap1 cells at its ends and in the middle, and each PMOS group has one NWell rectangle over the devices and their tap, so that the nBuLay that the DRC deck grows under a wide NWell stays clear of the tap's own.
 

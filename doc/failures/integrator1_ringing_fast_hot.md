@@ -44,7 +44,7 @@ The earlier explanation, that Q1's impedance lifts the feedback factor above the
 
 ## Fix
 
-The nulling resistor is 25.5 um long (about 13 kohm). The gain fix of the same change (failure note on the first opamp's gain at 1.08 V) lengthened the input pair, the mirror and the output current source, and the common-mode injection capacitors grew for plate margin (failure note on the hold bench's plate margin). With the layout extracted the best length moved, and the shares do not fall smoothly with it, because what is left 2 ns before the end of the phase is a ring of about 10 MHz whose phase at that instant moves with every change:
+The nulling resistor is 26.5 um long (about 14 kohm). The gain fix of the same change (failure note on the first opamp's gain at 1.08 V) lengthened the input pair, the mirror and the output current source, and the common-mode injection capacitors grew for plate margin (failure note on the hold bench's plate margin). With the layout extracted the best length moved, and the shares do not fall smoothly with it, because what is left 2 ns before the end of the phase is a ring of about 10 MHz whose phase at that instant moves with every change:
 
 | Rz length | fast_hot | ff, 1.08 V, 125 C |
 | --- | --- | --- |

@@ -25,4 +25,4 @@ CC went to 0.67 pF a side (14.9 um units), which raised the hold bench's held-st
 | 0.6 pF, old opamp | 0.044 V | b1_n | 30 cycles |
 | 0.67 pF | 0.075 V | b1_n | 33 cycles |
 
-The margin rose, but not to the project's 0.1 V, and the common mode now starts 0.23 V below its lower final level and took 33 cycles at fast_hot against the specification's 32. Over the conversion the two halves' plates differ widely (b1_p has a median margin of 0.18 V, b1_n 0.29 V, but b1_n falls to 0.075 V in about one reset phase in twenty), so the lowest figure is set by the first integrator's differential swing as well as by its common mode. CC is therefore back at 0.6 pF. The conversion's plate margin row stays open in signoff/pending with these runs. Raising it further needs either a reset level further above the integrating range or a smaller differential swing of the first integrator, and each of these moves other rows (the second integrator's reset margin shares vrref, and a larger C2 slows phase 1).
+The margin rose, but not to the project's 0.1 V, and the common mode now starts 0.23 V below its lower final level and took 33 cycles at fast_hot against the specification's 32. Over the conversion the two halves' plates differ widely (b1_p has a median margin of 0.18 V, b1_n 0.29 V, but b1_n falls to 0.075 V in about one reset phase in twenty), so the lowest figure is set by the first integrator's differential swing as well as by its common mode. CC went back to its earlier ratio to CA (now 0.75 pF against 0.62 pF, failure note on the common mode's decay at fast_hot). The conversion's plate margin row stays open in signoff/pending with these runs. Raising it further needs either a reset level further above the integrating range or a smaller differential swing of the first integrator, and each of these moves other rows (the second integrator's reset margin shares vrref, and a larger C2 slows phase 1).
