@@ -59,8 +59,8 @@ Ports are labelled on their trunks (Metal3, 30/25), vssa on a ptap1 and vdda on 
 | --- | --- |
 | DRC | no violation (density and antenna rules are not run) |
 | LVS | 82 devices (after merging parallel fingers) and 22 ports match |
-| Area (integrator1.area_um2) | 102972 um² (276.3 x 372.7 um) |
-| Wiring capacitance (integrator1.wiring_fF) | 1988 fF |
+| Area (integrator1.area_um2) | 103707 um² (276.3 x 375.4 um) |
+| Wiring capacitance (integrator1.wiring_fF) | 2013 fF |
 | Planted fault (the VBE unit of half p on x_n) | caught by LVS |
 
 Couplings of the sensitive nets, from an extraction of the layout before the opamp's channels and nulling resistor changed (not taken again since):
