@@ -147,6 +147,11 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - moderate
      - Not mended. The failure note on the ringing proposes an integrating-phase loop-gain bench with the front end in place and a damped delta-VBE branch. A closed-loop settling run of the model fits the ring (about 530 s of CPU a corner) and meets both goals on the sign-off records, but CI cannot carry its cost.
      - pending rows integrator1-settling-fast-hot and conversion-step-limit, and the two goals.
+   * - M3
+     - opamp_loop2 holds out and x by separate DC paths; closed through the level-shift capacitors, the second opamp's margin falls below 55 degrees on ff at 125 C.
+     - low
+     - Not changed; statements narrowed.
+     - signoff/pending, the second opamp's gain goal.
    * - J1
      - The first opamp gave 54.62 dB at ff, 1.08 V, 125 C in fast mode (extracted), a point inside the specification's range that none of the three sign-off corners reaches.
      - serious

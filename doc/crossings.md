@@ -11,7 +11,7 @@ The passives' corner against the transistors' cannot be a point of a row, becaus
 
 ## Last run
 
-One `make crossings` run of the circuit with the 25.5 um nulling resistor, Q1 at 10 uA and the transistor-level clock generator, with integrator1 as its extracted layout and every other block as schematic. Every row holds at both corners and at every one of their points. The gain goal of the second opamp (57 dB) is missed there as at the sign-off corners, and stays listed in signoff/pending.
+One `make crossings` run of the circuit with the 25.5 um nulling resistor, Q1 at 10 uA and the transistor-level clock generator, with integrator1 as its extracted layout and every other block as schematic. It predates the first integrator's 0.62 pF common-mode capacitors, 0.75 pF injection capacitors and 26.5 um nulling resistor, and has not been run since. Every row holds at both corners and at every one of their points as the benches measure them. The gain goal of the second opamp (57 dB) is missed there as at the sign-off corners, and stays listed in signoff/pending.
 
 | Figure | Worst over both corners and their points | Where |
 | --- | --- | --- |
@@ -31,6 +31,8 @@ One `make crossings` run of the circuit with the 25.5 um nulling resistor, Q1 at
 | clock_glitches, comparator_errors, latch_errors | 0 | every point |
 | comparator_decision and its crossing rows | 1.34 ns | ss_cold_bcs, input fall 0.45 V, common level 0.55 |
 | comparator_reset_kept | 0.58 | ff_hot_wcs |
+
+The two opamp2 lines are measured as opamp_loop2 is written: out and x held at their levels by separate DC paths, not at the reset's own operating point. With the DC loop closed through the level-shift capacitors, the phase margin falls below 55 degrees on ff transistors at 125 C, fast_hot included, and the gain below 55 dB there in high-resolution mode and at the 0.3 V level in fast mode (opamp_loop2 with one inductor in series with a source of vdd - reset_drop - vcmi across CLS and CLB, at fast_hot and its 125 C points, schematic, a run outside CI). The passives' corners were not run that way.
 
 ## Misses found and mended
 

@@ -41,7 +41,7 @@ The larger bank raises the reset loop's feedback factor from 0.68 to 0.84 (compu
 | floating plate above the summing node | 0.257 V | 0.097 V | 0.351 V |
 | lowest comparator gate (cmp_gate_low_v) | -0.009 V | 0.074 V | -0.064 V |
 
-The figures are from one fast-mode conversion at each corner (conversion, schematic). opamp_loop2 steps its reset level from 0.3 V to 0.45 V below vdd, which covers these levels, and gives 56.4 dB to 63.0 dB and 60.8 to 75.0 degrees over that range at every corner in both modes. At the supply and temperature crossings of the three corners it gives 55.2 dB to 64.4 dB and 59.7 to 77.5 degrees, and at the passives crossings ss_cold_bcs and ff_hot_wcs 56.3 dB to 64.1 dB and 58.8 to 77.9 degrees (opamp_loop2, schematic). The gain falls short of the 57 dB goal on ff MOS at 125 C in fast mode. The row int2_reset_margin keeps the conversion inside the stepped range.
+The figures are from one fast-mode conversion at each corner (conversion, schematic). opamp_loop2 steps its reset level from 0.3 V to 0.45 V below vdd, which covers these levels, and gives 56.3 dB to 63.0 dB and 60.7 to 75.0 degrees over that range at every corner in both modes (sign-off run). At the supply and temperature crossings of the three corners it gives 55.2 dB to 64.4 dB and 59.7 to 77.5 degrees (sign-off run), and at the passives crossings ss_cold_bcs and ff_hot_wcs 56.3 dB to 64.1 dB and 58.8 to 77.9 degrees (crossing run; opamp_loop2, schematic). The gain falls short of the 57 dB goal on ff MOS at 125 C in fast mode. These figures are measured with out and x held at their levels by separate DC paths, not at the reset's own operating point. With the DC loop closed through the level-shift capacitors, the phase margin falls below 55 degrees on ff transistors at 125 C, fast_hot included, and the gain below 55 dB there in high-resolution mode and at the 0.3 V level in fast mode (opamp_loop2 with one inductor in series with a source of vdd - reset_drop - vcmi across CLS and CLB, schematic, a run outside CI). The row int2_reset_margin keeps the conversion inside the stepped range.
 
 ### Common-mode feedback
 

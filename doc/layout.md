@@ -74,6 +74,10 @@ Couplings of the sensitive nets, from an extraction of the layout before the opa
 
 The summing nodes see 9.2 fF of their own ΔVBE plate, 1.4 fF of their own VBE plate and 7.6 fF of each other. Summed over both halves, the quiet nodes' couplings to their own half's outputs and plates exceed those to the other half's by 2.72 fF, of which 1.09 fF lies inside the two MSB devices, between strips 0.5 um apart.
 
+The loop bench of this configuration gives, on the layout as it stands, 61.9 dB and 62.9 dB of gain and 75.5 and 73.0 degrees of phase margin at typ (fast and high-resolution mode), 62.5 dB, 63.6 dB, 73.9 and 75.4 degrees at slow_cold, and 59.3 dB, 60.4 dB, 68.7 and 66.3 degrees at fast_hot (loop, extracted, `signoff run signoff/integrator1.toml`).
+
+The three comparisons below, of the extracted netlist against the schematic, were run on the layout before the opamp's channels and nulling resistor changed and have not been taken again.
+
 Opamp in unity-gain reset, loop bench:
 
 | Corner | Gain, fast mode | Gain, high resolution | Phase margin, fast mode | Phase margin, high resolution |

@@ -20,4 +20,4 @@ XMRHP and XMRHN are three 6 um fingers (18 um) instead of one. The finger width 
 | 18 um, three fingers | 63.6 deg | 19.7 MHz |
 | 24 um, four fingers | 64.9 deg | 19.9 MHz |
 
-CLB's own switch stays at 1.5 um, because a wider one lowered the margin (64.5 against 64.9 degrees with 24 um on the output). With the fix the rows opamp2_pm and opamp2_pm_range hold at least 58 degrees at every point of the three corners and of both passives crossings (figures in the design notes).
+CLB's own switch stays at 1.5 um, because a wider one lowered the margin (64.5 against 64.9 degrees with 24 um on the output). With the fix the rows opamp2_pm and opamp2_pm_range hold at least 58 degrees at every point of the three corners and of both passives crossings, as opamp_loop2 measures them, with out and x held at their levels by separate DC paths; with the DC loop closed through the level-shift capacitors the margin is below 55 degrees on ff transistors at 125 C (figures in the design notes).
