@@ -56,7 +56,7 @@ The first integrator is drawn and extracted (capacitance only). In the runs belo
 | Logic outputs unknown after reset | 0 | logic_reset |
 | Stock flow: violations, setup and hold slack | 0, 194.7 ns, 0.18 ns | flow (slow and fast corners, 5 % derate) |
 
-opamp_loop2 holds the second opamp's out and x at their levels through separate inductors, so the opamp's DC loop is open and its output stage's current imbalance flows into the fixture. With the DC loop closed through the level-shift capacitors (one inductor in series with a source of vdd - reset_drop - vcmi across CLS and CLB, schematic, a run outside CI), the phase margin falls below 55 degrees on ff transistors at 125 C, fast_hot included, and the gain below 55 dB there in high-resolution mode and at the 0.3 V level in fast mode. opamp_loop holds the first opamp in the same way. The specification's opamp rows bind that drawn first opamp, and it meets them at the reset's own operating point as well, with 56.7 dB where the fixture gives its least gain (ff, 1.08 V, 125 C, fast mode; opamp_loop with its DC loop closed, a run outside CI), which is below the project's 57 dB goal that the fixture shows met (signoff/pending).
+opamp_loop2 holds the second opamp's out and x at their levels through separate inductors, so the opamp's DC loop is open and its output stage's current imbalance flows into the fixture. With the DC loop closed through the level-shift capacitors (one inductor in series with a source of vdd - reset_drop - vcmi across CLS and CLB, schematic, a run outside CI), the phase margin falls below 55 degrees on ff transistors at 125 C, fast_hot included, and the gain below 55 dB there in high-resolution mode and at the 0.3 V level in fast mode. opamp_loop holds the first opamp in the same way. The specification's opamp rows bind that drawn first opamp, and it meets them at the reset's own operating point as well, with 56.7 dB where the fixture gives its least gain (ff, 1.08 V, 125 C, fast mode; opamp_loop with its DC loop closed, a run outside CI whose netlist of integrator1 was not recorded), which is below the project's 57 dB goal that the fixture shows met (signoff/pending).
 
 The conversion's CPU time is dominated by evaluating the PSP models of 306 MOS devices (84 of them in the clock generator) at about 1100 time points a modulator cycle, over 300 cycles. Every binding row that has a bench is met at the three corners. The temperature error comes from DC points of the transistor front end with mismatch, passed through the model's transfer with the corner's gain, settling and capacitors. The resolution rows come from the model, whose clocked noise is an estimate from .noise, since ngspice simulates none. The model's agreement rows and its goal of 6e-4 are met at every corner. Its difference from the transistors is one to three fast-mode codes (6.1e-5 each) and the ideal charge balance's three or four, so its share of the latter (goal 0.5) is 0.25, 0.67 and 1.0 and stays listed in signoff/pending, with the conversion's plate margin at slow_cold, the gain goals of both opamps and the conversion's CPU goal. The crossings of the passives' corners against the transistors' are in doc/crossings.md.
 

@@ -101,7 +101,7 @@ Min and Max are the extremes over the corners typ, slow_cold and fast_hot (and o
 
 Where Typ is the worst of several runs at typ (both modes, several levels), it is the lowest gain and margin, the highest charge lost, time constant and decision time, and the lowest plate margin of them. The clock generator is run only at the supply and temperature ends of each process corner, so its rows have no Typ.
 
-The two rows of the second opamp come from opamp_loop2, which holds out and x at their levels through separate inductors, so the opamp's DC loop is open and its output stage's current imbalance flows into the fixture. With the DC loop closed through the level-shift capacitors (one inductor in series with a source of vdd - reset_drop - vcmi across CLS and CLB, schematic, a run outside CI), the phase margin falls below 55 degrees on ff transistors at 125 C, fast_hot included, and the gain below 55 dB there in high-resolution mode and at the 0.3 V level in fast mode. The specification's opamp rows bind the first opamp, and the second opamp stays stable at those points. opamp_loop holds the first opamp in the same way; with its DC loop closed, its gain is 56.7 dB where the fixture gives its least (ff, 1.08 V, 125 C, fast mode, a run outside CI), above the specification's 55 dB.
+The two rows of the second opamp come from opamp_loop2, which holds out and x at their levels through separate inductors, so the opamp's DC loop is open and its output stage's current imbalance flows into the fixture. With the DC loop closed through the level-shift capacitors (one inductor in series with a source of vdd - reset_drop - vcmi across CLS and CLB, schematic, a run outside CI), the phase margin falls below 55 degrees on ff transistors at 125 C, fast_hot included, and the gain below 55 dB there in high-resolution mode and at the 0.3 V level in fast mode. The specification's opamp rows bind the first opamp, and the second opamp stays stable at those points. opamp_loop holds the first opamp in the same way; with its DC loop closed, its gain is 56.7 dB where the fixture gives its least (ff, 1.08 V, 125 C, fast mode, a run outside CI whose netlist of integrator1 was not recorded), above the specification's 55 dB.
 
 ## Rows of the specification
 
